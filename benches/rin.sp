@@ -1,0 +1,79 @@
+rin: rx_rgc input resistance and input device headroom
+
+.param idc=0
+
+* supply and bias
+Vsup vdd 0 {vdd}
+Vpd pd 0 0
+Xbias pd nbias pbias vref vdd 0 bias_gen
+
+* mirror gates of the rest of the die
+XLN vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* device under test, pad excluded, rx_sdc1 input as load
+Iin 0 in dc {idc} ac 1
+Xdut in out vref nbias pbias vdd 0 rx_rgc
+Cload out 0 5f
+
+* threshold of the input device (constant current, 100 nA W/L)
+* Its source and bulk sit at ground, which matches XM1 because that device has its bulk on its source.
+XMT vt vt 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Ith vdd vt dc 80u
+
+.control
+set num_threads=1
+
+* zero input
+op
+let vth = v(vt)
+set vth0 = "$&vth"
+ac dec 20 1e6 1e9
+let rr = real(v(in))
+let lo = vecmin(rr)
+let hi = vecmax(rr)
+set lo0 = "$&lo"
+set hi0 = "$&hi"
+
+* +0.5 mA into the receiver
+alterparam idc=0.5m
+reset
+op
+let vds = v(xdut.drain) - v(xdut.x)
+let vov = v(xdut.gate) - v(xdut.x) - v(vt)
+let margin = 1000*(vds - vov)
+set mp = "$&margin"
+ac dec 20 1e6 1e9
+let rr = real(v(in))
+let lo = vecmin(rr)
+let hi = vecmax(rr)
+set lop = "$&lo"
+set hip = "$&hi"
+
+* -0.5 mA into the receiver
+alterparam idc=-0.5m
+reset
+op
+let vds = v(xdut.drain) - v(xdut.x)
+let vov = v(xdut.gate) - v(xdut.x) - v(vt)
+let margin = 1000*(vds - vov)
+set mn = "$&margin"
+ac dec 20 1e6 1e9
+let rr = real(v(in))
+let lo = vecmin(rr)
+let hi = vecmax(rr)
+set lon = "$&lo"
+set hin = "$&hi"
+
+* results
+echo "diag: vth $vth0 V, Rin 0 mA $lo0 to $hi0, +0.5 mA $lop to $hip, -0.5 mA $lon to $hin ohm"
+echo "diag: vds - vov at +0.5 mA $mp mV, at -0.5 mA $mn mV"
+let rin_min_ohm = $lo0
+let rin_max_ohm = $hi0
+let rin_signal_min_ohm = min($lop, $lon)
+let rin_signal_max_ohm = max($hip, $hin)
+let headroom_mv = min($mp, $mn)
+print rin_min_ohm rin_max_ohm rin_signal_min_ohm rin_signal_max_ohm headroom_mv
+.endc
+
+.end
