@@ -1,5 +1,6 @@
 # Package channel model and its measurement helpers
 
+import os
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from channel import measure  # noqa: E402
 CHANNEL = [str(ROOT / "channel" / "chan_section.spice"),
            str(ROOT / "channel" / "chan_10mm.spice")]
 PINS = ["in", "out", "nb1_in", "nb1_out", "nb2_in", "nb2_out", "gnd"]
-HEADER = str(ROOT / "build" / "headers" / "tt_025C_1v80.spice")
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # 20 MHz grid up to 20 GHz, so the pulse check repeats every 50 ns
 STEP = 20e6
@@ -96,7 +97,7 @@ def test_pulse_matches_s21(channel):
 def test_pad_capacitance(tmp_path):
     deck = tmp_path / "pad.cir"
     deck.write_text(f"""* pad_esd capacitance at its bias
-.include {HEADER}
+.lib {KIT_LIBRARY} tt
 .include {ROOT / "channel" / "pad_esd.spice"}
 Vpad pad 0 dc 0.5 ac 1
 Vdd vdd 0 1.8
@@ -105,9 +106,11 @@ Xpad pad vdd 0 pad_esd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let dc_current = i(Vpad)
 ac lin 1 1e9 1e9
 let capacitance = -imag(i(Vpad))/(2*pi*1e9)
-let leakage = real(i(Vpad))
+let leakage = op1.dc_current
 wrdata pad.txt capacitance leakage
 .endc
 .end
