@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import compare, energy, eye, prbs, rawfile  # noqa: E402
+from model import compare, energy, eye, prbs, rawfile, timing  # noqa: E402
 
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
@@ -207,31 +207,13 @@ def run_ngspice(deck_text, name, directory):
     return rawfile.read_raw(raw)
 
 
-def clock_phase(time_s, clock_v, vdd, t_start_s, t_stop_s, period_s):
-    """Mean time of the clock's rising mid-rail crossings modulo period_s, as a fraction of it."""
-    above = clock_v > vdd / 2
-    rising = np.nonzero(~above[:-1] & above[1:])[0]
-    times = []
-    for index in rising:
-        t0, t1 = time_s[index], time_s[index + 1]
-        v0, v1 = clock_v[index], clock_v[index + 1]
-        t = t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
-        if t_start_s <= t <= t_stop_s:
-            times.append(t)
-    if len(times) < 3:
-        raise LaneError("the slicer clock does not toggle")
-    angles = 2 * np.pi * (np.array(times) / period_s)
-    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi)) % 1.0
-
-
 def sampling_error_ui(data, vdd, t_start_s, t_stop_s):
     """Slicer clock edge relative to the eye centre at the LA output, in UI, wrapped to [-0.5, 0.5)."""
     time_s = data["time"]
     v_diff = data["v(xrx.lap)"] - data["v(xrx.lan)"]
     opening = eye.eye_opening(time_s, v_diff, UI_S, t_start_s, t_stop_s)
-    centre = (opening.centre_s / UI_S) % 1.0
-    clock = clock_phase(time_s, data["v(xrx.clk)"], vdd, t_start_s, t_stop_s, UI_S)
-    return ((clock - centre + 0.5) % 1.0) - 0.5, opening
+    clock = timing.clock_phase(time_s, data["v(xrx.clk)"], vdd, t_start_s, t_stop_s, UI_S)
+    return timing.sampling_offset_ui(clock, opening.centre_s, UI_S), opening
 
 
 SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(xrx.clk)", "v(wclk)", "i(vdata)", "i(vclock)"] + \
@@ -252,8 +234,8 @@ def choose_delay_code(env, directory):
     first = (CODE_SWITCH_S - 12e-9, CODE_SWITCH_S - 1e-9)
     second = (CODE_SWITCH_S + 6e-9, CODE_RUN_S - 1e-9)
     error0, _ = sampling_error_ui(data, vdd, *first)
-    phase0 = clock_phase(data["time"], data["v(xrx.clk)"], vdd, *first, 1e-9)
-    phase32 = clock_phase(data["time"], data["v(xrx.clk)"], vdd, *second, 1e-9)
+    phase0 = timing.clock_phase(data["time"], data["v(xrx.clk)"], vdd, *first, 1e-9)
+    phase32 = timing.clock_phase(data["time"], data["v(xrx.clk)"], vdd, *second, 1e-9)
     step_s = ((phase32 - phase0) % 1.0) * 1e-9 / 32
 
     # shift the edge onto the eye centre, then by whole UIs towards the middle of the range

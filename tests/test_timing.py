@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from model.timing import clock_phase, sampling_offset_ui
+
+VDD_V = 1.8
+
+
+def square_clock(period_s, first_edge_s, stop_s, jitter_s=None, step_s=1e-12):
+    time_s = np.arange(0.0, stop_s, step_s)
+    edges_s = first_edge_s + period_s * np.arange(int(stop_s / period_s) + 2)
+    if jitter_s is not None:
+        edges_s = edges_s + np.resize(jitter_s, edges_s.size)
+    clock_v = np.zeros_like(time_s)
+    for rise_s in edges_s:
+        clock_v[(time_s >= rise_s) & (time_s < rise_s + period_s / 2)] = VDD_V
+    return time_s, clock_v
+
+
+def test_known_phase():
+    time_s, clock_v = square_clock(1e-9, 0.3e-9, 20e-9)
+    assert clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 1e-9) == pytest.approx(0.3, abs=0.002)
+    # the same clock against a 0.5 ns UI sits at 0.6 UI
+    assert clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.5e-9) == pytest.approx(0.6, abs=0.004)
+
+
+def test_phase_wraps_across_zero():
+    # edges alternate 20 ps either side of a period boundary, so the mean is 0, never 0.5
+    time_s, clock_v = square_clock(1e-9, 1e-9, 20e-9, jitter_s=[-20e-12, 20e-12])
+    phase = clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 1e-9)
+    assert min(phase, 1 - phase) < 0.002
+
+
+def test_falling_edges_are_not_counted():
+    time_s, clock_v = square_clock(1e-9, 0.1e-9, 20e-9)
+    inverted_v = VDD_V - clock_v
+    assert clock_phase(time_s, inverted_v, VDD_V, 2e-9, 18e-9, 1e-9) == pytest.approx(0.6, abs=0.002)
+
+
+@pytest.mark.parametrize("clock_ui, centre_ui, offset_ui", [(0.30, 0.10, 0.20), (0.10, 0.30, -0.20),
+                                                            (0.95, 0.05, -0.10), (0.05, 0.95, 0.10)])
+def test_sampling_offset_sign_and_wrap(clock_ui, centre_ui, offset_ui):
+    ui_s = 0.5e-9
+    centre_s = (7 + centre_ui) * ui_s
+    assert sampling_offset_ui(clock_ui, centre_s, ui_s) == pytest.approx(offset_ui, abs=1e-9)
+
+
+def test_bad_input_fails():
+    time_s, clock_v = square_clock(1e-9, 0.3e-9, 20e-9)
+    with pytest.raises(ValueError):
+        clock_phase(time_s, clock_v, VDD_V, 2e-9, 3.5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        clock_phase(time_s, np.zeros_like(clock_v), VDD_V, 2e-9, 18e-9, 1e-9)
+    with pytest.raises(ValueError):
+        clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.0)
+    # edges spread evenly over the period have no phase
+    with pytest.raises(ValueError):
+        clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.75e-9)
