@@ -174,6 +174,27 @@ Delay line too costly to simulate
    bank a node, with the same capacitance and switch width. The delay table at tt_025C_1v80 is
    unchanged to 0.1 ps, and the line has 572 devices.
 
+Lane bench
+----------
+
+PRBS errors at the slow corners (open, first attempt)
+   The lane bench places the delay code from a 36 ns run that holds code 0 for 20 ns and code 32
+   after it, and reads the clock phase against the eye centre from 8 ns on. At the slow corners the
+   clock path is still settling then (``rx_acc`` has a time constant of about 8 ns, and the bias
+   filters of ``tx_drv`` about 10 ns), so at ss_125C_1v71 the code came out with the clock edge
+   0.35 UI late and errors ran through the compared words. At ss_n40C_1v71 the edge sat 0.09 UI
+   late and the errors fell in the first compared word at 24 ns, still inside the settling. The eye
+   at the LA output is open at both corners (0.89 and 0.93 UI at 82 and 64 ns into the runs). The
+   fix is to read both placement windows after 30 ns and to start the comparison later.
+
+Lane simulation cost
+   The first whole lane took 19 s of CPU a ns at tt_025C_1v80, and ngspice spent about 200 s
+   expanding its 2850 kit devices, because every instance of a kit transistor carries its own copy
+   of the binned models, which grows worse than linearly with the device count. The maximum time
+   step was the print step of 2 ps, so the run also took about four times the timepoints that the
+   edges need. The maximum step is now 25 ps, the delay line lost 450 devices to ``rx_dcoarse``,
+   and the two placement runs became one run that steps the code once.
+
 Measurement code
 ----------------
 

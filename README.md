@@ -1,0 +1,57 @@
+# lerwick-span
+
+lerwick-span is one data bit of a die-to-die PHY for chiplets on an organic package, on SKY130 at
+1.8 V. A single-ended switched-current driver on die A pushes ±0.5 mA into a 10 mm package trace,
+and a regulated-cascode (RGC) stage on die B takes that current into a low input resistance that
+also terminates the line. A single-to-differential converter and a limiting amplifier restore a
+differential signal, and two StrongARM slicers sample it at half rate on a forwarded 1 GHz clock
+that runs beside the data in quadrature. The lane runs at 2 Gb/s, with a 1 Gb/s half-speed mode and
+an idle state that keeps its trained codes.
+
+```
+ die A (bench clocks)                  package (bench model)                  die B
+ words -> tx_ser8 -> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_la -> 2x rx_slicer -> rx_deser -> 16 bits
+                                      (2 neighbours)      (RGC, replica, SDC1)           (3 stages)      ^
+ 1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
+```
+
+## Results
+
+RESULTS
+
+## Running it
+
+Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice and `signoff` on the
+path. The first runs the transistor lane at the typical corner and writes its eye plot to
+`doc/eye_tt_025C_1v80.png`, the second runs the tests and the sign-off of every configuration:
+
+```
+make lane
+make check
+```
+
+`make check` is also what CI runs (`.ci/run`, which first installs what the project uses). It runs
+pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every figure against the specification's
+limits in `signoff/lane.limits.toml` (copied unchanged from the locked file). The last line of
+`signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+check that failed stands in `signoff/pending`, each with its reason. That list also names every part
+of the specification that is not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_lane`) hold only instances. |
+| `channel/` | The bench's package model (`chan_section`, `chan_10mm`, `pad_esd`) and its measurement helpers. It is no part of the IP. |
+| `benches/` | The lane bench (`lane.py`), the Rin deck (`rin.sp`) and the eye plot. |
+| `model/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy). |
+| `signoff/` | Configuration, locked limits and the pending list. |
+| `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/`. |
+| `doc/` | Design review, design notes and plots. |
+
+Python packages come from PyPI (`requirements.txt`): numpy, scipy, scikit-rf, matplotlib and
+pytest, installed into `build/venv`.
