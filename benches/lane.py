@@ -17,7 +17,6 @@ from model import compare, energy, eye, prbs, rawfile, timing  # noqa: E402
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
 WORD_S = 4e-9                   # tx_ser8 takes 8 bits every 4 ns
-WORD_CLOCK_S = 8e-9             # rx_deser gives 16 bits every 8 ns
 PATTERN = prbs.prbs7(127)
 NEIGHBOUR_SEEDS = (0x1D, 0x62)  # own PRBS7 phases for the two neighbours
 NEIGHBOUR_CURRENT_A = 0.5e-3

@@ -184,8 +184,9 @@ PRBS errors at the slow corners (open, first attempt)
    filters of ``tx_drv`` about 10 ns), so at ss_125C_1v71 the code came out with the clock edge
    0.35 UI late and errors ran through the compared words. At ss_n40C_1v71 the edge sat 0.09 UI
    late and the errors fell in the first compared word at 24 ns, still inside the settling. The eye
-   at the LA output is open at both corners (0.89 and 0.93 UI at 82 and 64 ns into the runs). The
-   fix is to read both placement windows after 30 ns and to start the comparison later.
+   at the LA output is open at both corners (0.886 and 0.917 UI, 1171 and 693 mV, in the CI run of
+   commit 1b1403a), and the run counted 41 and 2 errors in 272 bits. The fix is to read both
+   placement windows after 30 ns and to start the comparison later.
 
 Lane simulation cost
    The first whole lane took 19 s of CPU a ns at tt_025C_1v80, and ngspice spent about 200 s

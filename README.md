@@ -17,7 +17,34 @@ an idle state that keeps its trained codes.
 
 ## Results
 
-RESULTS
+The first lane is closed at the typical corner: PRBS7 at 2 Gb/s crosses the whole transistor lane
+with no error. Every figure below comes from the schematic (no block is drawn yet) and from one run,
+the CI run of commit 1b1403a (`bash .ci/run` in a clean clone, `signoff run signoff/lane.toml`). The
+full table by corner is in [doc/datasheet.md](doc/datasheet.md), and what is not met or not built
+stands in [signoff/pending](signoff/pending).
+
+| Row | Limit | Result | Corner |
+|---|---|---|---|
+| PRBS7 errors, typical corner (`prbs_typical`) | 0 | 0 in 272 bits | tt_025C_1v80 |
+| PRBS7 errors, every corner (`prbs_corners`) | 0 | 41 and 2 in 272 bits at the slow corners, 0 at ff (pending) | all four |
+| Eye width at the LA output | ≥ 0.55 UI | 0.886 UI (0.935 UI at tt) | ss_125C_1v71 |
+| Eye height at the LA output | ≥ 120 mV | 693 mV (920 mV at tt) | ss_n40C_1v71 |
+| Real part of Rin, DC to 1 GHz, pad excluded | 35 to 65 Ω | 38.9 to 62.3 Ω | all four |
+| Data-path energy | ≤ 36 pJ/bit | 7.18 pJ/bit | tt_025C_1v80 |
+| Forwarded-clock path energy | reported | 8.19 pJ/bit | tt_025C_1v80 |
+
+The transistor lane compares 272 bits, so its zero count proves no low error rate. The PRBS errors
+at the slow corners come from the bench's delay-code placement, which reads the clock phase while the
+clock path is still settling, and the eyes there are open (doc/design_notes.rst). The eye plot at
+typical is [doc/eye_tt_025C_1v80.png](doc/eye_tt_025C_1v80.png), and the channel's loss and
+crosstalk are in [doc/channel_loss.png](doc/channel_loss.png).
+
+A transistor lane is costly. At tt_025C_1v80 the lane bench spent 3293 s of CPU on one ngspice
+thread for 392 simulated bits (a 36 ns placement run and the 160 ns compared run), about 8.4 CPU
+seconds a bit. Much of each run goes to expanding the kit's transistor models, which took 192 s
+for an earlier lane of 2850 devices (the lane now has about 2400). The slowest
+corner, ff_n40C_1v89, took 3846 s. CI runs the four corners in parallel and took 3926 s of wall time
+on 8 cores.
 
 ## Running it
 
