@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import compare, energy, eye, prbs, rawfile, timing  # noqa: E402
+from measure import compare, energy, eye, prbs, rawfile, timing  # noqa: E402
 
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ

@@ -1,1 +1,1 @@
-"""Link model and lane measurements."""
+"""Bit-by-bit link model of one lane, fitted from block simulations at each corner."""

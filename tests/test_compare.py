@@ -1,14 +1,14 @@
 import numpy as np
 import pytest
 
-from model.compare import (
+from measure.compare import (
     Alignment,
     count_errors,
     find_alignment,
     sample_logic,
     slicer_streams,
 )
-from model.prbs import prbs7
+from measure.prbs import prbs7
 
 VDD_V = 1.8
 PERIOD_S = 1e-9

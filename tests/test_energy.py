@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.energy import energy_per_bit_pj
+from measure.energy import energy_per_bit_pj
 
 VDD_V = 1.8
 BIT_RATE_HZ = 2e9

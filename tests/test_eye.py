@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.eye import eye_opening, expected_centre_bits
-from model.prbs import prbs7
+from measure.eye import eye_opening, expected_centre_bits
+from measure.prbs import prbs7
 
 UI_S = 500e-12
 EDGE_S = 60e-12

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.prbs import PRBS7_PERIOD, prbs7
+from measure.prbs import PRBS7_PERIOD, prbs7
 
 
 def test_period_is_127():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.rawfile import read_raw, read_raw_plots
+from measure.rawfile import read_raw, read_raw_plots
 
 CASES = Path(__file__).parent / "cases"
 R_OHM = 1e3

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.timing import clock_phase, sampling_offset_ui
+from measure.timing import clock_phase, sampling_offset_ui
 
 VDD_V = 1.8
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model import compare
+from measure import compare
 
 
 def clock_phase(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s) -> float:
