@@ -3,8 +3,10 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
+RUN := build/signoff/lane.sim
+RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv test signoff check lane rin plots clean
+.PHONY: all venv test signoff check lane model logic deskew offset rin plots datasheet clean
 
 all: check
 
@@ -25,15 +27,33 @@ check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# one bench at one corner while designing
 lane: venv
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
-	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+	$(PYTHON) benches/plot_eye.py $(RUN).lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+model: venv
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+	$(PYTHON) benches/plot_model.py $(RUN).model/spec/model/$(CORNER)
+
+logic: venv
+	signoff sim signoff/lane.toml logic --corner tt_025C_1v80
+
+deskew: venv
+	signoff sim signoff/lane.toml deskew --corner $(CORNER)
+
+offset: venv
+	signoff sim signoff/lane.toml offset --corner $(CORNER) --samples 16
 
 rin: venv
 	signoff sim signoff/lane.toml rin --corner $(CORNER)
 
 plots: venv
 	$(PYTHON) channel/plot_loss.py doc/channel_loss.png
+
+# doc/datasheet.md from the values of the last whole run
+datasheet: venv
+	$(PYTHON) benches/datasheet.py build/signoff/lane/spec/values.csv doc/datasheet.md "$(RUN_NAME)"
 
 clean:
 	rm -rf build/signoff

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Transistor lane at one corner: PRBS7 at 2 Gb/s from die A's serialiser through pads and channel into die B."""
+"""Transistor lane at one corner on trained codes: lane.py model | lane [--interim-codes]."""
 
+import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -12,10 +14,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import compare, energy, eye, prbs, rawfile, timing  # noqa: E402
+from measure import compare, energy, eye, prbs, rawfile, slicer, timing  # noqa: E402
 
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
+CLOCK_PERIOD_S = 2 * UI_S
 WORD_S = 4e-9                   # tx_ser8 takes 8 bits every 4 ns
 PATTERN = prbs.prbs7(127)
 NEIGHBOUR_SEEDS = (0x1D, 0x62)  # own PRBS7 phases for the two neighbours
@@ -24,7 +27,7 @@ EDGE_S = 40e-12                 # ideal edge behind each bench driver
 CODE_RESISTANCE = "1k"          # source impedance of static code bits
 TERMINATION_V = 0.5             # neighbours' far-end and clock trace terminations
 
-PARENTS = ["tx_ser8", "tx_lane", "rx_afe", "rx_la", "rx_dline", "rx_deser", "rx_lane"]
+PARENTS = ["tx_ser8", "tx_lane", "rx_afe", "rx_la", "rx_dline", "rx_core"]
 CHANNEL = ["chan_section", "chan_10mm", "pad_esd"]
 KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 
@@ -33,13 +36,36 @@ KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 SER_DATA_DELAY_S = 0.5e-9
 # forwarded clock: a quarter period behind ck1, so its edges fall mid-bit
 FORWARD_DELAY_S = 0.25e-9
-# rx_deser: d0..d15 are sampled this long after each rising wclk edge
-DESER_SAMPLE_DELAY_S = 0.0
-# short runs that place the delay code, and the compared run
-CODE_RUN_S = 36e-9
-CODE_SWITCH_S = 20e-9
-RUN_S = 160e-9
-SETTLE_S = 24e-9
+
+# rx_dline's code latches power up in no defined state, so the code is loaded once, for
+# two word clocks, as soon as the forwarded clock runs.
+LOAD_RISE_S = 3e-9
+LOAD_FALL_S = 11e-9
+
+# The comparison starts once the slicer clock has settled at every corner (lane.settled_ns
+# reports it), and takes 128 bits from each slicer, two PRBS7 periods in all.
+SETTLE_S = 30e-9
+BITS_PER_SLICER = 128
+RUN_S = SETTLE_S + BITS_PER_SLICER * CLOCK_PERIOD_S + 2e-9
+# Settled means the mean phase of every 16 slicer clock edges stays within 5 ps (1 % of a UI)
+# of its final value, or within three standard errors of that mean where the edges scatter
+# more. Single edges scatter by up to 14 ps rms at ss_n40C_1v71, so they cannot judge it.
+SETTLED_TOLERANCE_S = 5e-12
+SETTLED_WINDOW = 16
+
+# Codes for the idle bench and for cost runs without the model: the old placement's middle
+# code, no trim and the LA gain's reset value. No lane row may be judged on them.
+INTERIM_CODES = {"dly": 64, "trim_a": 0, "trim_b": 0, "la_gain": 2}
+
+# Trap, because at the default tolerances it needs a fifth fewer iterations than gear, and
+# gear puts the slicer clock further from the converged answer (39 ps late against trap's
+# 26 ps, with reltol 1e-4 as the reference, tt_025C_1v80). Bits and eyes agree.
+METHOD = "trap"
+
+# rx_deser's clock pins, counted by the phase in which each latch is transparent, less the
+# two input latches that the bench places for real
+DESER_LATCHES_OPEN_ON_CLK = 18
+DESER_LATCHES_OPEN_ON_CLKB = 19
 
 
 class LaneError(RuntimeError):
@@ -55,6 +81,7 @@ def environment():
 
 
 def kit_cells_text():
+    """The kit's inverters for the bench drivers, their parallel fingers merged with m."""
     library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     text = library.read_text()
     blocks = []
@@ -62,8 +89,27 @@ def kit_cells_text():
         match = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(cell), text, re.S | re.M)
         if not match:
             raise LaneError(f"{cell} not found in {library}")
-        blocks.append(match.group(0))
+        blocks.append(merged_fingers(match.group(0)))
     return "\n\n".join(blocks) + "\n"
+
+
+def merged_fingers(cell_text):
+    """One device line for each set of fingers with the same model, size, gate and channel ends."""
+    lines = cell_text.splitlines()
+    groups = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            raise LaneError(f"unexpected line in a kit cell: {line}")
+        drain, gate, source, body, model = words[1:6]
+        key = (model, gate, body, frozenset((drain, source)), tuple(words[6:]))
+        groups.setdefault(key, []).append(words)
+    merged = [lines[0]]
+    for index, fingers in enumerate(groups.values()):
+        words = fingers[0]
+        merged.append(" ".join([f"X{index}"] + words[1:] + [f"m={len(fingers)}"]))
+    merged.append(lines[-1])
+    return "\n".join(merged)
 
 
 def pwl_bits(bits, period_s, delay_s, vdd, edge_s=EDGE_S):
@@ -89,13 +135,15 @@ def driven(node, source):
             f"X{node}_2 {node}_mid vss vss vbench vbench {node} sky130_fd_sc_hd__inv_4\n")
 
 
-def static_bit(node, value, vdd, later=None):
-    """A code bit behind its source resistance; later = (time, value) steps it once during the run."""
-    if later is None or later[1] == value:
+def static_bit(node, value, vdd, steps=()):
+    """A code bit behind its source resistance; steps = ((time, value), ...) change it during the run."""
+    if not steps:
         source = f"{vdd * value}"
     else:
-        t, new = later
-        source = f"pwl(0 {vdd * value} {t:.4e} {vdd * value} {t + EDGE_S:.4e} {vdd * new})"
+        points = [(0.0, value)]
+        for t, new in steps:
+            points += [(t, points[-1][1]), (t + EDGE_S, new)]
+        source = "pwl(" + " ".join(f"{t:.4e} {vdd * level:.4g}" for t, level in points) + ")"
     return f"V{node} {node}_ideal 0 {source}\nR{node} {node}_ideal {node} {CODE_RESISTANCE}\n"
 
 
@@ -114,24 +162,50 @@ def neighbour_current(node, seed, bits):
 def tx_words(bits_sent):
     """Serial bits in order, grouped as tx_ser8's parallel inputs (d0 is sent first)."""
     serial = prbs.prbs7(bits_sent)
-    words = serial.reshape(-1, 8)
-    return serial, words
+    return serial, serial.reshape(-1, 8)
 
 
-def lane_deck(env, codes, stop_s, saves):
+def delay_code_lines(code, vdd):
+    """The line's code pins, set from the start and taken on one load strobe once the clock runs."""
+    text = "".join(static_bit(f"dly{bit}", (code >> bit) & 1, vdd) for bit in range(8))
+    text += static_bit("load", 0, vdd, ((LOAD_RISE_S, 1), (LOAD_FALL_S, 0)))
+    return text, " ".join(f"dly{bit}" for bit in range(8)) + " load"
+
+
+def deser_load():
+    """rx_deser as the slicers and rx_ckbuf see it.
+
+    The two input latches are real. The other latches on clk and clkb are grouped with m,
+    half of each group holding a one and half a zero, so the clock pins carry their mean
+    gate charge. rx_deser runs on its own supply here and is proven in its own bench.
+    """
+    open_on_clk = DESER_LATCHES_OPEN_ON_CLK
+    open_on_clkb = DESER_LATCHES_OPEN_ON_CLKB
+    return "\n".join([
+        "Xdeser_a qa clk clkb deser_a deser_ab vdd_deser vss cmos_latch",
+        "Xdeser_b qb clkb clk deser_b deser_bb vdd_deser vss cmos_latch",
+        f"Xdeser_clk1 vdd_deser clk clkb deser_c1 deser_c1b vdd_deser vss cmos_latch m={open_on_clk - open_on_clk // 2}",
+        f"Xdeser_clk0 vss clk clkb deser_c0 deser_c0b vdd_deser vss cmos_latch m={open_on_clk // 2}",
+        f"Xdeser_clkb1 vdd_deser clkb clk deser_b1 deser_b1b vdd_deser vss cmos_latch m={open_on_clkb - open_on_clkb // 2}",
+        f"Xdeser_clkb0 vss clkb clk deser_b0 deser_b0b vdd_deser vss cmos_latch m={open_on_clkb // 2}",
+    ])
+
+
+def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
+    """Deck head, bench sources, codes, die A and the package, as lines."""
     vdd = float(env["SIGNOFF_VDD"])
     words_sent = int(np.ceil(stop_s / WORD_S)) + 1
     serial, words = tx_words(words_sent * 8)
-    lines = [f"lerwick-span lane at {env['SIGNOFF_CORNER']}",
+    lines = [f"lerwick-span {title} at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              ".include kit_cells.spice"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     lines += [f".include {ROOT / 'channel' / (name + '.spice')}" for name in CHANNEL]
 
-    # supplies: die A and die B share the data and clock supplies, the bench drivers have their own
-    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vbench vbench 0 {vdd}",
-              "Vss vss 0 0", f"Vterm vterm 0 {TERMINATION_V}"]
+    # supplies
+    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vdeser vdd_deser 0 {vdd}",
+              f"Vbench vbench 0 {vdd}", "Vss vss 0 0", f"Vterm vterm 0 {TERMINATION_V}"]
 
     # serialiser clocks and data
     text = ""
@@ -144,23 +218,21 @@ def lane_deck(env, codes, stop_s, saves):
     text += driven("fckb", pulse_clock(1e-9, FORWARD_DELAY_S, vdd, invert=True))
 
     # codes and enables
-    later = codes.get("dly_later")
-    for bit in range(7):
-        step = None if later is None else (later[0], (later[1] >> bit) & 1)
-        text += static_bit(f"dly{bit}", (codes["dly"] >> bit) & 1, vdd, step)
-    text += static_bit("range", 0, vdd)
-    for slicer in ("a", "b"):
+    code_text, _ = delay_code_lines(codes["dly"], vdd)
+    text += code_text
+    for slicer_name in ("a", "b"):
         for bit in range(6):
-            text += static_bit(f"trim{slicer}{bit}", (codes["trim_" + slicer] >> bit) & 1, vdd)
+            text += static_bit(f"trim{slicer_name}{bit}", (codes["trim_" + slicer_name] >> bit) & 1, vdd)
     text += static_bit("g0", codes["la_gain"] & 1, vdd)
     text += static_bit("g1", (codes["la_gain"] >> 1) & 1, vdd)
-    for name, value in (("tx_en", 1), ("rx_en", 1), ("cal", 0)):
-        text += static_bit(name, value, vdd)
+    enable_steps = enable_steps or {}
+    for name, value in (("tx_en", 1), ("clk_en", 1), ("rx_en", 1), ("cal", 0)):
+        text += static_bit(name, value, vdd, enable_steps.get(name, ()))
     lines.append(text)
 
     # die A
     lines.append("Xtx " + " ".join(f"d{bit}" for bit in range(8)) +
-                 " ck1 ck1b ck2 ck2b ck4 ck4b fck fckb tx_en tx_pad_data tx_pad_clk vdd_data vdd_clk vss tx_lane")
+                 " ck1 ck1b ck2 ck2b ck4 ck4b fck fckb tx_en clk_en tx_pad_data tx_pad_clk vdd_data vdd_clk vss tx_lane")
 
     # package: pads at every trace end, data trace with two driven neighbours, clock trace alone
     bits_neighbour = int(stop_s / UI_S) + 2
@@ -173,24 +245,95 @@ def lane_deck(env, codes, stop_s, saves):
     lines.append("Xclock_channel tx_pad_clk rx_pad_clk quiet1_near quiet1_far quiet2_near quiet2_far vss chan_10mm")
     for node in ("quiet1_near", "quiet1_far", "quiet2_near", "quiet2_far"):
         lines.append(f"R{node} {node} vterm 50")
+    return lines, serial
 
-    # die B
-    lines.append("Xrx rx_pad_data rx_pad_clk " + " ".join(f"dly{bit}" for bit in range(7)) + " range " +
+
+def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=None):
+    """The whole lane; clock_start holds rx_core's nodes that start at given levels."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines, serial = bench_and_die_a(env, "lane", codes, stop_s, enable_steps)
+    _, code_nodes = delay_code_lines(codes["dly"], vdd)
+
+    # die B up to the slicers, loaded by rx_deser
+    lines.append("Xrx rx_pad_data rx_pad_clk " + code_nodes + " " +
                  " ".join(f"trima{bit}" for bit in range(6)) + " " + " ".join(f"trimb{bit}" for bit in range(6)) +
-                 " g0 g1 rx_en cal " + " ".join(f"d{bit}_rx" for bit in range(16)) +
-                 " wclk vdd_data vdd_clk vss rx_lane")
-    for bit in range(16):
-        lines.append(f"Cload_d{bit} d{bit}_rx vss 5f")
-    lines.append("Cload_wclk wclk vss 10f")
+                 " g0 g1 rx_en cal qa qb clk clkb vdd_data vdd_clk vss rx_core")
+    lines.append(deser_load())
 
+    if clock_start:
+        lines.append(".ic " + " ".join(f"v(xrx.{node})={value:.5f}" for node, value in clock_start.items()))
     lines.append(".save " + " ".join(saves))
-    lines.append(".options method=gear")
+    lines.append(f".options method={method} acct")
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n", serial
 
 
-def run_ngspice(deck_text, name, directory):
+def coupling_deck(env, codes, initial=None):
+    """Operating point of die B's clock path up to rx_c2c, the clock held in its state at t = 0."""
+    lines, _ = bench_and_die_a(env, "clock path operating point", codes, 1e-9)
+    lines.append("Xbias vss nbias pbias vref vdd_data vss bias_gen")
+    lines.append("Xclock_afe rx_pad_clk c1p c1n vref nbias pbias vdd_clk vss rx_afe")
+    lines.append("Xclock_sdc2 c1p c1n c2p c2n nbias vdd_clk vdd_clk vss rx_sdc2")
+    lines.append("Xclock_coupling c2p c2n c3p c3n vdd_clk vss rx_acc")
+    lines.append("Xclock_la1 c3p c3n c4p c4n vss vdd_clk vdd_clk vss nbias vdd_clk vss rx_la_stage")
+    lines.append("Xclock_la2 c4p c4n c5p c5n vss vdd_clk vdd_clk vss nbias vdd_clk vss rx_la_stage")
+    lines.append("Xclock_c2c c5p c5n ck ck_b vdd_clk vss rx_c2c")
+    # .ic only holds in a transient's operating point, so that is what the second pass runs
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items()))
+        lines += [".tran 1p 2p", ".end"]
+    else:
+        lines += [".op", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_clock_start(env, codes, directory):
+    """Levels at t = 0 of the clock path's two AC couplings as if the clock had run for long.
+
+    With the clock running, a coupling capacitor holds the mean of its input less the mean
+    of its output, and the input's mean is the midpoint of its two static levels. At t = 0
+    the input still sits at one static level, so the output starts half the static
+    differential away from its own bias (rx_acc's divider, rx_c2c's trip point). The first
+    operating point gives rx_acc's levels, and a second one, with those held, gives the
+    LA output that rx_c2c sees at t = 0.
+    """
+    data, _ = run_ngspice(coupling_deck(env, codes), "coupling_acc", directory, timed=False)
+    half_v = float(data["v(c2p)"][0] - data["v(c2n)"][0]) / 2
+    divider_v = float(data["v(xclock_coupling.vcm)"][0])
+    start = {"c3p": divider_v + half_v, "c3n": divider_v - half_v}
+
+    data, _ = run_ngspice(coupling_deck(env, codes, start), "coupling_c2c", directory, timed=False)
+    half_v = float(data["v(c5p)"][0] - data["v(c5n)"][0]) / 2
+    start["xclock_c2c.gp"] = float(data["v(xclock_c2c.gp)"][0]) + half_v
+    start["xclock_c2c.gn"] = float(data["v(xclock_c2c.gn)"][0]) - half_v
+    return start
+
+
+ACCOUNTING = {
+    "iterations": r"^Transient iterations\s*=\s*(\d+)",
+    "timepoints": r"^Transient timepoints\s*=\s*(\d+)",
+    "rejected": r"^Rejected timepoints\s*=\s*(\d+)",
+    "expansion_s": r"^Subckt and Param expansion time\s*=\s*([\d.]+)",
+    "parsing_s": r"^Netlist parsing time\s*=\s*([\d.]+)",
+    "transient_s": r"^Transient analysis time\s*=\s*([\d.]+)",
+    "total_s": r"^Total elapsed time \(seconds\)\s*=\s*([\d.]+)",
+}
+
+
+def accounting(log_text):
+    """ngspice's own figures for the run (.options acct); a missing one raises."""
+    found = {}
+    for name, pattern in ACCOUNTING.items():
+        match = re.search(pattern, log_text, re.M)
+        if not match:
+            raise LaneError(f"ngspice accounting has no '{name}' line")
+        found[name] = float(match.group(1))
+    return found
+
+
+def run_ngspice(deck_text, name, directory, timed=True):
+    directory = pathlib.Path(directory).resolve()
     deck = directory / f"{name}.sp"
     raw = directory / f"{name}.raw"
     log = directory / f"{name}.log"
@@ -203,108 +346,142 @@ def run_ngspice(deck_text, name, directory):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or not raw.exists() or re.search(r"^\s*Error", text, re.M):
         raise LaneError(f"ngspice failed on {deck.name}, see {log}")
-    return rawfile.read_raw(raw)
+    return rawfile.read_raw(raw), accounting(text) if timed else None
 
 
-def sampling_error_ui(data, vdd, t_start_s, t_stop_s):
-    """Slicer clock edge relative to the eye centre at the LA output, in UI, wrapped to [-0.5, 0.5)."""
+SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
+
+
+def link_model():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link_model as module
+    return module
+
+
+def trained_codes(env, directory):
+    """Lane 0's codes from the model bench's training at this corner, and the model's eye."""
+    model = link_model()
+    (directory / "model").mkdir(exist_ok=True)
+    result = model.run_model(env, directory / "model")
+    lane0 = result["training"]["lanes"][0]
+    codes = {"dly": int(lane0["dly_full"]), "trim_a": int(lane0["trim_a_code"]),
+             "trim_b": int(lane0["trim_b_code"]), "la_gain": int(lane0["la_gain"])}
+    if not 0 <= codes["dly"] < 128 or not 0 <= codes["la_gain"] < 4:
+        raise LaneError(f"trained codes out of range: {codes}")
+    for name in ("trim_a", "trim_b"):
+        if not 0 <= codes[name] < 64:
+            raise LaneError(f"trained codes out of range: {codes}")
+    return codes, result["eye"].width_ui
+
+
+def cpu_seconds():
+    """CPU time of this bench so far, its ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def lane_figures(data, vdd):
+    """Bits, eye, clock settling and energy of a lane run."""
     time_s = data["time"]
+    t_stop = time_s[-1] - 1e-9
+
+    # bits at the slicer outputs
+    a_bits, b_bits = slicer.slicer_bits(time_s, data["v(clk)"], data["v(qa)"], data["v(qb)"], vdd, SETTLE_S)
+    if min(len(a_bits), len(b_bits)) < BITS_PER_SLICER:
+        raise LaneError(f"the run gave {len(a_bits)} and {len(b_bits)} slicer bits, need {BITS_PER_SLICER} each")
+    a_bits, b_bits = a_bits[:BITS_PER_SLICER], b_bits[:BITS_PER_SLICER]
+    alignment = compare.find_alignment(a_bits, b_bits, PATTERN)
+    errors, bits = compare.count_errors(a_bits, b_bits, PATTERN, alignment)
+
+    # eye at the LA output over the compared span, threshold 0
     v_diff = data["v(xrx.lap)"] - data["v(xrx.lan)"]
-    opening = eye.eye_opening(time_s, v_diff, UI_S, t_start_s, t_stop_s)
-    clock = timing.clock_phase(time_s, data["v(xrx.clk)"], vdd, t_start_s, t_stop_s, UI_S)
-    return timing.sampling_offset_ui(clock, opening.centre_s, UI_S), opening
+    opening = eye.eye_opening(time_s, v_diff, UI_S, SETTLE_S, t_stop)
+    centre_bits = eye.expected_centre_bits(time_s, v_diff, UI_S, opening, PATTERN)
+    opening = eye.eye_opening(time_s, v_diff, UI_S, SETTLE_S, t_stop, bits=centre_bits)
+    clock = timing.clock_phase(time_s, data["v(clk)"], vdd, SETTLE_S, t_stop, UI_S)
+
+    # energy from the two supplies, per bit sent
+    return {
+        "alignment": alignment,
+        "errors": errors,
+        "bits": bits,
+        "eye": opening,
+        "v_diff": v_diff,
+        "t_stop": t_stop,
+        "clock_error_ui": timing.sampling_offset_ui(clock, opening.centre_s, UI_S),
+        "settled_s": slicer.clock_settling_s(time_s, data["v(clk)"], vdd, CLOCK_PERIOD_S, SETTLED_TOLERANCE_S,
+                                              window=SETTLED_WINDOW),
+        "energy": energy.energy_per_bit_pj(time_s, -data["i(vdata)"], vdd, BIT_RATE_HZ, SETTLE_S, time_s[-1]),
+        "clock_energy": energy.energy_per_bit_pj(time_s, -data["i(vclock)"], vdd, BIT_RATE_HZ, SETTLE_S, time_s[-1]),
+    }
 
 
-SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(xrx.clk)", "v(wclk)", "i(vdata)", "i(vclock)"] + \
-        [f"v(d{bit}_rx)" for bit in range(16)]
-
-
-def choose_delay_code(env, directory):
-    """Delay code from one short run of the lane.
-
-    The run holds code 0 and then code 32. At code 0 we read where the slicer clock sits against the
-    eye centre, and code 32 gives the step. 32 steps stay below one clock period at every corner, so
-    the clock phase difference is unambiguous.
-    """
+def lane(env, directory, interim):
     vdd = float(env["SIGNOFF_VDD"])
-    codes = {"dly": 0, "dly_later": (CODE_SWITCH_S, 32), "trim_a": 0, "trim_b": 0, "la_gain": 2}
-    deck, _ = lane_deck(env, codes, CODE_RUN_S, SAVES)
-    data = run_ngspice(deck, "delay_code", directory)
-    first = (CODE_SWITCH_S - 12e-9, CODE_SWITCH_S - 1e-9)
-    second = (CODE_SWITCH_S + 6e-9, CODE_RUN_S - 1e-9)
-    error0, _ = sampling_error_ui(data, vdd, *first)
-    phase0 = timing.clock_phase(data["time"], data["v(xrx.clk)"], vdd, *first, 1e-9)
-    phase32 = timing.clock_phase(data["time"], data["v(xrx.clk)"], vdd, *second, 1e-9)
-    step_s = ((phase32 - phase0) % 1.0) * 1e-9 / 32
+    if interim:
+        codes, model_width_ui = dict(INTERIM_CODES), None
+    else:
+        codes, model_width_ui = trained_codes(env, directory)
+    source = "interim" if interim else "lane 0 trained on the model"
+    print(f"codes ({source}): dly {codes['dly']}, trim_a {codes['trim_a']}, trim_b {codes['trim_b']}, "
+          f"la_gain {codes['la_gain']}")
 
-    # shift the edge onto the eye centre, then by whole UIs towards the middle of the range
-    codes_per_ui = UI_S / step_s
-    first_code = ((-error0) % 1.0) * codes_per_ui
-    candidates = [first_code + k * codes_per_ui for k in range(4)]
-    candidates = [c for c in candidates if c <= 127.0]
-    code = int(round(min(candidates, key=lambda c: abs(c - 64))))
-    return code, step_s, error0
+    method = METHOD
+    clock_start = settled_clock_start(env, codes, directory)
+    print("clock path starts settled: " + ", ".join(f"{node} {value:.4f} V" for node, value in clock_start.items()))
+    deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start)
+    data, cost = run_ngspice(deck, "lane", directory)
+    figures = lane_figures(data, vdd)
+    opening = figures["eye"]
+    np.savez_compressed(directory / "la_output.npz", time_s=data["time"], v_diff=figures["v_diff"], ui_s=UI_S,
+                        t_start_s=SETTLE_S, t_stop_s=figures["t_stop"])
+
+    simulated_bits = RUN_S * BIT_RATE_HZ
+    alignment = figures["alignment"]
+    print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}; "
+          f"clock edge {figures['clock_error_ui']:+.3f} UI from the eye centre; slicer clock within "
+          f"{SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({SETTLED_WINDOW} edges) from "
+          f"{figures['settled_s'] * 1e9:.1f} ns")
+    print(f"ngspice ({method}): {cost['iterations']:.0f} iterations, {cost['timepoints']:.0f} timepoints, "
+          f"{cost['rejected']:.0f} rejected; {cost['expansion_s'] + cost['parsing_s']:.0f} s of set-up, "
+          f"{cost['transient_s']:.0f} s of transient, {cost['total_s']:.0f} s in all for "
+          f"{simulated_bits:.0f} simulated bits")
+    print(f"errors = {figures['errors']}")
+    print(f"bits = {figures['bits']}")
+    print(f"eye_width_ui = {opening.width_ui:.4f}")
+    print(f"eye_height_mv = {opening.height_v * 1e3:.2f}")
+    print(f"energy_pj_per_bit = {figures['energy']:.3f}")
+    print(f"clock_energy_pj_per_bit = {figures['clock_energy']:.3f}")
+    if model_width_ui is not None:
+        agreement = abs(model_width_ui - opening.width_ui) / opening.width_ui * 100
+        print(f"model eye width {model_width_ui:.4f} UI at the LA output")
+        print(f"agreement_pct = {agreement:.2f}")
+    print(f"settled_ns = {figures['settled_s'] * 1e9:.2f}")
+    print(f"cpu_s_per_bit = {cost['total_s'] / simulated_bits:.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
 
 
-def received_words(data, vdd):
-    time_s = data["time"]
-    signals = [data[f"v(d{bit}_rx)"] for bit in range(16)]
-    words = compare.sample_logic(time_s, data["v(wclk)"], signals, vdd, edge="rising",
-                                 delay_s=DESER_SAMPLE_DELAY_S)
-    edges = compare.clock_edges_s(time_s, data["v(wclk)"], vdd, edge="rising")
-    keep = (edges + DESER_SAMPLE_DELAY_S >= SETTLE_S) & (edges + DESER_SAMPLE_DELAY_S <= time_s[-1])
-    return words[keep[: len(words)]]
-
-
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--interim-codes", action="store_true",
+                        help="run the lane on the interim codes, for cost runs only")
+    arguments = parser.parse_args(argv)
     env = environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
     (directory / "kit_cells.spice").write_text(kit_cells_text())
-    vdd = float(env["SIGNOFF_VDD"])
-
-    code, step_s, error0 = choose_delay_code(env, directory)
-    codes = {"dly": code, "trim_a": 0, "trim_b": 0, "la_gain": 2}
-    print(f"codes: dly {code} (step {step_s * 1e12:.1f} ps, code 0 sampled {error0:+.2f} UI from the eye centre), "
-          f"trim_a 0, trim_b 0, la_gain 2, range 0")
-
-    deck, serial = lane_deck(env, codes, RUN_S, SAVES)
-    data = run_ngspice(deck, "lane", directory)
-
-    # bits at the deserialiser output
-    words = received_words(data, vdd)
-    a_bits, b_bits = compare.slicer_streams(words)
-    alignment = compare.find_alignment(a_bits, b_bits, PATTERN)
-    errors, bits = compare.count_errors(a_bits, b_bits, PATTERN, alignment)
-
-    # eye at the LA output over the compared span, threshold 0
-    t_stop = data["time"][-1] - 1e-9
-    error_ui, opening = sampling_error_ui(data, vdd, SETTLE_S, t_stop)
-    v_diff = data["v(xrx.lap)"] - data["v(xrx.lan)"]
-    centre_bits = eye.expected_centre_bits(data["time"], v_diff, UI_S, opening, PATTERN)
-    opening = eye.eye_opening(data["time"], v_diff, UI_S, SETTLE_S, t_stop, bits=centre_bits)
-
-    # energy from the two supplies, per bit sent
-    data_energy = energy.energy_per_bit_pj(data["time"], -data["i(vdata)"], vdd, BIT_RATE_HZ, SETTLE_S, RUN_S)
-    clock_energy = energy.energy_per_bit_pj(data["time"], -data["i(vclock)"], vdd, BIT_RATE_HZ, SETTLE_S, RUN_S)
-
-    np.savez_compressed(directory / "la_output.npz", time_s=data["time"], v_diff=v_diff, ui_s=UI_S,
-                        t_start_s=SETTLE_S, t_stop_s=t_stop)
-    print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}, "
-          f"{len(words)} words; clock edge {error_ui:+.3f} UI from the eye centre")
-    print(f"errors = {errors}")
-    print(f"bits = {bits}")
-    print(f"eye_width_ui = {opening.width_ui:.4f}")
-    print(f"eye_height_mv = {opening.height_v * 1e3:.2f}")
-    print(f"energy_pj_per_bit = {data_energy:.3f}")
-    print(f"clock_energy_pj_per_bit = {clock_energy:.3f}")
-    return 0
+    if arguments.bench == "model":
+        return link_model().main()
+    return lane(env, directory, arguments.interim_codes)
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (LaneError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

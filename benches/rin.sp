@@ -1,6 +1,10 @@
 rin: rx_rgc input resistance and input device headroom
 
-.param idc=0
+.param side=0
+
+* die A's largest current, 0.626 mA (edge peak of bench tx_drv at ff_n40C_1v89, schematic),
+* with 4 % of margin
+.param ipeak=0.65m
 
 * supply and bias
 Vsup vdd 0 {vdd}
@@ -12,7 +16,7 @@ XLN vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=150 ad=0.58 as=0.58 pd=4.5
 XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * device under test, pad excluded, rx_sdc1 input as load
-Iin 0 in dc {idc} ac 1
+Iin 0 in dc {side*ipeak} ac 1
 Xdut in out vref nbias pbias vdd 0 rx_rgc
 Cload out 0 5f
 
@@ -35,8 +39,8 @@ let hi = vecmax(rr)
 set lo0 = "$&lo"
 set hi0 = "$&hi"
 
-* +0.5 mA into the receiver
-alterparam idc=0.5m
+* positive peak into the receiver
+alterparam side=1
 reset
 op
 let vds = v(xdut.drain) - v(xdut.x)
@@ -50,8 +54,8 @@ let hi = vecmax(rr)
 set lop = "$&lo"
 set hip = "$&hi"
 
-* -0.5 mA into the receiver
-alterparam idc=-0.5m
+* negative peak
+alterparam side=-1
 reset
 op
 let vds = v(xdut.drain) - v(xdut.x)
@@ -66,8 +70,8 @@ set lon = "$&lo"
 set hin = "$&hi"
 
 * results
-echo "diag: vth $vth0 V, Rin 0 mA $lo0 to $hi0, +0.5 mA $lop to $hip, -0.5 mA $lon to $hin ohm"
-echo "diag: vds - vov at +0.5 mA $mp mV, at -0.5 mA $mn mV"
+echo "diag: vth $vth0 V, Rin at zero $lo0 to $hi0, positive peak $lop to $hip, negative peak $lon to $hin ohm"
+echo "diag: vds - vov at the positive peak $mp mV, at the negative peak $mn mV"
 let rin_min_ohm = $lo0
 let rin_max_ohm = $hi0
 let rin_signal_min_ohm = min($lop, $lon)

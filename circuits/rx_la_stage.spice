@@ -7,17 +7,17 @@ XRN vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.4
 
 * input pair, low Vt for tail headroom at 1.25 V input common mode
 * 9 um gives a gain near 2 with about 15 fF of input a side
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * tail segments, 12 + 6 + 12 units of 25 uA
 * series switches at half the mirror width, about 40 mV drop
-XS0 tail on sink0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT0 sink0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1 tail on0 sink1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2 tail on1 sink2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0 tail on sink0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT0 sink0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1 tail on0 sink1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT1 sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 tail on1 sink2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * on = en and not cal
 * cal only removes the tail and leaves the outputs unshorted, because a short

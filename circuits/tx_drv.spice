@@ -56,26 +56,26 @@ XGS4 gs enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * source half
 * 21 pbias units, not 20, to make up for channel-length modulation at 0.6 V
 * across the mirror.
-XMP psrc plocal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=21 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP psrc plocal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=21 mult=21 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * switches run saturated with the gate at vss, psrc about 1.2 V on either path
-XSP pad gp psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSD vss gd psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP pad gp psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD vss gd psrc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink half
 * 21 nbias units for the same reason. The sink has only about 0.4 V, so the
 * pad switch is wide and runs in triode (70 mV drop at 0.5 mA).
-XMN nsnk nlocal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN pad gn nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN nsnk nlocal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=21 mult=21 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN pad gn nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The sink dummy is driven only up to vhold so that nsnk stays near 0.35 V on
 * the dummy path. A full-swing gate would pull nsnk up to about 1 V and dump
 * that charge into the pad at the next edge.
-XDN vdd gs nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN vdd gs nsnk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vhold replica, two units through a 1/10 copy of XDN over 6.5 kohm
 * It stays on in park (50 uA), because vhold would take more than 20 ns to
 * recover through its reservoir after a wake.
-XRP vhold plocal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRP vhold plocal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN vhold vhold vrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRR vrep vss vss sky130_fd_pr__res_high_po_0p35 l=6.5
 
@@ -86,8 +86,8 @@ XCH vhold vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Each switch gate couples into the pad through its overlap capacitance. A
 * half-size device on the opposite gate, source and drain on the pad, puts back
 * the opposite charge.
-XKP pad gd pad vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKN pad gs pad vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKP pad gd pad vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKN pad gs pad vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 Cwp pad vss 3f

@@ -1,10 +1,10 @@
 Lane design
 ===========
 
-This is the first cut of the lane, closed at tt_025C_1v80. Every figure here comes from schematic
-simulation in ngspice with junction areas and estimated wire loads. Lane and Rin figures come from
-the committed benches ``lane`` and ``rin``. Block figures come from block decks run while the
-blocks were designed, which are not committed yet, so they are first looks and not sign-off.
+This is the lane as it trains itself on the model. Every transistor figure comes from schematic
+simulation in ngspice with junction areas and estimated wire loads, since no block is drawn yet.
+Each figure names its bench, and the table by corner is ``doc/datasheet.md``, generated from a
+whole ``signoff run``.
 
 Signal path
 -----------
@@ -17,22 +17,28 @@ two mirrored 0.5 mA sources between the pad and a dummy, so the line sees ±0.5 
 edges and the sources never switch off. With ``en`` low every switch is off and the pad carries
 less than 10 nA on average.
 
-The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 1 mA
-sink, a booster amplifier (a PMOS pair with poly loads and a 2 mA tail) on its gate, and an lvt
+The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 1.9 mA
+sink, a booster amplifier (a PMOS pair with poly loads and a 1.4 mA tail) on its gate, and an lvt
 cascode above it. The booster alone has a gain of about 4, too little to hold 35 to 65 Ω over
-corners, so about 32 Ω of kit poly sits in series in front of a strong RGC. This is the plan's
-fallback, and it gives 45 to 49 Ω at typical. The drain load is about 440 Ω of poly with a PMOS
-bleed below the cascode. A quarter-size replica with no input gives ``rx_sdc1`` a DC-exact
-reference, so the data path needs no AC coupling and has nothing to settle after idle.
+corners, so about 37 Ω of kit poly sits in series in front of a strong RGC. This is the plan's
+fallback, and it gives 45 to 46 Ω at typical. The input bias is sized for die A's largest current
+(0.65 mA) at die B's slowest bias, ss_n40C_1v71, where it falls to 1.19 mA. The drain load is about
+250 Ω of poly with a small PMOS bleed below the cascode. A quarter-size replica with no input gives
+``rx_sdc1`` a DC-exact reference, so the data path needs no AC coupling and has nothing to settle
+after idle.
 
 ``rx_sdc1`` (gain 1.9) and ``rx_sdc2`` (gain 2.1) turn the single-ended RGC output into a
-differential signal, and three ``rx_la_stage`` limit it to about 1 V peak to peak. Two StrongARM
-slicers with 6-bit trim sample the LA output on opposite edges of the 1 GHz clock, and ``rx_deser``
-takes each slicer 1:8 into 16 bits on a 125 MHz word clock.
+differential signal, and two ``rx_la_stage`` and a last stage, ``rx_la_last``, limit it to about
+1 V peak to peak. The last stage has a larger pair than the others, because its own offset reaches
+the slicers at full gain. Two StrongARM slicers with 6-bit trim sample the LA output on opposite
+edges of the 1 GHz clock, and ``rx_deser`` takes each slicer 1:8 into 16 bits on a 125 MHz word
+clock.
 
 The forwarded clock takes the same front end, then ``rx_acc`` (MIM and xhigh poly, 21 MHz corner)
 removes the converter's offset before two LA stages. ``rx_c2c`` makes a CMOS clock, ``rx_dline``
-delays it by a trained code, and ``rx_ckbuf`` drives the slicers and the deserialiser.
+delays it by a trained code, and ``rx_ckbuf`` drives the slicers and the deserialiser. The clock
+driver on die A has its own enable, ``clk_en``, which stays high in idle, so the receive clocks
+keep running while the data path is parked.
 
 Bias
 ----
@@ -62,8 +68,8 @@ currents from two unit devices:
 
 ``vref`` comes from a supply divider rather than a current into poly, because a level that moves as
 1/(µR) would run from about 0.32 to 0.64 V over the slow corners and squeeze the booster. It starts
-within 1 % of its final current 9.85 µs into a 10 µs supply ramp at every corner (``bias_gen`` with a
-lumped load of 150 NMOS and 60 PMOS units and one ``rx_afe``).
+within 1 % of its final levels 10.1 to 10.2 µs into a 10 µs supply ramp at every corner (bench
+``bias_startup``, ``bias_gen`` with one lane's mirror gates).
 
 Blocks
 ------
@@ -96,10 +102,11 @@ Blocks
    * - ``rx_sdc2``
      - inp inn outp outn nbias en
      - NMOS lvt pair on 24 units, ``en`` = 0 turns the tail off.
-   * - ``rx_la_stage``
+   * - ``rx_la_stage``, ``rx_la_last``
      - inp inn outp outn g0 g1 en cal nbias
      - Tail of 12 + 6·g0 + 12·g1 units (0.5, 0.75, 1.0, 1.25 of nominal, code 10 nominal). The tail
-       is on only while ``en`` = 1 and ``cal`` = 0.
+       is on only while ``en`` = 1 and ``cal`` = 0. ``rx_la_last`` has a regular-Vt pair of twice the
+       area and loads of four times the area.
    * - ``rx_acc``
      - inp inn outp outn
      - 249 fF MIM a side and 29 kΩ to a divider at the LA common mode.
@@ -109,64 +116,147 @@ Blocks
    * - ``rx_c2c``
      - inp inn out outb
      - CML-to-CMOS converter for the clock, AC-coupled inside.
-   * - ``rx_dcell``, ``rx_dcoarse``
-     - in out fine0..fine3 range / in out sel range
-     - Buffer with switched MIM loads on both inner nodes. ``range`` doubles every unit.
-   * - ``rx_dclk``, ``rx_dinv``, ``rx_dramp``, ``rx_dtherm``
-     - in ck ckb / in out / in out / c0..c3 t0..t14
-     - Retiming clock pair, line inverter, RC ramp on the range line, coarse thermometer decoder.
+   * - ``rx_dcell``, ``rx_dfine``
+     - in out sel / in out fine0..fine3
+     - Inverting cell of three inverters with nfet channel loads of eight steps, or of half, one, two
+       and four steps.
+   * - ``rx_dclk``, ``rx_dinv``, ``rx_dstrobe``
+     - in ck ckb / in out / (see netlist)
+     - Retiming clock pair, line inverter, and the gate that opens the code latches for one low
+       phase.
    * - ``rx_ckbuf``
      - in clk clkb
      - Final clock buffers with matched edges.
 
 Parents hold only instances: ``tx_ser8``, ``tx_lane``, ``rx_afe`` (``rx_rgc``, ``rx_rgc_rep``,
-``rx_sdc1``), ``rx_la`` (three stages, only the second takes ``cal``), ``rx_dline``, ``rx_deser`` and
-``rx_lane``.
+``rx_sdc1``), ``rx_la`` (three stages, only the second takes ``cal``), ``rx_dline``, ``rx_deser``,
+``rx_core`` (die B up to the slicers) and ``rx_lane`` (``rx_core`` and ``rx_deser``). Every MOSFET
+with ``m`` carries the same ``mult``, because the kit draws a device's mismatch from ``l*w*mult``.
 
 Calibration
 -----------
 
 During offset calibration ``cal`` turns off the tail of the second LA stage, so both inputs of the
 last stage sit at vdd and the slicers see only the last stage's own mismatch and their own offset.
-The last stage is never shorted, because a short would hide its mismatch from the trim. The trim
-step is 2.4 to 3.2 mV and the range ±86 mV at tt. A 16-seed mismatch run of the slicer alone gave an
-untrimmed sigma of 19.3 mV, so the range is 4.5 sigma at tt and about 3.4 sigma at ss_n40C_1v71.
+The last stage is never shorted, because a short would hide its mismatch from the trim. The bench
+``offset`` runs exactly this path with 16 mismatch samples at every corner and searches the trim as
+the logic does. The trim step follows the slicer pair's overdrive, about 2 mV at the slow corners
+and 3.6 mV at ff_n40C_1v89, so the full scale is smallest at the slow corners (about 57 mV, some
+4 sigma of the combined offset there).
 
 Delay line
 ----------
 
-Fifteen coarse cells of eight units each are filled in thermometer order, and one fine cell carries
-``dly2..0``. ``dly3..6`` and ``range`` pass through flip-flops clocked from the line input, which
-always runs, on its falling edge. The line inverts once in the middle, and odd and even cells fill
-in turn, so the duty-cycle errors of the two halves cancel.
+``rx_dline`` delays the forwarded clock by an 8-bit code, one step a code. 2 Gb/s uses codes 0 to
+127 and 1 Gb/s codes 0 to 255, so each rate gets at least 1.8 UI of range. The line is two equal
+halves. Each half has 15 ``rx_dcell`` of eight steps and one ``rx_dfine`` with loads of half, one,
+two and four steps, so every bit is split evenly between the halves. Within a half, cell k carries
+bit 7 − (trailing zeros of k), which puts a bit 7 cell on every other place, and a carry moves load
+between near neighbours.
 
-.. list-table:: Delay of ``rx_c2c``, ``rx_dline`` and ``rx_ckbuf``, range 0, 1 GHz input
-   :header-rows: 1
+Every cell inverts, ends in an unloaded inverter and switches its load with its own select
+inverter, so its step does not depend on its neighbours. The load is an nfet channel on each of
+the cell's two inner nodes, with its gate on the select. Each half inverts as a whole, so the
+twin cells of the two halves see opposite edges, and the line's rise and fall delays stay equal
+at every code. Three plain inverters in each half flip the edge so that the cells' own rise and
+fall mismatch cannot build up along a half.
 
-   * - Corner
-     - Code 0
-     - Code 127
-     - Range
-     - Mean step
-     - Largest step measured
-   * - tt_025C_1v80
-     - 1637 ps
-     - 3137 ps
-     - 1500 ps
-     - 11.8 ps
-     - 13.4 ps
-   * - ff_n40C_1v89
-     - 905 ps (line)
-     - 1839 ps (line)
-     - 934 ps
-     - 7.35 ps
-     - 11.1 ps
-   * - ss_n40C_1v71
-     - 1492 ps (line)
-     - 3963 ps (line)
-     - 2471 ps
-     - 19.5 ps
-     - 28.5 ps
+The code is taken only on a strobe. ``load`` passes three flops on the line's input clock, and
+``rx_dstrobe`` opens the eight code latches together for the low phase after the synchronised
+rising edge. The logic moves the code one step at a time and changes it only while ``load`` is
+low, so a change moves at most one coarse cell's load between neighbours while pulses are in
+flight.
 
-The ss_n40C_1v71 step misses the 20 ps limit at the coarse boundary 63 to 64, and a ``range``
-toggle at high codes stops the clock for several ns. Both stand open in ``signoff/pending``.
+The bench ``deskew`` drives the line from ``rx_c2c`` (fed like an LA output, 0.5 V swing behind
+550 Ω) and loads it with ``rx_ckbuf`` and 80 fF on each output. It runs two decks.
+
+* The table deck holds the line's own cell instances, read from ``rx_dline.spice``, and drives
+  the eight selects from the bench, so a code can change every 2.4 ns instead of every few ns
+  through the strobe. After each change the delay of every stage is timed on the first rising
+  and falling edges that enter it 0.6 ns after the change, and the line's delay is the sum. Codes
+  0 and 255 are held for 13 ns and checked against whole edges from input to output. Codes that
+  move coarse cells are held for 11 ns and timed at the end, after the disturbed pulses have
+  left. A few codes are timed again at 500 MHz against the 1 GHz table.
+* The events deck holds the whole ``rx_dline`` and moves the code through ``load``. It crosses
+  the largest carry (127 to 128) both ways with a code bus skewed over 1.75 ns across the
+  strobe, crosses 15 to 16 both ways, applies a step as the clock changes from 1 GHz to 500 MHz,
+  and crosses 127 to 128 at 500 MHz. It fails if the latches show any code but the old and the
+  new one.
+
+``min_pulse_ps`` is the shortest high or low pulse at ``clk`` and ``clkb`` over both decks, so it
+covers every one-step change, a full-range move at one step every 2.4 ns, the skewed bus and the
+rate change.
+
+Controller
+----------
+
+``span_ctrl`` (``rtl/``) runs all 16 lanes of a die. One sequencer, ``span_seq``, steps every lane
+through training in lockstep on ``clk``, and each lane keeps its own codes and search state in
+``span_lane``. The receive side of each lane, ``span_rx_lane``, runs on that lane's own ``rx_clk``
+from its deserialiser. It checks slicer A's byte and slicer B's byte of every word as two separate
+PRBS7 streams, because PRBS7 decimated by two is PRBS7 again, so the check does not care which
+slicer took the first bit of a word. A byte with no transition counts as an error, since the
+self-synchronising check would otherwise read a stuck input as clean.
+
+Counts cross from ``rx_clk`` to ``clk`` by request and acknowledge. The sequencer toggles a lane's
+request, and the lane's receive side then counts over exactly 8 words (ones for calibration,
+errored bytes for the delay search) or waits for 64 error-free words in a row (wake). It sets its
+acknowledge equal to the request when done and holds the counts still until the next request, so
+``clk`` reads them without a copy. A request that is not answered within 64 words (512 in wake)
+sends the link to FAIL and flags the lanes that did not answer.
+
+After reset the sequencer waits 8 words, turns on ``clk_en``, ``tx_en`` and ``rx_en``, holds the
+receive logic in reset for 8 words and then waits 256 words for the bias to settle. Offset
+calibration then raises ``cal`` and searches both trims of every lane at once, one bit a step from
+the top. Each step sets the bit, waits 2 words and counts ones over 64 samples a slicer, and keeps
+the bit if more than 32 were ones. A slicer whose last trial sits at +31 with all ones or at -31
+with all zeros sets ``cal_fail``. The delay search then steps through the codes of the current rate
+(0 to 127 at 2 Gb/s, 0 to 255 at 1 Gb/s). At each code it waits for every lane's applied code, waits
+2 words and counts errored bytes over 8 words. A lane tracks its longest error-free run with errors
+on both sides and its longest run of all, and at the end takes the centre of the first, or of the
+second if the first is missing or less than half as long. The centre of a run of n codes starting at
+s is s + (n - 1) / 2, rounded down. A lane with no error-free code sets ``train_fail``.
+
+The applied code ``dly_code`` never jumps. It moves one step toward its target, ``dly_load`` is high
+in the next word, and the word after that is quiet, so a step takes three word clocks and the code is
+steady for a word on either side of the strobe. Each lane keeps a code and a valid bit for each rate,
+and the trims are shared. A change to 1 Gb/s sets ``half_rate`` at once and the codes walk after it.
+A change to 2 Gb/s first walks every code to its full-rate value, so full rate never applies a code
+above 127. Either way the receive logic of every lane is held in reset for 8 words while the clocks
+change, released through a 4-stage synchroniser on its own ``rx_clk``. Lanes with no valid code
+for the new rate are then swept at that rate alone, and the others keep their codes.
+
+A retrain (bit 2 of CONTROL) from ACTIVE or FAIL clears the status and valid bits of every lane and
+starts again from offset calibration. FAIL is left only that way.
+
+Idle turns off ``tx_en`` and ``rx_en``, keeps ``clk_en`` on and freezes every code, and register
+writes to codes are ignored until wake. Wake turns both enables back on and asks every lane that has
+not failed for 64 error-free words in a row. Each lane's wake time is the number of word clocks from
+the start of wake to the first word of that window. It is taken on ``clk`` when the acknowledge
+arrives, less the 64 window words and less the 3 words that the receive data register and the
+acknowledge synchroniser add at least, so it still errs high, by one or two words.
+
+After a controller reset the delay line still holds its last code, so the sequencer strobes
+``dly_load`` once at the end of the settling wait, when the forwarded clock runs. The line then takes
+code 0 before the first sweep.
+
+Link model
+----------
+
+The model (``model/``) computes one lane bit by bit. Its channel responses come from the 6-port
+S-matrix of the padded trace, closed with the real ends: the driver's capacitance at the transmit
+end (a current source, which reflects almost fully), the RGC's Rin(f) at the receive end, and the
+neighbours' 10 kΩ sources and 50 Ω far ends. The receive chain is the small-signal step response
+from the RGC input current to the LA output followed by the LA's static transfer. The slicer adds
+its offset, the trim times its fitted step, 1 mV rms of noise and 5 ps rms of random jitter, and
+samples at the clock delay that the fitted delay table gives for the applied code plus the lane's
+skew. After ``rx_en`` or ``tx_en`` rises a lane returns random words for the settling time of a
+transistor wake run of ``bias_gen`` with 16 lanes of load.
+
+The bench ``model`` fits these parameters at each corner from block decks through the corner's
+netlist, then trains 16 model lanes in Icarus through ``span_ctrl`` at both rates, idles and wakes
+them at both rates, and estimates the timing margin at 1e-12 from a statistical bathtub. Lane 0
+carries the transistor slicer's own offset at that corner, and its trained codes go to the
+transistor lane. The bench ``lane`` runs the same model part and then the transistor deck, compares
+the slicers' bits with PRBS7 from 30 ns on, and measures the eye at the LA output with the same
+code as the model's waveform.

@@ -54,7 +54,8 @@ Headroom 120 mV at ss_125C_1v71
 
 Rin window needed the fallback
    The pair booster's headroom limits its gain to about 4, too little to hold 35 to 65 Ω alone. Four
-   kit poly resistors of about 128 Ω in parallel (about 32 Ω) sit in front of a strong RGC. The kit
+   kit poly resistors in parallel sit in front of a strong RGC, about 146 Ω each and 37 Ω in all at
+   tt_025C_1v80 since the bias was raised for the far die's current (about 32 Ω before). The kit
    resistors ignore ``m``, so they are separate instances.
 
 ``pd`` pulled ``vref`` to vdd
@@ -62,6 +63,25 @@ Rin window needed the fallback
 
 SDC1 gain 3.2
    The input pair shrank from 8 µm to 3 µm for a gain of 1.9.
+
+Cascode turned off when the far die drove harder
+   The bleed took a fixed 30 % of the input bias, and at ss_n40C_1v71 the bias falls to 0.63 of
+   typical while die A's current does not. At +0.65 mA the cascode carried nothing at ss_n40C_1v71
+   (Rin 15 kΩ, ``out`` at vdd) and 13 µA at tt. The input bias went to 80 units (1.9 mA at tt,
+   1.19 mA at ss_n40C_1v71) and the bleed to 8 units, so the input device keeps 0.55 mA at that peak.
+   RD fell to 250 Ω so the larger DC current leaves about the same drop, the cascode grew from 16 to
+   40 fingers to hold 186 mV of headroom at the negative peak at ss_125C_1v71, and the series poly
+   grew to 37 Ω at tt to keep ff_n40C_1v89 above 35 Ω. Rin now stays within 37.1 to 63.4 Ω at ±0.65 mA.
+
+Larger booster tail cost headroom
+   A 100-unit tail lowered the high end of Rin by only 1 Ω and cut the headroom at ss_125C_1v71 to
+   87 mV, because the booster output and with it the gate of the input device rose. A 64-unit tail
+   let Rin reach 67 Ω near 1 GHz at ss_n40C_1v71. The tail stays at 80 units.
+
+Replica drain load missed 4x by its heads
+   A single resistor of four times the length left 14 mV between the RGC output and the replica's
+   at ss_125C_1v71, 10 % of the signal there. The replica load is now four copies of the main one in
+   series, and the difference is below 0.2 mV at every corner.
 
 Receive amplifiers
 ------------------
@@ -137,64 +157,309 @@ Word load missed its edge
    last divider, the divide-by-8 output is retimed as the word load, and ``db`` is caught by a latch
    first.
 
+Offset bench
+------------
+
+Slow decisions misread
+   Reading q 250 ps after the clock edge took decisions on inputs of a few mV as the old state,
+   because at ss_n40C_1v71 they reach q later than that, and the successive approximation then
+   ran to the wrong side. The bench reads q 450 ps after the edge and counts the decisions that are
+   still between the rails then.
+
+Trim decoder settles slowly
+   A new trim code takes up to 400 ps to reach the trim units at ss_n40C_1v71, because the NAND of
+   the top bit pulls up a four-times inverter through a 0.42 µm device. After a change from +31 to -31 the next
+   decision went the wrong way with the input 70 mV from the new threshold. The bench drops the
+   decision after every trim change. In the lane the trim changes only between search steps, 64
+   decisions apart, so it costs nothing there.
+
+Trim range short of the combined offset
+   The untrimmed sigma through the last LA stage is 29 to 31 mV, of which the stage itself gives
+   21 to 24 mV at its output, and the trim's smaller side is 61 mV at ss_n40C_1v71 and 83 mV at
+   tt_025C_1v80. The step follows the input pair's overdrive, 3.9 mV at ff_n40C_1v89 against
+   2.1 mV at the slow corners, so the range cannot grow at the slow corners without breaking the
+   4 mV step at ff_n40C_1v89. Attempts:
+
+   1. Fixed load of 8 units in place of 16 (nominal, no mismatch): full scale 79 mV at
+      ss_n40C_1v71, but an average step of 4.3 mV and a step of 5.6 mV (30 to 31) at
+      ff_n40C_1v89. Not taken.
+   2. Last-stage input pair at l = 0.3 µm (twice the area, half the W/L): output offset sigma of
+      the stage 12.6 mV in place of 23.5 mV at ss_n40C_1v71, gain 1.2 to 1.9 in place of 1.6 to
+      2.4 (16 samples, operating point and small signal only). With the
+      slicer's own 17 mV the combined sigma would be about 21 mV, still 2.9 sigma for a 61 mV
+      range. Not taken, because it changes every LA stage and the clock path and needs the lane
+      runs.
+
+   What is left is a trim whose step varies less over the corners together with a smaller offset
+   in the last stage.
+
+Mismatch of devices with m
+   The kit draws a MOSFET's Vt mismatch from l*w*mult, and ``mult`` is a parameter of the kit's
+   subcircuit that defaults to 1. A netlist line with ``m=3`` alone is simulated with the mismatch
+   of one finger, sqrt(3) too large. rx_slicer and rx_la_last write ``mult=N`` beside every
+   ``m=N``, as the kit's own schematic symbols do. Other blocks still carry the pessimism.
+
+Offset of the last LA stage and of the slicer
+   The trim could not cover 4 sigma of the offset with a step below 4 mV (attempts 1 and 2
+   above). The third attempt made the offset smaller instead. The last data stage is now its own
+   block, rx_la_last, with a regular-Vt pair at twice the area of rx_la_stage's and loads of the
+   same resistance on four times the area. Its output offset sigma fell from 20.8 mV to 9.9 mV at
+   ss_n40C_1v71. The slicer's input pair went from l = 0.15 to l = 0.3, because nfet_01v8 at the
+   minimum length matches no better than the low-Vt device, and the fixed load went from 16 to 26
+   units to hold the step at 3.65 mV at ff_n40C_1v89. The combined sigma is now 12 to 13.6 mV at
+   the slow corners and the worst trimmed offset 3.1 mV. The step still follows the input pair's
+   overdrive (2.0 mV at the slow corners), so the range at ss_n40C_1v71 is 57 mV, 4.1 sigma.
+   The price is a slicer about 50 ps slower at ss_125C_1v71 and twice the load on the middle LA
+   stage (chain bandwidth 4.2 GHz in place of 6.6 GHz at ss_n40C_1v71).
+
+Slow decisions at the full-scale search
+   With the slower slicer, decisions on inputs of a few mV are often still between the rails at
+   the 450 ps read at ss_125C_1v71, and one sample read a full scale of 31 mV. Read 520 ps after
+   the edge it gave 63 mV. The read stays at 450 ps for now, because a later read moves slicer A's
+   input change into slicer B's evaluation.
+
 Clock path
 ----------
 
-Rise and fall delays of a loaded cell differed by 4.6 ps
-   NMOS switches on the top plate let the capacitor follow the node only up to vdd − Vt. The switch
-   moved to the bottom plate, next to vss.
-
-Range-0 step 37 % too large
-   With the range switch nearest vss, the channel of the on bit switch coupled in the idle range
-   capacitor. The range switch now sits next to its capacitor, and the range capacitor is sized so
-   that the range step is exactly twice the normal one.
-
 Duty error built up along 16 buffers
-   Second-order P/N mismatch gave 1.4 to 2.3 ps a cell at ss_125C_1v71. The line inverts once in the
-   middle, and odd and even cells fill in turn.
+   Second-order P/N mismatch gave 1.4 to 2.3 ps a cell at ss_125C_1v71 in the first line. The line
+   inverted once in the middle, and odd and even cells filled in turn.
 
 Retiming could deadlock
    With the code flops clocked from the line output, a power-up state could hold the line with no
-   clock. The flops are now clocked from the line input, which always runs.
+   clock. The flops are clocked from the line input, which always runs.
 
-Step 28.5 ps at ss_n40C_1v71 (open)
-   The step of a capacitor-loaded inverter moves 2.5 to 2.7 times from ss_n40C_1v71 to ff_n40C_1v89,
-   ±11.5 % of it from the MIM, against the 1.5 to 2 times the plan assumed, and the range at
-   ff_n40C_1v89 is 934 ps, just above 900 ps. A series poly resistor in the driver did not help in a
-   cell test. Cells whose step varies less over corners (bias-starved) are the next attempt.
+Step moved 2.5 times over corners
+   A MIM load behind an NMOS switch gives a step that moves 2.5 to 2.7 times from ff_n40C_1v89
+   to ss_n40C_1v71, and ±11.5 % of it comes from the MIM corner, so no sizing held 20 ps at the
+   slow corner with 900 ps of range at the fast one (28.5 ps at the coarse boundary at
+   ss_n40C_1v71). The load is now an nfet channel with drain and source on the node and its gate
+   on the select. It is only there below vdd − Vt, so it shrinks as the threshold rises, and in a
+   cell test the step moved 1.56 to 1.7 times.
 
-Range toggle stops the clock (open)
-   Switching every cell load at once squeezes the pulses in flight, and a ramped range line holds the
-   switches half on, so at high codes the line passes no 1 GHz clock for several ns. Gating the line
-   input low for a few periods while ``range`` changes is the proposed fix.
+Range bit doubled every step
+   At 1 Gb/s the ``range`` bit doubled each step (36.8 ps at ss_n40C_1v71), and toggling it at
+   high codes stopped the clock. The code is now 8 bits with no range bit, and 1 Gb/s simply uses
+   codes 128 to 255 as well.
 
-Delay line too costly to simulate
-   The first line had 1022 devices, 704 of them in 16 copies of ``rx_dcell``, whose coarse copies
-   carried four fine banks tied to one select. Each coarse cell is now ``rx_dcoarse``, one merged
-   bank a node, with the same capacitance and switch width. The delay table at tt_025C_1v80 is
-   unchanged to 0.1 ps, and the line has 572 devices.
+Code bits captured one by one
+   Each bit had its own flop on the line's clock, so a code bus that changed across an edge was
+   applied split (63 to 64 gave 0 or 127 for one period). ``load`` now passes three flops on the
+   line's input clock, and ``rx_dstrobe`` opens all eight code latches together for the low
+   phase after the synchronised edge. The events run moves a skewed bus across the strobe and
+   fails on any code other than the old and the new one.
+
+Line 4.1 ns long at code 0
+   Wide short loads (w = 7.2, l = 0.5 µm) carried as much junction and overlap capacitance as
+   the inverters, and the line took 4.1 ns at code 0 at tt_025C_1v80. The same gate area at
+   l = 1 µm halves the junctions.
+
+Delay depended on the previous pulse
+   The loads kick the select node on every clock edge, and a small local select inverter (P 1,
+   N 0.5 µm) let it ring for several hundred ps. A stage's delay then moved by about 4 ps per
+   100 ps of pulse width, and a new code took 0.5 ns to settle. The local inverter is now P 3,
+   N 1.5 µm.
+
+Rise and fall delays drifted apart
+   The channel load slows a rising node more than a falling one. Summed along the line this gave
+   up to 57 ps between the rise and fall delays at tt_025C_1v80. The line is now two equal
+   halves, and each half inverts as a whole, so every cell of the second half sees the opposite
+   edge of its twin and the two delays stay equal at every code.
+
+Steps grew next to loaded cells
+   A loaded cell slowed its neighbour's input, so a cell's step grew 14 to 20 % when the cells
+   around it were loaded. With bit 7 set, the coarse cells were worth 9 % more than the fine
+   cell, and every carry into bit 4 stepped about 21 ps at tt_025C_1v80. Each cell now ends in
+   an unloaded inverter, and the growth fell to 0.3 %.
+
+Cell rise and fall mismatch squeezed the pulses
+   The three-inverter cell differs by up to 25 ps between a rising and a falling input at
+   ss_125C_1v71 (up to 43 ps before the load was split 70 to 30 between its two nodes). With
+   the bit 7 cells on every other place, all of them saw the same edge, and at ss_n40C_1v71 a
+   carry from 127 to 128 swallowed a clock pulse inside the line. Three unloaded inverters in
+   each half flip the edge so that no bit gathers more than two cells' mismatch.
+
+Ends of the halves were not alike
+   The last fine cell drove ``rx_ckbuf`` and the first coarse cell was driven by ``rx_c2c``, so
+   the halves were not quite twins, and at ss_n40C_1v71 the rise and fall steps of one code
+   parted by up to 8 ps (20.5 ps on the falling edge from 127 to 128). The line now enters and
+   leaves through two plain inverters, and every load was cut by 7 % for margin on the step.
+
+Fine bits worth more than their weight
+   The small fine loads were worth 6 to 18 % more than their area said at tt_025C_1v80. Their
+   areas are trimmed so that bits 0 to 3 are within 4 % of their weight in coarse steps.
+
+Delays scattered with a 20 ps time step
+   With a 20 ps maximum step, single delays through the line scattered by about 2 ps, as much
+   as a tenth of the step limit. The table runs with 10 ps, which brought the scatter to 0.2 ps.
+
+Carries disturbed the table
+   A change that moves coarse cells lengthens or shortens the pulses in flight by up to 120 ps,
+   and the stages they pass then run a few ps off. Measured 0.6 ns after the change, a step
+   into a multiple of 16 read up to 6 ps low at ss_125C_1v71 and the next one as much high.
+   Those codes are now held for 11 ns and measured at the end.
+
+Slicer clock duty error under mismatch (open)
+   In a 16-sample mismatch run of the clock path from the pad (bench ``clock_duty``, code 64)
+   the high time of the slicer clocks missed the 25 ps budget at both slow corners, 74.9 ps at
+   ss_125C_1v71 and 97.2 ps at ss_n40C_1v71, in a run made before ``mult`` was written beside
+   ``m``. The largest part is random rise and fall imbalance in the stages of ``rx_dline`` (sigma
+   20.5 and 24.4 ps from its input to its output), which the inversion between the halves does
+   not cancel. At ss_n40C_1v71 the two clock LA stages after ``rx_acc`` add their own untrimmed
+   offset (sigma 22 ps at the output of ``rx_c2c``), and ``rx_ckbuf`` makes ``clkb`` up to 19 ps
+   longer than the complement of its input even without mismatch.
+
+AC couplings kicked by the first clock cycle
+   A clock bench that starts from its operating point with a full first half-cycle leaves a charge
+   error on ``rx_acc`` (7.7 mV, decaying with its 7.7 ns time constant) and on the input coupling
+   of ``rx_c2c``, and the duty cycle then drifts for over 20 ns. Starting the clock at its mean
+   with a first high segment a quarter period long keeps the running mean at zero, and the duty
+   cycle is within about 1 ps of its settled value by 8 ns.
+
+Delay line start-up
+   From its undefined power-up state ``rx_dline`` kept changing its delay for about 5 ns after the
+   ``load`` strobe, and its output period ran between 0.66 and 0.88 ns meanwhile (tt_025C_1v80).
+   Its high time kept moving after the period had settled, by up to 117 ps between 8 and 16 ns in
+   one mismatch sample at ss_125C_1v71. The clock benches start the code latches at their code by
+   ``.ic``, still give the strobe, and measure from 16 ns.
 
 Lane bench
 ----------
 
-PRBS errors at the slow corners (open, first attempt)
-   The lane bench places the delay code from a 36 ns run that holds code 0 for 20 ns and code 32
-   after it, and reads the clock phase against the eye centre from 8 ns on. At the slow corners the
-   clock path is still settling then (``rx_acc`` has a time constant of about 8 ns, and the bias
-   filters of ``tx_drv`` about 10 ns), so at ss_125C_1v71 the code came out with the clock edge
-   0.35 UI late and errors ran through the compared words. At ss_n40C_1v71 the edge sat 0.09 UI
-   late and the errors fell in the first compared word at 24 ns, still inside the settling. The eye
-   at the LA output is open at both corners (0.886 and 0.917 UI, 1171 and 693 mV, in the CI run of
-   commit 1b1403a), and the run counted 41 and 2 errors in 272 bits. The fix is to read both
-   placement windows after 30 ns and to start the comparison later.
+PRBS errors at the slow corners (fixed)
+   The lane bench placed the delay code from a 36 ns run while the clock path was still settling.
+   The placement run is gone, and the lane now runs on lane 0's codes as the logic trained them
+   on the model at the same corner (``trim_a``, ``trim_b``, ``dly`` at full rate, ``la_gain``).
+   The clock path settled slowly because of its two AC couplings, ``rx_acc`` and the input of
+   ``rx_c2c`` (245 kohm on 53 fF), which start from the static clock level at the operating
+   point. Both now start at the levels they hold once the clock has run, half the static
+   differential either side of the divider level or trip point, taken from two operating points
+   of the clock path alone. The slicer clock then settles within 17 ns at tt_025C_1v80,
+   ss_125C_1v71 and ss_n40C_1v71 and within 25 ns at ff_n40C_1v89, against 30 ns at tt without
+   the initial conditions, so the comparison starts at 30 ns. With these codes the lane counts no
+   error in 256 bits at any corner.
 
-Lane simulation cost
-   The first whole lane took 19 s of CPU a ns at tt_025C_1v80, and ngspice spent about 200 s
-   expanding its 2850 kit devices, because every instance of a kit transistor carries its own copy
-   of the binned models, which grows worse than linearly with the device count. The maximum time
-   step was the print step of 2 ps, so the run also took about four times the timepoints that the
-   edges need. The maximum step is now 25 ps, the delay line lost 450 devices to ``rx_dcoarse``,
-   and the two placement runs became one run that steps the code once.
+Lane simulation cost (fixed)
+   The lane cost 8.4 CPU s a bit and 55 to 64 CPU minutes a corner, because ngspice's set-up
+   grows with the square of the kit device count and the run carried a placement run. The bits
+   are now compared at the slicer outputs, where ``rx_deser``'s input latches take them, and
+   ``rx_deser`` has its own bench at every corner. In the lane it is replaced by its two input
+   latches and its clock pins (the other 37 latches on ``clk`` and ``clkb`` as four instances with
+   ``m``, half of each group holding a one), on a supply of its own, so the energy rows keep their
+   meaning. The bench inverters' parallel fingers are merged with ``m``, the clock path starts
+   settled and the transient uses ``method=trap``. A lane run now takes 570 to 860 s of ngspice
+   for 160 ns (1.8 to 2.7 s a bit) and 13 to 18 CPU minutes with the model bench that it runs
+   first.
+
+Numerical delay error of the clock path
+   At ngspice's default tolerances the slicer clock comes out late by tens of ps, almost all of it
+   in ``rx_c2c``, ``rx_dline`` and ``rx_ckbuf``. Against reltol 1e-4, gear puts it 39 ps late and
+   trap 26 ps late at tt_025C_1v80, while the clock path's LA output agrees within 4 ps. Trap is
+   also a fifth cheaper, and the lane's bits, eye and energy agree under both methods, so the lane
+   uses trap. Delay tables taken at the default tolerance carry the same kind of error, which is
+   part of why the trained code samples up to 0.16 UI early of the transistor eye centre.
+
+Forwarded clock stopped in idle (fixed)
+   The clock driver shared ``tx_en`` with the data driver, so idle stopped the forwarded clock and
+   ``rx_c2c`` idled at its trip point. ``tx_lane`` now has a ``clk_en`` port for the clock driver,
+   held high in idle. In a lane run at ss_n40C_1v71 with ``tx_en`` and ``rx_en`` low for 20 ns, all
+   20 clock periods reach ``clk`` and ``clkb``. The clock phase still steps by about +115 ps some
+   6 ns into idle and -70 ps some 7 ns after wake, and settles within about 10 ns each time.
+
+Deserialiser bench timing
+   The first ``rx_deser`` bench put the slicers' data edges 0.4 ns after the bench clock, and at
+   ss_n40C_1v71, where ``rx_ckbuf`` takes 254 ps, the slicers sampled on the data edge and left an
+   output undecided. The bench now measures ``rx_ckbuf``'s delay first and places the data edges
+   half a UI from the sampling edges, and checks the words against the bits the slicers gave.
+
+Deserialiser input timing at ss_125C_1v71 (open, first attempt)
+   The ``rx_deser`` bench counted 11 wrong bits in 96 at ss_125C_1v71, all in slicer A's byte,
+   while the slicers' own bits were right. The other three corners count none. Slicer A's output
+   reaches the input latch at least 138 ps before it closes (119 ps in the lane, 253 ps at tt), so
+   the word register's load against the A register's shift on the falling edge of ``clk`` is the
+   first suspect. The lane's comparison at the slicer outputs cannot see this, so the ``deser``
+   bench runs at every corner.
+
+Controller
+----------
+
+Full rate was handed a half-rate code
+   The first rate change walked every code to the new rate's value and then switched
+   ``half_rate``. On the way to 1 Gb/s the walk passed code 127 while the lane still ran at full
+   rate, and the model lane refused code 128. The code now walks after the change to 1 Gb/s and
+   before the change to 2 Gb/s, so full rate never applies a code above 127.
+
+A reset leaves the line on its old code
+   The delay line keeps its code through a controller reset, while ``dly_code`` restarts at 0. We
+   saw it when a reset in the middle of a 1 Gb/s sweep left the line at code 130 with the link
+   back at 2 Gb/s, and the model lane refused that code. The sequencer strobes ``dly_load`` once at
+   the end of the settling wait after reset, when the forwarded clock runs, so the line takes
+   code 0 before anything is measured. The bench gives a lane garbage while its line holds a code
+   left from the other rate, and fails only if the controller itself loads a code out of range.
+
+A clean code inside a noisy crossing won the search
+   With a line of 1.8 UI and an eye of 0.93 UI, no full eye fits between errors, and the search
+   must fall back to the longest run. A direct sweep of the same lane showed one clean code inside
+   a crossing (``xx.xx``), which has errors on both sides and so beat two runs of 57 and 66 codes.
+   A run with errors on both sides now counts only if it is at least half as long as the longest
+   run of all. A whole eye is never shorter than a half eye at an end of the range, so the split
+   eye of review R5 is still centred on its whole eye.
+
+Link model
+----------
+
+Pulse from a matched S21
+   The first plan built the model's pulse from a matched S21, which misses the echo of the receive
+   end's mismatch off the current-source driver and the near-end crosstalk reflected to the
+   receiver. The model now takes the 6-port S-matrix of the padded channel from ngspice, closes it
+   with the driver's capacitance, the RGC's Rin(f) from an AC run, and the neighbours' 10 kΩ and
+   50 Ω ends, and solves for the current into the RGC. Against an ngspice transient of the same
+   channel and ends into ``rx_afe`` the receive current differs by at most 2.4 % of the pulse
+   peak at tt_025C_1v80 and 2.7 % over the corners.
+
+Delay table too costly code by code
+   A transient of ``rx_dline`` costs 1.5 to 4 CPU s a ns, so the model bench does not step the
+   code through one run. Its table comes from the whole line at codes 0 and 255 and from one
+   switched cell and each fine select in a chain of real cells, scaled together to meet the whole
+   line at 255 (scale about 1.2). The clock decks run at reltol 1e-4, because at the default the
+   clock edge came out 26 to 39 ps late.
+
+Wake kicked the bias line
+   The tails' mirror drains sit at 0 V in idle and jump at wake, which kicks ``nbias`` about
+   40 mV up through their Cgd, and ``bias_gen`` takes close to a microsecond to pull it back. A
+   transistor run of both dies' ``bias_gen`` with one lane's blocks and fifteen more lumped gives
+   423 ns at tt_025C_1v80 and 490 ns at ss_n40C_1v71 for the LA output and the driver current to
+   come within 10 % of their final values. The model counts that whole time as lost words, and at
+   ss_n40C_1v71 the logic then counts 64 word clocks against the limit of 64. Holding the tail
+   mirror drains near their working level in idle is the fix still to be made. ngspice's ``m``
+   does not reach the kit resistors inside a subcircuit, so the other lanes are lumped as kit
+   devices of their own.
+
+Wake count of a failed link read as met
+   With every lane failed in calibration, the training entry still returned a wake count of 0,
+   because the controller counts no wake for a failed lane and its register reads 0. The worst
+   wake is now taken over the lanes that trained, and a link with none, or one that does not come
+   back, reports the 600-word time-out.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at five corners that the specification's
+ranges allow besides the locked four: ff at 125 °C and 1.71 V with low and with high passives, ss at
+125 °C and at −40 °C with low passives, and ff_n40C_1v89 with high passives. Slow and cold is the
+locked ss_n40C_1v71 itself. The runs used ``bias_startup``, ``rin``, ``tx_drv``, ``sdc1``, ``sdc2``,
+``la_stage``, ``acc``, ``c2c``, ``ckbuf``, ``clock_duty`` without mismatch, ``deser`` at two of them
+and ``offset`` at three. The delay-line table, the lane and ``tx_ser8`` were not run there.
+
+Far die's current beyond the RGC's design current (open)
+   Low poly raises every constant-gm current as 1/(µR²), and die A's peak reaches 0.865 mA at
+   ss 125 °C 1.71 V with low passives (0.835 mA at ff 125 °C 1.71 V), against the 0.65 mA that
+   the RGC rows take. At its own crossed corners the RGC misses by a little: headroom 132.7 mV at
+   ss 125 °C with low passives (row 150 mV), and Rin 65.05 Ω at the signal peak at ff_n40C_1v89 with
+   high passives. Everything else works there: bias_gen starts, the LA swing stays 0.74 to 1.32 V,
+   and the clock duty without mismatch stays within 5.6 to 15.8 ps. The case stands in
+   ``signoff/pending`` as ``crossed_corners_rgc``. Sizing the RGC for 0.9 mA, or a TX current
+   referred to a reference that does not follow the poly, are the fixes to weigh.
 
 Measurement code
 ----------------

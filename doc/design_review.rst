@@ -26,8 +26,8 @@ First review
      - The booster of ``rx_rgc`` is a differential pair with its tail from the constant-gm bias and
        kit poly loads, comparing ``in`` with ``vref``. The fallback is a poly series resistor in front
        of a strong RGC.
-     - Locked rows ``rin_low`` and ``rin_high`` at every corner (bench ``rin``). Rin at ±0.5 mA of DC
-       input at both slow corners is not built yet.
+     - Locked rows ``rin_low`` and ``rin_high`` at every corner (bench ``rin``), and project rows
+       ``rin_signal_low`` and ``rin_signal_high`` at ±0.65 mA of DC input at every corner.
    * - R2
      - The input device leaves saturation at the signal peak. The headroom sum left out RD, and with
        2 mA of bias and 250 Ω the drain fell 0.2 to 0.4 V into triode at ss_125C_1v71.
@@ -35,28 +35,31 @@ First review
      - ±0.5 mA of TX current on 1 mA of RGC bias, a PMOS bleed that takes part of the DC from RD, and
        headroom budgeted at the peak at both slow corners.
      - Project row ``rgc_headroom`` (bench ``rin``, figure ``headroom_mv``, at least 150 mV at
-       ss_125C_1v71 and ss_n40C_1v71).
+       ±0.65 mA at every corner).
    * - R3
      - The receive words had no clock. 8 bits at 250 MHz met RTL on the 125 MHz word clock, so every
        other byte was dropped and every lane would end in ``train_fail``.
      - serious
      - ``rx_deser`` takes each slicer 1:8 and delivers 16 bits at the lane's own word clock.
-     - The transistor lane compares bits at the 16-bit output of ``rx_deser`` (bench ``lane``).
+     - Bench ``deser`` checks the 16-bit words of ``rx_deser`` against its slicers' bits at every
+       corner (rows ``deser_errors`` and ``deser_bits``), and every case of the logic bench takes
+       16-bit words on each lane's own ``rx_clk``.
    * - R4
      - Calibration with only the last LA stage's outputs shorted learned the residual of the stage
        before across the switch, 19 to 36 mV against a 12 mV row.
      - serious
      - ``cal`` turns off the tail of the stage before the last, so both inputs of the last stage sit
        at vdd. The output short is gone too (case 4 below).
-     - Offset bench with ``cal`` through the last LA stage, mismatch run at every corner (locked row
-       ``offset_trimmed``). Not built yet.
+     - Bench ``offset`` runs the last LA stage with ``cal`` on the stage before it, 16 mismatch
+       samples at every corner (locked row ``offset_trimmed``).
    * - R5
      - A delay range of about one UI splits the eye across the ends of the range, and the search then
        centres on a half eye 0.12 to 0.18 UI off.
      - moderate
      - Range at least 1.8 UI at ff_n40C_1v89 at both rates. The search takes the longest error-free
        run with errors on both sides.
-     - Deskew bench at both rates and a logic case with a split eye. Not built yet.
+     - Bench ``deskew``, project rows ``deskew_range_full`` and ``deskew_range_half`` at every
+       corner, and the logic case ``split_eye``.
    * - R6
      - Untrimmed offset in the clock path moves the crossings of the nearly sinusoidal 1 GHz clock,
        0.07 to 0.14 UI of duty-cycle error against 0.05 UI. The same offset in the data path gives
@@ -64,31 +67,34 @@ First review
      - moderate
      - The clock path is AC-coupled after ``rx_sdc2`` (``rx_acc``, kit MIM and poly, about 20 MHz),
        and the timing budget carries a line for pulse-width distortion.
-     - Duty-cycle error at the slicer clocks in a 16-sample mismatch run of the clock path. Not built
-       yet.
+     - Project row ``clock_duty`` (bench ``clock_duty``, 16 mismatch samples at both slow corners).
+       Not met, see ``signoff/pending``.
    * - R7
      - A delay-code change with an edge between taps emits a runt pulse, which can upset the
        dividers and the count handshake.
      - moderate
      - Code and ``range`` changes are retimed inside ``rx_dline`` onto the clock's low phase, and the
        receive logic is held in reset for 4 words after a rate change.
-     - Transient that steps the code across a coarse boundary and toggles ``range``, reporting the
-       shortest pulse at the divider input. Not built yet.
+     - Project row ``deskew_min_pulse`` (bench ``deskew``): shortest pulse at ``clk`` and ``clkb``
+       over every one-step change, the 127 to 128 and 15 to 16 carries with a skewed code bus, and a
+       rate change. The ``range`` bit is gone, and the logic case ``rate_switch`` holds the receive
+       logic in reset through every rate change.
    * - R8
      - The wake rows could not fail for an analog reason, and a stuck input read as error-free in a
        self-synchronising PRBS check.
      - moderate
      - Transistor wake run of ``bias_gen`` with a lumped 16-lane load gives the model its settling
        time. The checker counts a word with no transition as an error.
-     - Wake settling row at both slow corners, locked wake rows, logic case with a stuck input. Not
-       built yet.
+     - Project row ``wake_settle`` at both slow corners (bench ``model``), locked rows ``wake_full``
+       and ``wake_half``, logic case ``stuck_input``. Project rows ``bias_startup`` and
+       ``bias_current`` hold the start-up at every corner.
    * - R9
      - Trims trained on a model lane with a random offset went to offset-free transistor slicers.
      - moderate
      - The model lane whose codes go to the transistor deck carries the transistor slicer's own
        offset.
-     - Locked rows ``prbs_corners`` and ``agreement`` with the codes printed by the lane bench. The
-       model is not built yet, so the lane bench takes its codes from its own stated procedure.
+     - Locked rows ``prbs_corners`` and ``agreement``. Lane 0 of the model carries ``rx_slicer``'s
+       own offset at the corner, and its trained codes are printed by the lane bench.
    * - R10
      - The signal budget ignored how the constant-gm bias moves. At ss_n40C_1v71 the TX current is
        0.57 of typical and the LA swing falls to about 0.5 V.
@@ -106,14 +112,14 @@ First review
        reflected near-end crosstalk were missing.
      - moderate
      - The model builds its responses from the full coupled S-matrix with the real ends.
-     - Channel test of the model's terminated pulse response against an ngspice transient. Not built
-       yet; the channel's own test compares the matched pulse response with its S21.
+     - Project row ``model_pulse`` (bench ``model``): the model's receive current against an
+       ngspice transient of the same channel, pads, driver capacitance and ``rx_afe``.
 
 Second review
 -------------
 
-These cases came from a second reading of the plan. Each was worked by hand, and none has been
-simulated yet.
+These cases came from a second reading of the plan. Each was worked by hand first and is now
+covered by a run.
 
 .. list-table::
    :header-rows: 1
@@ -132,16 +138,18 @@ simulated yet.
      - moderate
      - When no run has errors on both sides, the search takes the centre of the longest error-free
        run.
-     - Logic cases that step the clock skew through 2 UI at both rates. Not built yet.
+     - Logic cases ``open_eye_fallback``, ``skew_full`` and ``skew_half`` (the skew stepped through
+       2 UI at both rates).
    * - S2
      - The far die's current can use up the RGC input bias when the two dies differ. With die A's poly
        15 % low and die B's 15 % high, the driver gives ±0.69 mA into an input bias of 0.76 mA, so
        the input device keeps 0.07 mA at one peak and Rin rises far above 65 Ω.
      - serious
-     - The RGC input bias and headroom must be sized for the largest far-die current over all corners.
-       Open in the first cut.
-     - Lane and large-signal Rin runs with the two dies at opposite resistor and process corners. Not
-       built yet.
+     - The RGC input bias is 80 units with an 8-unit bleed, sized for die A's largest current over
+       the four corners (0.626 mA from bench ``tx_drv``, taken as 0.65 mA) at die B's slowest bias.
+     - Rows ``rin_signal_low``, ``rin_signal_high`` and ``rgc_headroom`` at ±0.65 mA at every corner,
+       ``tx_peak_current`` and ``rx_eye_width``. A whole-lane run with the dies at opposite corners
+       is not built yet (``review_crossed_dies`` in ``signoff/pending``).
    * - S3
      - Retiming onto the low phase cannot prevent a runt pulse on a large code jump. At
        ff_n40C_1v89 the jump from code 127 to code 25 moves the edge by 723 ps, and the divider can
@@ -149,12 +157,88 @@ simulated yet.
      - moderate
      - The logic moves the applied code one step at a time to every new target, and ``rx_dline``
        retimes the code bits together.
-     - Shortest pulse over every single step and over a full-range move done in steps. Not built yet.
+     - Project row ``deskew_min_pulse``. The events deck of bench ``deskew`` also fails on any code
+       other than the old and the new one while a skewed bus crosses the strobe, and the logic case
+       ``code_steps`` checks that ``dly_code`` never jumps.
    * - S4
      - Calibration with the last LA stage's outputs shorted hides that stage's own mismatch from the
        trim. 10 mV of mismatch at a gain of 3 returns as 30 mV at the slicers when ``cal`` falls.
      - serious
      - The last stage is never shorted. ``cal`` only turns off the stage before it, and the trim range
        is sized for the combined offset of the last stage and the slicer.
-     - Offset bench through the last LA stage in the mismatch run (locked row ``offset_trimmed``).
-       Not built yet.
+     - Bench ``offset`` through the last LA stage in the mismatch run (locked row ``offset_trimmed``,
+       project rows ``trim_range``, ``trim_sigma``, ``trim_step`` and ``la_cal_tail``).
+
+Review of the first lane
+------------------------
+
+The landed lane was read as a design, block by block, and its faults were shown by short runs of
+single blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane bench placed the delay code from a run in which the clock path was still
+       settling, and counted 41 and 2 errors in 272 bits at ss_125C_1v71 and ss_n40C_1v71 with open
+       eyes.
+     - serious
+     - No placement run. The lane runs on lane 0's codes as the logic trains them on the model at
+       the same corner, and the clock path's two AC couplings start at their settled levels.
+     - Locked rows ``prbs_corners`` and ``agreement`` (bench ``lane``), project row
+       ``lane_settled``.
+   * - L2
+     - The bleed was a fixed 30 % of the input bias, so the cascode turned off at the positive peak
+       once die A's current passed 0.7 of die B's bias (die B at ss_n40C_1v71, 0.112 UI eye at
+       ±0.65 mA).
+     - serious
+     - Input bias and bleed sized for the far die's largest current (case S2).
+     - Rows ``rin_signal_low``, ``rin_signal_high``, ``rgc_headroom``, ``tx_peak_current`` and
+       ``rx_eye_width``.
+   * - L3
+     - The coarse boundary stepped 28.5 ps at ss_n40C_1v71, the ``range`` bit doubled every step at
+       1 Gb/s and stopped the clock when toggled, and code bits captured one by one applied code 0
+       or 127 for a period.
+     - serious
+     - New line: nfet channel loads, two equal halves, an 8-bit code with no range bit, loaded on
+       one synchronised strobe.
+     - Locked rows ``deskew_step`` and ``deskew_range``, project rows ``deskew_range_full``,
+       ``deskew_range_half``, ``deskew_monotonic`` and ``deskew_min_pulse`` (bench ``deskew``).
+   * - L4
+     - The clock driver shared ``tx_en`` with the data driver, so idle stopped the forwarded clock
+       and ``rx_c2c`` idled at its trip point.
+     - serious
+     - ``tx_lane`` has a ``clk_en`` port for the clock driver, held high in idle.
+     - Bench ``clockidle`` at ss_n40C_1v71, project rows ``idle_clock`` and ``idle_clock_pulse``.
+   * - L5
+     - The trim range was short of 4 sigma of the combined offset of the last LA stage and the
+       slicer (about 2 sigma once the offset bench measured it).
+     - moderate
+     - The offset was halved: the last data stage is its own block, ``rx_la_last``, with a larger
+       pair, the slicer's pair is longer, and ``mult`` stands beside ``m`` so the kit draws the
+       mismatch of the whole device. The step's spread over corners is unchanged.
+     - Project rows ``trim_range``, ``trim_sigma`` and ``trim_step`` (bench ``offset``).
+   * - L6
+     - The transistor lane cost 8.4 CPU s a bit and 55 to 64 CPU minutes a corner.
+     - moderate
+     - Bits compared at the slicer outputs with ``rx_deser`` on a bench of its own, no placement
+       run, the clock path started settled, merged bench inverters and ``method=trap``.
+     - Stretch row ``lane_cpu`` and the README's CPU figures.
+   * - L7
+     - Block figures in ``doc/design.rst`` came from decks that were never committed.
+     - moderate
+     - One committed deck a block under ``benches/``.
+     - Benches ``bias_startup``, ``sdc1``, ``sdc2``, ``la_stage``, ``acc``, ``c2c``, ``ckbuf``,
+       ``tx_drv``, ``rxpath``, ``deser`` and ``clock_duty``. ``tx_ser8``'s latency still has no deck.
+   * - L8
+     - The channel's dielectric branches add 2.5 pF below 100 MHz to a line of 0.67 pF and need a
+       loss tangent near 0.55.
+     - moderate
+     - Not done yet.
+     - Listed as ``review_channel_loss_split`` in ``signoff/pending``.

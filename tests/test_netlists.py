@@ -1,4 +1,4 @@
-"""Rules every circuit file keeps: kit devices only, junction areas, one block a file."""
+"""Rules every circuit file keeps: kit devices only, junction areas, mismatch of the whole device, one block a file."""
 
 import re
 import tomllib
@@ -47,6 +47,11 @@ def circuit_violations(text, name):
             missing = [key for key in JUNCTIONS if key not in keys]
             if missing:
                 found.append(f"MOS device without {', '.join(missing)}: {line}")
+
+            # The kit draws a device's mismatch from l*w*mult and ignores m there.
+            values = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
+            if values.get("m", "1") != values.get("mult", "1"):
+                found.append(f"MOS device whose mult differs from m: {line}")
     return found
 
 
@@ -83,6 +88,7 @@ def test_parents_hold_only_instances_of_known_blocks():
     ("no_junctions.spice", "MOS device without ad, as, pd, ps"),
     ("plain_capacitor.spice", "plain capacitor"),
     ("two_blocks.spice", "expected one .subckt"),
+    ("m_without_mult.spice", "mult differs from m"),
 ])
 def test_rule_breaks_are_found(case, expected):
     found = circuit_violations((CASES / case).read_text(), "broken")

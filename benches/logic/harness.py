@@ -1,0 +1,377 @@
+"""Word-level harness that closes span_ctrl's 16 lanes around LinkLane objects."""
+
+import random
+from dataclasses import dataclass, field, replace
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from model.link import LaneCodes
+
+LANES = 16
+WORD_BITS = 16
+FULL_RATE_HALF_PERIOD_PS = 2000
+HALF_RATE_HALF_PERIOD_PS = 4000
+SWEEP_FULL = 128
+SWEEP_HALF = 256
+
+STATES = {0: "RESET", 1: "OFFSET_CAL", 2: "DELAY_TRAIN", 3: "ACTIVE", 4: "IDLE", 5: "WAKE",
+          6: "FAIL", 7: "RATE"}
+
+# register map
+CONTROL = 0x00
+STATE = 0x01
+CAL_FAIL = 0x02
+TRAIN_FAIL = 0x03
+VALID_FULL = 0x04
+VALID_HALF = 0x05
+LANE_TRIM = 0
+LANE_FULL = 1
+LANE_HALF = 2
+LANE_GAIN = 3
+LANE_CODE = 4
+LANE_WAKE = 5
+LANE_STATUS = 7
+
+
+def lane_register(lane, offset):
+    return 0x80 + 8 * lane + offset
+
+
+def field_of(value, index, width):
+    return (value >> (index * width)) & ((1 << width) - 1)
+
+
+def trim_value(code):
+    """Signed step count of a 6-bit sign-magnitude trim."""
+    return -(code & 0x1F) if code & 0x20 else code & 0x1F
+
+
+class Prbs7Source:
+    """Serial PRBS7 (x^7 + x^6 + 1), 16 bits a word with bit 0 first."""
+
+    def __init__(self, history=0x7F):
+        self.history = history
+
+    def word(self):
+        value = 0
+        for index in range(WORD_BITS):
+            bit = (self.history ^ (self.history >> 1)) & 1
+            value |= bit << index
+            self.history = (self.history >> 1) | (bit << 6)
+        return value
+
+
+class ByteChecker:
+    """Self-synchronising PRBS7 check of one slicer's bytes, as the receive logic does it."""
+
+    def __init__(self):
+        self.history = 0
+
+    def error(self, byte):
+        stream = (byte << 7) | self.history
+        predicted = (stream ^ (stream >> 1)) & 0xFF
+        self.history = byte >> 1
+        return predicted != byte or byte in (0x00, 0xFF)
+
+
+def word_errors(checkers, word):
+    """True if either slicer's byte of a word is in error."""
+    return bool(checkers[0].error(word & 0xFF) | checkers[1].error(word >> 8))
+
+
+def sweep_centre(bad):
+    """Delay code that the search must pick from its per-code error flags, None if all are bad.
+
+    This is the centre of the longest error-free run with errors on both sides, if that run is
+    at least half as long as the longest run of all, and otherwise the centre of the longest run.
+    Ties go to the lower code.
+    """
+    runs = []
+    start = None
+    for code, is_bad in enumerate(list(bad) + [True]):
+        if not is_bad and start is None:
+            start = code
+        elif is_bad and start is not None:
+            runs.append((start, code - start, start > 0 and code < len(bad)))
+            start = None
+    if not runs:
+        return None
+    longest = max(run[1] for run in runs)
+    bounded = [run for run in runs if run[2] and 2 * run[1] >= longest]
+    chosen = bounded if bounded else runs
+    best_start, best_length, _ = max(chosen, key=lambda run: (run[1], -run[0]))
+    return best_start + (best_length - 1) // 2
+
+
+@dataclass
+class LaneRecord:
+    errors: list = field(default_factory=list)
+    code_changes: int = 0
+    load_due: bool = False
+    stale_words: int = 0
+    recent: list = field(default_factory=list)
+    step_violations: list = field(default_factory=list)
+
+
+class SpanHarness:
+    """Drives the testbench one word clock at a time.
+
+    On every rising edge of clk it reads the bytes each lane sent in the last word and the
+    codes span_ctrl drives, asks each lane object for the word it receives, and leaves that
+    word for the lane's own rx_clk to deliver. A lane in `stuck` gets a constant word instead.
+    """
+
+    def __init__(self, dut, lanes, stuck=None, phases_ps=None, line_codes=None):
+        self.dut = dut
+        self.lanes = lanes
+        self.stuck = dict(stuck or {})
+        self.phases_ps = phases_ps or [700 + 97 * lane for lane in range(LANES)]
+        # the line's latches power up in no defined state
+        self.line_codes = list(line_codes or [(37 * lane + 77) % 128 for lane in range(LANES)])
+        self.records = [LaneRecord() for _ in range(LANES)]
+        self.checkers = [(ByteChecker(), ByteChecker()) for _ in range(LANES)]
+        self.source = Prbs7Source()
+        self.word = 0
+        self.half_rate = False
+        self.states = []
+        self.sweeps = []
+        self.trace = []
+        self.hold_seen = False
+        self.previous_codes = None
+        self.previous_loads = 0
+        self.trail = [[] for _ in range(LANES)]
+        self.line_rates = [False] * LANES
+        self.random = random.Random(1)
+        self.task = None
+
+    # clocks and reset
+
+    def set_rate(self, half_rate):
+        self.half_rate = half_rate
+        period = HALF_RATE_HALF_PERIOD_PS if half_rate else FULL_RATE_HALF_PERIOD_PS
+        self.dut.half_period_ps.value = period
+        scale = 2 if half_rate else 1
+        phases = 0
+        for lane, phase in enumerate(self.phases_ps):
+            phases |= (phase * scale) << (16 * lane)
+        self.dut.rx_phase_ps.value = phases
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.tx_data.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_write.value = 0
+        dut.reg_read.value = 0
+        self.set_rate(False)
+        self.attach()
+        await self.reset()
+
+    def attach(self):
+        """Start the word loop in the running test, since cocotb ends a test's tasks with it."""
+        if self.task is None or self.task.done():
+            self.task = cocotb.start_soon(self.run())
+
+    async def reset(self, words=4):
+        self.dut.rst_n.value = 0
+        await self.words(words)
+        self.dut.rst_n.value = 1
+
+    async def words(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk)
+
+    # register port
+
+    async def write(self, address, data):
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await RisingEdge(dut.clk)
+        dut.reg_write.value = 0
+        await RisingEdge(dut.clk)
+
+    async def read(self, address):
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_read.value = 1
+        await RisingEdge(dut.clk)
+        dut.reg_read.value = 0
+        await RisingEdge(dut.clk)
+        return int(dut.reg_rdata.value)
+
+    # state
+
+    def state(self):
+        return STATES[int(self.dut.u_dut.state_code.value)]
+
+    async def wait_state(self, name, limit):
+        moved = False
+        for _ in range(limit):
+            state = self.state()
+            if state == name:
+                return
+            if state == "FAIL" and moved:
+                raise AssertionError(f"the link went to FAIL on the way to {name}")
+            moved = moved or state != "FAIL"
+            await RisingEdge(self.dut.clk)
+        raise AssertionError(f"state {name} not reached within {limit} words, in {self.state()}")
+
+    async def wait_settled(self, limit=1000, quiet_words=8):
+        """Wait until every applied code has reached its rate's trained code.
+
+        The words that follow leave time for the switch from the controller's own PRBS7 to the
+        user words to pass through the lanes.
+        """
+        for _ in range(limit):
+            await RisingEdge(self.dut.clk)
+            if self.state() != "ACTIVE":
+                continue
+            codes = int(self.dut.dly_code.value)
+            loads = int(self.dut.dly_load.value)
+            done = True
+            for lane in range(LANES):
+                trained = self.trained_code(lane)
+                if field_of(codes, lane, 8) != trained or self.line_codes[lane] != trained:
+                    done = False
+            if done and loads == 0:
+                await self.words(quiet_words)
+                return
+        raise AssertionError("the applied codes did not settle")
+
+    def trained_code(self, lane):
+        lane_block = getattr(self.dut.u_dut.gen_lane[lane], "u_lane")
+        signal = lane_block.code_half if self.half_rate else lane_block.code_full
+        return int(signal.value)
+
+    def outputs(self):
+        dut = self.dut
+        return {
+            "dly_code": int(dut.dly_code.value),
+            "trim_a": int(dut.trim_a.value),
+            "trim_b": int(dut.trim_b.value),
+            "la_gain": int(dut.la_gain.value),
+            "cal_fail": int(dut.cal_fail.value),
+            "train_fail": int(dut.train_fail.value),
+        }
+
+    def mark(self):
+        """Word index from which errors are counted by errors_since()."""
+        return self.word
+
+    def errors_since(self, lane, mark):
+        return sum(self.records[lane].errors[mark:])
+
+    # the word loop
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            self.step()
+
+    def step(self):
+        dut = self.dut
+        if not dut.rst_n.value.is_resolvable or int(dut.rst_n.value) == 0:
+            reset = True
+        else:
+            reset = False
+        pairs = int(dut.tx_pair.value) if dut.tx_pair.value.is_resolvable else 0
+        codes = int(dut.dly_code.value)
+        loads = int(dut.dly_load.value)
+        half_rate = bool(int(dut.half_rate.value))
+        trims_a = int(dut.trim_a.value)
+        trims_b = int(dut.trim_b.value)
+        gains = int(dut.la_gain.value)
+        cal = int(dut.cal.value)
+        rx_en = int(dut.rx_en.value)
+        tx_en = int(dut.tx_en.value)
+        state = int(dut.u_dut.state_code.value)
+        self.states.append(state)
+        if int(dut.u_dut.hold.value):
+            self.hold_seen = True
+
+        # sweep results as the lanes take them on this edge
+        if int(dut.u_dut.sweep_result.value):
+            self.sweeps.append((half_rate, int(dut.u_dut.sweep_code.value),
+                                int(dut.u_dut.code_bad.value)))
+            first = dut.u_dut.gen_lane[0]
+            self.trace.append((half_rate, int(dut.u_dut.sweep_code.value),
+                               int(first.count_a.value) + int(first.count_b.value)))
+
+        # delay code steps and strobes
+        if self.previous_codes is not None and not reset:
+            for lane in range(LANES):
+                record = self.records[lane]
+                before = field_of(self.previous_codes, lane, 8)
+                after = field_of(codes, lane, 8)
+                if record.load_due and not (loads >> lane) & 1:
+                    record.step_violations.append((self.word, "no load after a step", before, after))
+                record.load_due = False
+                if before != after:
+                    record.load_due = True
+                    record.code_changes += 1
+                    if abs(after - before) != 1:
+                        record.step_violations.append((self.word, "jump", before, after))
+                    if (self.previous_loads >> lane) & 1 or (loads >> lane) & 1:
+                        record.step_violations.append((self.word, "change next to a load", before, after))
+        self.previous_codes = codes
+        self.previous_loads = loads
+
+        for lane in range(LANES):
+            if (loads >> lane) & 1:
+                self.line_codes[lane] = field_of(codes, lane, 8)
+                self.line_rates[lane] = half_rate
+            self.trail[lane] = self.trail[lane][-11:] + [
+                (STATES[state], half_rate, field_of(codes, lane, 8), (loads >> lane) & 1)]
+
+        # the bench clocks follow the rate
+        if half_rate != self.half_rate:
+            self.set_rate(half_rate)
+
+        received = 0
+        for lane in range(LANES):
+            pair = field_of(pairs, lane, 16)
+            bits = [(pair >> index) & 1 for index in range(WORD_BITS)]
+            lane_codes = LaneCodes(
+                dly=self.line_codes[lane],
+                half_rate=half_rate,
+                trim_a=field_of(trims_a, lane, 6),
+                trim_b=field_of(trims_b, lane, 6),
+                la_gain=field_of(gains, lane, 2),
+                cal=bool((cal >> lane) & 1),
+                rx_en=bool((rx_en >> lane) & 1),
+                tx_en=bool((tx_en >> lane) & 1),
+            )
+            # A reset at half rate can leave the line on a code above the full-rate range until
+            # the controller loads it again. The lane then gets garbage, which training never
+            # counts, but a code loaded out of range at this rate is a fault.
+            out_of_range = self.line_codes[lane] >= (SWEEP_HALF if half_rate else SWEEP_FULL)
+            if out_of_range and self.line_rates[lane] == half_rate:
+                raise AssertionError(f"lane {lane} loaded code {self.line_codes[lane]} at "
+                                     f"{'half' if half_rate else 'full'} rate")
+            if lane in self.stuck:
+                word = self.stuck[lane]
+            elif out_of_range:
+                word = self.random.getrandbits(WORD_BITS)
+                self.lanes[lane].receive_word(bits, replace(lane_codes, dly=0))
+                self.records[lane].stale_words += 1
+            else:
+                try:
+                    word = self.lanes[lane].receive_word(bits, lane_codes)
+                except ValueError as error:
+                    recent = self.trail[lane][-12:]
+                    raise ValueError(f"lane {lane} at word {self.word} in {STATES[state]}: {error}; "
+                                     f"last (state, half rate, code, load): {recent}") from error
+            received |= word << (16 * lane)
+            self.records[lane].errors.append(word_errors(self.checkers[lane], word))
+            self.records[lane].recent = self.records[lane].recent[-3:] + [word]
+        dut.rx_next.value = received
+
+        # user words are PRBS7 too, so errors stay visible in ACTIVE
+        word = self.source.word()
+        dut.tx_data.value = sum(word << (16 * lane) for lane in range(LANES))
+        self.word += 1

@@ -1,0 +1,399 @@
+"""Bit-by-bit model of one lane, from die A's serial bits to the 16-bit word of rx_deser."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import fftconvolve
+
+from measure import prbs
+
+UI_FULL_S = 500e-12
+UI_HALF_S = 1e-9
+WORD_BITS = 16
+FINE_STEP_S = 1e-12
+NEIGHBOUR_CURRENT_A = 0.5e-3
+NEIGHBOUR_RAMP_S = 50e-12
+NOMINAL_FILE = Path(__file__).with_name("nominal_tt_025C_1v80.json")
+
+
+@dataclass
+class LinkParameters:
+    """Fitted values of one corner, in SI units."""
+
+    corner: str
+    run: str
+
+    # transmitter
+    tx_current_a: float
+    tx_ramp_s: float
+    tx_capacitance_f: float
+
+    # channel and receive chain, as step responses of the LA's effective input current
+    response_step_s: float
+    victim_step: list
+    neighbour_steps: list
+    la_input_a: list
+    la_output_v: list
+    rin_ohm_1ghz: float
+
+    # slicers
+    trim_step_v: float
+    slicer_offset_v: float
+
+    # clock and data paths
+    delay_codes: list
+    delay_s: list
+    delay_source: str
+    clock_path_delay_full_s: float
+    clock_path_delay_half_s: float
+    data_path_delay_s: float
+
+    # wake
+    settle_s: float
+
+    # highest code at which the line still passes the clock, and clk's high time by code
+    clock_top_code: int = 255
+    clock_high_codes: list = field(default_factory=lambda: [0, 255])
+    clock_high_s: list = field(default_factory=lambda: [0.5e-9, 0.5e-9])
+
+    # assumptions
+    jitter_rms_s: float = 5e-12
+    noise_rms_v: float = 1e-3
+    offset_sigma_v: float = 30e-3
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Raise ValueError on parameters that a lane cannot run on."""
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, float) and not math.isfinite(value):
+                raise ValueError(f"{item.name} is not finite")
+        for name in ("tx_current_a", "tx_ramp_s", "response_step_s", "clock_path_delay_full_s",
+                     "clock_path_delay_half_s"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive, got {getattr(self, name)}")
+        if self.trim_step_v == 0:
+            raise ValueError("trim_step_v is zero")
+        if self.settle_s < 0 or self.jitter_rms_s < 0 or self.noise_rms_v < 0:
+            raise ValueError("settle_s, jitter_rms_s and noise_rms_v must not be negative")
+        if len(self.victim_step) < 16 or len(self.neighbour_steps) != 2:
+            raise ValueError("a victim step and two neighbour steps are needed")
+        if any(len(step) != len(self.victim_step) for step in self.neighbour_steps):
+            raise ValueError("the neighbour steps differ in length from the victim step")
+        current = np.asarray(self.la_input_a, dtype=float)
+        output = np.asarray(self.la_output_v, dtype=float)
+        if current.size < 3 or current.shape != output.shape or np.any(np.diff(current) <= 0):
+            raise ValueError("the LA transfer needs three or more points on a rising input axis")
+        codes = np.asarray(self.delay_codes)
+        if codes.size < 2 or codes[0] != 0 or np.any(np.diff(codes) <= 0):
+            raise ValueError("delay_codes must start at 0 and rise")
+        if len(self.delay_s) != codes.size:
+            raise ValueError("delay_codes and delay_s differ in length")
+        high_codes = np.asarray(self.clock_high_codes)
+        high_s = np.asarray(self.clock_high_s, dtype=float)
+        if high_codes.size < 1 or high_codes.shape != high_s.shape or np.any(np.diff(high_codes) <= 0):
+            raise ValueError("clock_high_codes must rise and match clock_high_s")
+        if np.any((high_s <= 0) | (high_s >= 1e-9)):
+            raise ValueError("clock_high_s must lie inside the 1 ns clock period")
+        if not 0 <= self.clock_top_code < 256:
+            raise ValueError(f"clock_top_code {self.clock_top_code} is outside 8 bits")
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"no link parameters at {path}")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path} is not JSON: {error}") from error
+        names = {item.name for item in fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError(f"{path} has unknown keys {sorted(unknown)}")
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ValueError(f"{path}: {error}") from error
+
+    @classmethod
+    def nominal(cls):
+        """The typical corner, from the model bench run named in its `run` field."""
+        return cls.from_json(NOMINAL_FILE)
+
+
+@dataclass
+class LaneCodes:
+    dly: int
+    half_rate: bool
+    trim_a: int
+    trim_b: int
+    la_gain: int
+    cal: bool
+    rx_en: bool
+    tx_en: bool
+
+
+# codes
+
+def signed_trim(code):
+    """Sign-magnitude 6-bit trim (bit 5 sign) as a signed step count."""
+    if not 0 <= int(code) < 64:
+        raise ValueError(f"trim code {code} is outside 6 bits")
+    magnitude = int(code) & 0x1F
+    return -magnitude if int(code) & 0x20 else magnitude
+
+
+def la_tail_share(la_gain):
+    if not 0 <= int(la_gain) < 4:
+        raise ValueError(f"la_gain {la_gain} is outside 2 bits")
+    return 0.5 + 0.25 * (int(la_gain) & 1) + 0.5 * ((int(la_gain) >> 1) & 1)
+
+
+def ui_s(half_rate):
+    return UI_HALF_S if half_rate else UI_FULL_S
+
+
+# physical quantities
+
+def line_delay_s(parameters, code):
+    """Clock path delay at a code, read from the fitted table, past its end along the last step."""
+    code = int(code)
+    if code < 0:
+        raise ValueError(f"delay code {code} is negative")
+    codes = np.asarray(parameters.delay_codes, dtype=float)
+    delays = np.asarray(parameters.delay_s, dtype=float)
+    if code <= codes[-1]:
+        return float(np.interp(code, codes, delays))
+    slope = (delays[-1] - delays[-2]) / (codes[-1] - codes[-2])
+    return float(delays[-1] + slope * (code - codes[-1]))
+
+
+def clock_delay_s(parameters, code, half_rate, skew_s=0.0):
+    """Forwarded-clock edge at the slicer, after its quadrature edge at die A's pad."""
+    base = parameters.clock_path_delay_half_s if half_rate else parameters.clock_path_delay_full_s
+    return base + line_delay_s(parameters, code) - line_delay_s(parameters, 0) + skew_s
+
+
+def falling_edge_lag_s(parameters, code, half_rate):
+    """Slicer B's edge after slicer A's: half a period, less the duty error of the line.
+
+    The high time is fitted at 1 GHz, and its error from half a period is taken to hold at
+    500 MHz as well, because it comes from the unequal rise and fall of the line's cells.
+    """
+    high_s = float(np.interp(int(code), parameters.clock_high_codes, parameters.clock_high_s))
+    return ui_s(half_rate) + (high_s - 0.5e-9)
+
+
+def la_output_v(parameters, current_a, la_gain=2):
+    """Static transfer of the chain from its effective input current to the LA output.
+
+    The table is fitted at gain code 2. Other codes scale the swing with the tail share s and
+    the small-signal gain with s**1.5, because each of the three stages has gm proportional to
+    the square root of its tail current.
+    """
+    share = la_tail_share(la_gain)
+    current = np.asarray(parameters.la_input_a, dtype=float)
+    output = np.asarray(parameters.la_output_v, dtype=float)
+    return share * np.interp(np.asarray(current_a) * math.sqrt(share), current, output)
+
+
+def fine_steps(parameters):
+    """Victim and neighbour step responses resampled onto the 1 ps grid."""
+    coarse_t = np.arange(len(parameters.victim_step)) * parameters.response_step_s
+    fine_t = np.arange(0.0, coarse_t[-1], FINE_STEP_S)
+    steps = [np.interp(fine_t, coarse_t, parameters.victim_step)]
+    steps += [np.interp(fine_t, coarse_t, step) for step in parameters.neighbour_steps]
+    return fine_t, steps
+
+
+def ramp_step(step, ramp_s):
+    """A step response driven through a linear ramp of ramp_s instead of an ideal step."""
+    taps = max(1, int(round(ramp_s / FINE_STEP_S)))
+    kernel = np.full(taps, 1.0 / taps)
+    return np.convolve(step, kernel)[: step.size]
+
+
+def symbol_response_a(step, ramp_s, current_a, ui):
+    """Effective LA input current for one +current_a symbol of one UI."""
+    driven = current_a * ramp_step(step, ramp_s)
+    shift = int(round(ui / FINE_STEP_S))
+    delayed = np.concatenate([np.zeros(shift), driven[:-shift]])
+    return driven - delayed
+
+
+def drive_waveform_a(symbols, current_a, ramp_s, ui, samples):
+    """Driver current on the 1 ps grid for symbols of +1, -1 or 0, each lasting one UI."""
+    per_ui = int(round(ui / FINE_STEP_S))
+    levels = np.repeat(np.asarray(symbols, dtype=float) * current_a, per_ui)[:samples]
+    levels = np.concatenate([levels, np.full(max(0, samples - levels.size), levels[-1])])
+    taps = max(1, int(round(ramp_s / FINE_STEP_S)))
+    return np.convolve(levels, np.full(taps, 1.0 / taps))[:samples]
+
+
+def la_input_waveform_a(parameters, bits, neighbour_bits, half_rate=False):
+    """Effective LA input current on the 1 ps grid for a victim and two neighbour bit streams."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a 1-D array of 0 and 1")
+    if len(neighbour_bits) != 2 or any(len(stream) != bits.size for stream in neighbour_bits):
+        raise ValueError("two neighbour streams as long as the victim's are needed")
+    ui = ui_s(half_rate)
+    _, steps = fine_steps(parameters)
+    samples = int(round(bits.size * ui / FINE_STEP_S))
+    current = np.zeros(samples)
+    drives = [(bits, parameters.tx_current_a, parameters.tx_ramp_s)]
+    drives += [(np.asarray(stream), NEIGHBOUR_CURRENT_A, NEIGHBOUR_RAMP_S) for stream in neighbour_bits]
+    for (stream, amplitude, ramp), step in zip(drives, steps):
+        drive = drive_waveform_a(2 * stream.astype(float) - 1, amplitude, ramp, ui, samples)
+        impulse = np.diff(step, prepend=0.0)
+        current += fftconvolve(drive, impulse)[:samples]
+    return np.arange(samples) * FINE_STEP_S, current
+
+
+def la_output_waveform(parameters, bits, neighbour_bits, half_rate=False, la_gain=2):
+    """Differential LA output (V) on the 1 ps grid. The first bit leaves die A at t = 0.
+
+    The driver starts from the level of the first bit, so the waveform starts settled only
+    after the longest response, about the length of the fitted step.
+    """
+    time_s, current = la_input_waveform_a(parameters, bits, neighbour_bits, half_rate)
+    return time_s, la_output_v(parameters, current, la_gain)
+
+
+class LinkLane:
+    """One lane: sent bits, codes and this lane's own skew and offsets in, rx_deser words out."""
+
+    def __init__(self, parameters: LinkParameters, skew_ps: float, offset_a_mv: float,
+                 offset_b_mv: float, seed: int):
+        parameters.check()
+        self.parameters = parameters
+        self.skew_s = float(skew_ps) * 1e-12
+        self.offset_v = (float(offset_a_mv) * 1e-3, float(offset_b_mv) * 1e-3)
+        self.random = np.random.default_rng(seed)
+        seeds = self.random.integers(1, 128, size=2)
+        self.neighbour_patterns = [prbs.prbs7(prbs.PRBS7_PERIOD, seed=int(value)) for value in seeds]
+        self.neighbour_position = 0
+        self._fine_t, self._steps = fine_steps(parameters)
+        self._responses = {}
+        self._half_rate = None
+        self._words_since_rx = 0
+        self._words_since_tx = 0
+        self._rx_en = False
+        self._tx_en = False
+
+    def symbol_responses(self, half_rate):
+        """Victim and neighbour symbol responses at one rate, kept once computed."""
+        if half_rate not in self._responses:
+            ui = ui_s(half_rate)
+            p = self.parameters
+            self._responses[half_rate] = np.array([
+                symbol_response_a(self._steps[0], p.tx_ramp_s, p.tx_current_a, ui),
+                symbol_response_a(self._steps[1], NEIGHBOUR_RAMP_S, NEIGHBOUR_CURRENT_A, ui),
+                symbol_response_a(self._steps[2], NEIGHBOUR_RAMP_S, NEIGHBOUR_CURRENT_A, ui),
+            ])
+        return self._responses[half_rate]
+
+    def settle_words(self, half_rate):
+        word_s = WORD_BITS * ui_s(half_rate)
+        return math.ceil(self.parameters.settle_s / word_s)
+
+    def _restart(self, half_rate):
+        ui = ui_s(half_rate)
+        longest_s = self._fine_t[-1] + self.parameters.clock_path_delay_half_s + \
+            line_delay_s(self.parameters, 255) + abs(self.skew_s)
+        self._history_bits = WORD_BITS * (math.ceil(longest_s / ui / WORD_BITS) + 2)
+        self._symbols = np.zeros((3, self._history_bits))
+        self._word = 0
+        self._half_rate = half_rate
+
+    def _neighbour_bits(self):
+        index = (self.neighbour_position + np.arange(WORD_BITS)) % prbs.PRBS7_PERIOD
+        self.neighbour_position = (self.neighbour_position + WORD_BITS) % prbs.PRBS7_PERIOD
+        return [pattern[index] for pattern in self.neighbour_patterns]
+
+    def _sample_times_s(self, codes):
+        """Slicer A and B sampling times inside this word clock, absolute from bit 0 of word 0."""
+        ui = ui_s(codes.half_rate)
+        delay = clock_delay_s(self.parameters, codes.dly, codes.half_rate, self.skew_s)
+        start = WORD_BITS * self._word * ui
+        lag = falling_edge_lag_s(self.parameters, codes.dly, codes.half_rate)
+        first_a = math.ceil((start / ui - 0.5 - delay / ui) / 2)
+        first_b = math.ceil((start / ui - 0.5 - (delay + lag) / ui) / 2)
+        n = np.arange(WORD_BITS // 2)
+        edges_a = (2 * (first_a + n) + 0.5) * ui + delay
+        edges_b = (2 * (first_b + n) + 0.5) * ui + delay + lag
+        return edges_a, edges_b
+
+    def _slicer_input_v(self, times_s, codes):
+        """LA output at the given times, from the symbols in the history window."""
+        ui = ui_s(codes.half_rate)
+        responses = self.symbol_responses(codes.half_rate)
+        first_bit = WORD_BITS * (self._word + 1) - self._history_bits
+        bit_times = (first_bit + np.arange(self._history_bits)) * ui
+        offsets = np.rint((times_s[:, None] - bit_times[None, :]) / FINE_STEP_S).astype(int)
+        inside = (offsets >= 0) & (offsets < responses.shape[1])
+        index = np.clip(offsets, 0, responses.shape[1] - 1)
+        current = np.zeros(times_s.size)
+        for source in range(3):
+            current += np.sum(np.where(inside, responses[source][index], 0.0) * self._symbols[source], axis=1)
+        return la_output_v(self.parameters, current, codes.la_gain)
+
+    def receive_word(self, sent_bits: np.ndarray, codes: LaneCodes) -> int:
+        sent_bits = np.asarray(sent_bits)
+        if sent_bits.shape != (WORD_BITS,) or not np.all((sent_bits == 0) | (sent_bits == 1)):
+            raise ValueError("sent_bits must hold exactly 16 bits of 0 or 1")
+        if not 0 <= int(codes.dly) < (256 if codes.half_rate else 128):
+            raise ValueError(f"delay code {codes.dly} is outside the range of this rate")
+        trims = (signed_trim(codes.trim_a), signed_trim(codes.trim_b))
+        if not 0 <= int(codes.la_gain) < 4:
+            raise ValueError(f"la_gain {codes.la_gain} is outside 2 bits")
+
+        # rate change restarts the bit timeline
+        if codes.half_rate != self._half_rate:
+            self._restart(codes.half_rate)
+
+        # wake counters
+        self._words_since_rx = self._words_since_rx + 1 if (codes.rx_en and self._rx_en) else 0
+        self._words_since_tx = self._words_since_tx + 1 if (codes.tx_en and self._tx_en) else 0
+        self._rx_en, self._tx_en = bool(codes.rx_en), bool(codes.tx_en)
+
+        # symbols into the history, the driver parked gives none
+        victim = (2.0 * sent_bits - 1) if codes.tx_en else np.zeros(WORD_BITS)
+        neighbours = [2.0 * bits - 1 for bits in self._neighbour_bits()]
+        self._symbols = np.roll(self._symbols, -WORD_BITS, axis=1)
+        self._symbols[:, -WORD_BITS:] = [victim, *neighbours]
+
+        # slicer decisions
+        times_a, times_b = self._sample_times_s(codes)
+        jitter = self.random.normal(0.0, self.parameters.jitter_rms_s, size=WORD_BITS)
+        times = np.concatenate([times_a, times_b]) + jitter
+        if codes.rx_en and not codes.cal:
+            signal = self._slicer_input_v(times, codes)
+        else:
+            signal = np.zeros(WORD_BITS)
+        threshold = np.repeat([trims[0] * self.parameters.trim_step_v,
+                               trims[1] * self.parameters.trim_step_v], WORD_BITS // 2)
+        offset = np.repeat(self.offset_v, WORD_BITS // 2)
+        noise = self.random.normal(0.0, self.parameters.noise_rms_v, size=WORD_BITS)
+        decisions = (signal + offset - threshold + noise > 0).astype(int)
+        self._word += 1
+
+        # garbage while the bias settles after a wake, or with no clock out of the line
+        if codes.dly > self.parameters.clock_top_code:
+            return int(self.random.integers(0, 1 << WORD_BITS))
+        settle = self.settle_words(codes.half_rate)
+        if codes.rx_en and self._words_since_rx < settle:
+            return int(self.random.integers(0, 1 << WORD_BITS))
+        if codes.tx_en and self._words_since_tx < settle:
+            return int(self.random.integers(0, 1 << WORD_BITS))
+        return int(np.sum(decisions << np.arange(WORD_BITS)))

@@ -1,0 +1,146 @@
+// Register port on clk: control bits, status, and every lane's codes
+module span_regs #(
+  parameter int LANES     = 16,
+  parameter int DLY_BITS  = 8,
+  parameter int TRIM_BITS = 6
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+
+  input  logic [7:0]                reg_addr,
+  input  logic [15:0]               reg_wdata,
+  input  logic                      reg_write,
+  input  logic                      reg_read,
+  output logic [15:0]               reg_rdata,
+
+  output logic                      rate_request,
+  output logic                      idle_request,
+  output logic                      retrain,
+  output logic [LANES-1:0]          write_trim,
+  output logic [LANES-1:0]          write_full,
+  output logic [LANES-1:0]          write_half,
+  output logic [LANES-1:0]          write_gain,
+
+  input  logic [2:0]                state_code,
+  input  logic                      half_rate,
+  input  logic [LANES-1:0]          cal_fail,
+  input  logic [LANES-1:0]          train_fail,
+  input  logic [LANES-1:0]          valid_full,
+  input  logic [LANES-1:0]          valid_half,
+  input  logic [TRIM_BITS*LANES-1:0] trim_a,
+  input  logic [TRIM_BITS*LANES-1:0] trim_b,
+  input  logic [DLY_BITS*LANES-1:0] code_full,
+  input  logic [DLY_BITS*LANES-1:0] code_half,
+  input  logic [2*LANES-1:0]        la_gain,
+  input  logic [DLY_BITS*LANES-1:0] dly_code,
+  input  logic [10*LANES-1:0]       wake_cycles,
+  input  logic [LANES-1:0]          tx_en,
+  input  logic [LANES-1:0]          rx_en,
+  input  logic [LANES-1:0]          cal,
+  input  logic [LANES-1:0]          clk_en
+);
+
+  localparam logic [7:0] AddrControl   = 8'h00;
+  localparam logic [7:0] AddrState     = 8'h01;
+  localparam logic [7:0] AddrCalFail   = 8'h02;
+  localparam logic [7:0] AddrTrainFail = 8'h03;
+  localparam logic [7:0] AddrValidFull = 8'h04;
+  localparam logic [7:0] AddrValidHalf = 8'h05;
+
+  localparam logic [2:0] LaneTrim   = 3'd0;
+  localparam logic [2:0] LaneFull   = 3'd1;
+  localparam logic [2:0] LaneHalf   = 3'd2;
+  localparam logic [2:0] LaneGain   = 3'd3;
+  localparam logic [2:0] LaneCode   = 3'd4;
+  localparam logic [2:0] LaneWake   = 3'd5;
+  localparam logic [2:0] LaneStatus = 3'd7;
+
+  // lane registers at 0x80 + 8 * lane + offset
+  logic       lane_space;
+  logic [3:0] lane;
+  logic [2:0] offset;
+
+  assign lane_space = reg_addr[7];
+  assign lane       = reg_addr[6:3];
+  assign offset     = reg_addr[2:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rate_request <= 1'b0;
+      idle_request <= 1'b0;
+      retrain      <= 1'b0;
+    end else begin
+      retrain <= 1'b0;
+      if (reg_write && reg_addr == AddrControl) begin
+        rate_request <= reg_wdata[0];
+        idle_request <= reg_wdata[1];
+        retrain      <= reg_wdata[2];
+      end
+    end
+  end
+
+  always_comb begin
+    write_trim = '0;
+    write_full = '0;
+    write_half = '0;
+    write_gain = '0;
+    if (reg_write && lane_space && int'(lane) < LANES) begin
+      case (offset)
+        LaneTrim: write_trim[lane] = 1'b1;
+        LaneFull: write_full[lane] = 1'b1;
+        LaneHalf: write_half[lane] = 1'b1;
+        LaneGain: write_gain[lane] = 1'b1;
+        default: ;
+      endcase
+    end
+  end
+
+  logic [15:0] read_value;
+
+  always_comb begin
+    read_value = '0;
+    if (lane_space) begin
+      if (int'(lane) < LANES) begin
+        case (offset)
+          LaneTrim: begin
+            read_value[TRIM_BITS-1:0]  = trim_a[TRIM_BITS*lane +: TRIM_BITS];
+            read_value[8 +: TRIM_BITS] = trim_b[TRIM_BITS*lane +: TRIM_BITS];
+          end
+          LaneFull: begin
+            read_value[DLY_BITS-1:0] = code_full[DLY_BITS*lane +: DLY_BITS];
+            read_value[15]           = valid_full[lane];
+          end
+          LaneHalf: begin
+            read_value[DLY_BITS-1:0] = code_half[DLY_BITS*lane +: DLY_BITS];
+            read_value[15]           = valid_half[lane];
+          end
+          LaneGain:   read_value[1:0] = la_gain[2*lane +: 2];
+          LaneCode:   read_value[DLY_BITS-1:0] = dly_code[DLY_BITS*lane +: DLY_BITS];
+          LaneWake:   read_value[9:0] = wake_cycles[10*lane +: 10];
+          LaneStatus: read_value[5:0] = {clk_en[lane], cal[lane], rx_en[lane], tx_en[lane],
+                                         train_fail[lane], cal_fail[lane]};
+          default: ;
+        endcase
+      end
+    end else begin
+      case (reg_addr)
+        AddrControl:   read_value[1:0] = {idle_request, rate_request};
+        AddrState:     read_value[3:0] = {half_rate, state_code};
+        AddrCalFail:   read_value[LANES-1:0] = cal_fail;
+        AddrTrainFail: read_value[LANES-1:0] = train_fail;
+        AddrValidFull: read_value[LANES-1:0] = valid_full;
+        AddrValidHalf: read_value[LANES-1:0] = valid_half;
+        default: ;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else if (reg_read) begin
+      reg_rdata <= read_value;
+    end
+  end
+
+endmodule

@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+INV_4 = """.subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X6 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends"""
+
+
+def test_accounting_reads_a_trap_run():
+    figures = lane.accounting((CASES / "ngspice_acct.log").read_text())
+    assert figures == {"iterations": 62961, "timepoints": 14110, "rejected": 707, "expansion_s": 51.543,
+                       "parsing_s": 14.3777, "transient_s": 637.558, "total_s": 697.192}
+
+
+def test_accounting_without_a_line_raises():
+    text = (CASES / "ngspice_acct.log").read_text().replace("Rejected timepoints", "Dropped timepoints")
+    with pytest.raises(lane.LaneError, match="rejected"):
+        lane.accounting(text)
+    with pytest.raises(lane.LaneError):
+        lane.accounting("")
+
+
+def test_fingers_merge_by_channel_ends_not_their_order():
+    lines = lane.merged_fingers(INV_4).splitlines()
+    assert lines[0] == INV_4.splitlines()[0] and lines[-1] == ".ends"
+    devices = sorted(line.split()[5] + " " + line.split()[-1] for line in lines[1:-1])
+    assert devices == ["sky130_fd_pr__nfet_01v8 m=4", "sky130_fd_pr__pfet_01v8_hvt m=4"]
+
+
+def test_fingers_of_other_sizes_stay_apart():
+    text = INV_4.replace("X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u", "X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u")
+    counts = sorted(line.split()[-1] for line in lane.merged_fingers(text).splitlines()[1:-1])
+    assert counts == ["m=1", "m=3", "m=4"]
+
+
+def test_unexpected_cell_line_raises():
+    with pytest.raises(lane.LaneError, match="unexpected line"):
+        lane.merged_fingers(INV_4.replace("X3 Y A", "R3 Y A"))
+
+
+def test_code_bit_steps_hold_then_move():
+    text = lane.static_bit("load", 0, 1.8, ((3e-9, 1), (11e-9, 0)))
+    source = text.splitlines()[0]
+    assert source.startswith("Vload load_ideal 0 pwl(")
+    values = source[source.index("(") + 1:-1].split()
+    points = [(float(t), float(v)) for t, v in zip(values[0::2], values[1::2])]
+    assert points == [(0.0, 0.0), (3e-9, 0.0), (3.04e-9, 1.8), (11e-9, 1.8), (11.04e-9, 0.0)]

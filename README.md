@@ -75,7 +75,10 @@ of the specification that is not built yet.
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, `chan_10mm`, `pad_esd`) and its measurement helpers. It is no part of the IP. |
 | `benches/` | The lane bench (`lane.py`), the Rin deck (`rin.sp`) and the eye plot. |
-| `model/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy). |
+| `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
+| `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
+| `rtl/` | The SystemVerilog controller `span_ctrl`, one module a file. |
+| `benches/logic/` | cocotb benches of the controller around the link model, and the training entry that the model bench calls. |
 | `signoff/` | Configuration, locked limits and the pending list. |
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/`. |
 | `doc/` | Design review, design notes and plots. |
