@@ -64,7 +64,7 @@ METHOD = "trap"
 
 # rx_deser's clock pins, counted by the phase in which each latch is transparent, less the
 # two input latches that the bench places for real
-DESER_LATCHES_OPEN_ON_CLK = 18
+DESER_LATCHES_OPEN_ON_CLK = 19
 DESER_LATCHES_OPEN_ON_CLKB = 19
 
 
@@ -182,7 +182,7 @@ def deser_load():
     open_on_clk = DESER_LATCHES_OPEN_ON_CLK
     open_on_clkb = DESER_LATCHES_OPEN_ON_CLKB
     return "\n".join([
-        "Xdeser_a qa clk clkb deser_a deser_ab vdd_deser vss cmos_latch",
+        "Xdeser_a qa clkb clk deser_a deser_ab vdd_deser vss cmos_latch",
         "Xdeser_b qb clkb clk deser_b deser_bb vdd_deser vss cmos_latch",
         f"Xdeser_clk1 vdd_deser clk clkb deser_c1 deser_c1b vdd_deser vss cmos_latch m={open_on_clk - open_on_clk // 2}",
         f"Xdeser_clk0 vss clk clkb deser_c0 deser_c0b vdd_deser vss cmos_latch m={open_on_clk // 2}",

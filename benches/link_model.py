@@ -24,9 +24,10 @@ from model import channel, link, margin  # noqa: E402
 LANES = 16
 SEED = 2026
 NEIGHBOUR_SEEDS = (0x1D, 0x62)
-# Offsets of lanes 1 to 15, slicer and last LA stage together: the offset bench's 16-sample
-# mismatch runs give a combined sigma of 29 to 31 mV over the corners.
-OFFSET_SIGMA_V = 30e-3
+# Offsets of lanes 1 to 15, slicer and last LA stage together. The offset bench's 16-sample
+# mismatch runs give a combined sigma of 8 to 13.6 mV over the corners, and the row trim_sigma
+# holds it under 14 mV.
+OFFSET_SIGMA_V = 14e-3
 MARGIN_JITTER_S = 5e-12
 TRAINING_KEYS = ("training_failures", "wake_full_cycles", "wake_half_cycles", "lanes", "lane0_errors_per_code")
 

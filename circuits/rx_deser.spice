@@ -18,7 +18,12 @@ Xloadm div8 clkb clk loadm loadmb vdd vss cmos_latch
 Xloads loadm clk clkb load wclk vdd vss cmos_latch
 
 * da shift register, falling edges of clk
-Xsa1m da clk clkb sa1m sa1mb vdd vss cmos_latch
+* Slicer A's output holds for a whole clock, so we catch it on the next rising edge
+* with a latch open while clk is low. Taken straight into sa1m, a rising da lost the
+* race against the falling edge at ss_125C_1v71, because the latch writes a one
+* through its weaker n stack.
+Xsa0 da clkb clk sa0 sa0b vdd vss cmos_latch
+Xsa1m sa0 clk clkb sa1m sa1mb vdd vss cmos_latch
 Xsa1s sa1m clkb clk sa1 sa1b vdd vss cmos_latch
 Xsa2m sa1 clk clkb sa2m sa2mb vdd vss cmos_latch
 Xsa2s sa2m clkb clk sa2 sa2b vdd vss cmos_latch

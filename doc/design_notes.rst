@@ -157,6 +157,18 @@ Word load missed its edge
    last divider, the divide-by-8 output is retimed as the word load, and ``db`` is caught by a latch
    first.
 
+Deserialiser input timing at ss_125C_1v71 (fixed)
+   The ``rx_deser`` bench counted 11 wrong bits in 96 at ss_125C_1v71, all in slicer A's byte
+   and all ones read as zeros. The word register's load was not the cause. The ones were lost in
+   the A register's first latch, which closed on the falling edge of ``clk`` only 138 ps after
+   slicer A's output crossed mid-supply. A latch writes a one through its series n stack, the
+   weaker side, so its internal node had moved only halfway when it closed. Slicer A's output
+   holds for a whole clock, so we now catch it on the next rising edge with a latch open while
+   ``clk`` is low, as slicer B already was. This gives about 650 ps of set-up at ss_125C_1v71 and
+   a hold margin equal to the slicer's clock-to-q (143 ps at ff_n40C_1v89). Slicer A's byte now
+   arrives one clock later, in the same word clock as slicer B's byte. The bench counts no error
+   at any of the four corners.
+
 Offset bench
 ------------
 
@@ -434,6 +446,13 @@ Wake kicked the bias line
    mirror drains near their working level in idle is the fix still to be made. ngspice's ``m``
    does not reach the kit resistors inside a subcircuit, so the other lanes are lumped as kit
    devices of their own.
+
+Offset spread of the model lanes out of date
+   The model drew the offsets of lanes 1 to 15 with the 30 mV sigma that the offset bench measured
+   before ``rx_la_last`` and the longer slicer pair. Against the new, smaller trim step at
+   ss_n40C_1v71 (1.73 mV, 53 mV of full scale) one lane's 57 mV draw ended in ``cal_fail``, and the
+   first whole run counted one training failure there. The spread is now the 14 mV that the row
+   ``trim_sigma`` holds the combined offset to, and training passes again at that corner.
 
 Wake count of a failed link read as met
    With every lane failed in calibration, the training entry still returned a wake count of 0,

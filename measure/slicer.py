@@ -1,4 +1,4 @@
-"""Bits at the two slicer outputs, taken where rx_deser's input latches capture them."""
+"""Bits at the two slicer outputs, taken half a clock after each slicer decides."""
 
 import numpy as np
 
@@ -8,8 +8,9 @@ from measure import compare
 def slicer_bits(time_s, clock_v, a_v, b_v, vdd_v, t_start_s) -> tuple[np.ndarray, np.ndarray]:
     """Slicer A's output at each falling edge of clk and slicer B's at the rising edge after it.
 
-    Slicer A decides on the rising edge of clk and rx_deser closes its latch on the falling
-    edge, and slicer B the other way round, so B's k-th bit is the one sent just after A's.
+    Slicer A decides on the rising edge of clk and slicer B on the falling edge, so B's k-th bit
+    is the one sent just after A's. rx_deser's input latches close a whole clock after each
+    decision, so this read, half a clock after it, is the stricter one.
     Both streams start at the first falling edge at or after t_start_s and have equal length.
     """
     time_s = compare._time_axis(time_s)

@@ -62,7 +62,7 @@ class LinkParameters:
     # assumptions
     jitter_rms_s: float = 5e-12
     noise_rms_v: float = 1e-3
-    offset_sigma_v: float = 30e-3
+    offset_sigma_v: float = 14e-3
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
