@@ -43,7 +43,7 @@ def values_by_row(path):
         if missing:
             raise SystemExit(f"{path}: no column {', '.join(sorted(missing))}")
         for record in reader:
-            corner = record["where"].split("/")[0]
+            corner = record["where"].replace(",", " ").split()[0].split("/")[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return values
 

@@ -15,41 +15,68 @@ an idle state that keeps its trained codes.
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
+The 16-lane controller `span_ctrl` (SystemVerilog, `rtl/`) trains each lane: it trims both slicers'
+offsets with the last LA stage in calibration, then sweeps the delay line and centres the slicer
+clock in the eye, once for each rate. Idle parks the driver and the receive amplifiers while the
+forwarded clock keeps running, and wake resumes on the frozen codes. A bit-by-bit link model
+(`model/`), fitted at each corner from block simulations of the same netlists, closes the loops in
+Icarus under cocotb, and the transistor lane then runs on the codes that the logic found.
+
 ## Results
 
-The first lane is closed at the typical corner: PRBS7 at 2 Gb/s crosses the whole transistor lane
-with no error. Every figure below comes from the schematic (no block is drawn yet) and from one run,
-the CI run of commit 1b1403a (`bash .ci/run` in a clean clone, `signoff run signoff/lane.toml`). The
-full table by corner is in [doc/datasheet.md](doc/datasheet.md), and what is not met or not built
-stands in [signoff/pending](signoff/pending).
+The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
+below comes from one run, the clean-clone CI run of commit a9657fd (`bash .ci/run`, `signoff run
+signoff/lane.toml`), and from the schematic, since no block is drawn yet. Training, wake and
+margin come from the link model fitted at that corner. The full table by corner is in
+[doc/datasheet.md](doc/datasheet.md), and what is not met or not built stands in
+[signoff/pending](signoff/pending).
 
-| Row | Limit | Result | Corner |
-|---|---|---|---|
-| PRBS7 errors, typical corner (`prbs_typical`) | 0 | 0 in 272 bits | tt_025C_1v80 |
-| PRBS7 errors, every corner (`prbs_corners`) | 0 | 41 and 2 in 272 bits at the slow corners, 0 at ff (pending) | all four |
-| Eye width at the LA output | ≥ 0.55 UI | 0.886 UI (0.935 UI at tt) | ss_125C_1v71 |
-| Eye height at the LA output | ≥ 120 mV | 693 mV (920 mV at tt) | ss_n40C_1v71 |
-| Real part of Rin, DC to 1 GHz, pad excluded | 35 to 65 Ω | 38.9 to 62.3 Ω | all four |
-| Data-path energy | ≤ 36 pJ/bit | 7.18 pJ/bit | tt_025C_1v80 |
-| Forwarded-clock path energy | reported | 8.19 pJ/bit | tt_025C_1v80 |
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | schematic |
+| Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.920 UI | 0.933 UI | | schematic |
+| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1081 mV | 622 mV | | schematic |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.28 % | 2.5 % | 0.14 % | 1.87 % | model, schematic |
+| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.4 Ω | 54.3 to 58.1 Ω | 50.0 to 52.6 Ω | 38.0 to 39.2 Ω | schematic |
+| Rin at ±0.65 mA of far-die current (`rin_signal_high`) | ≤ 65 Ω | 49.6 Ω | 62.0 Ω | 63.4 Ω | 41.7 Ω | schematic |
+| Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 14.0 ps | 14.0 ps | 18.7 ps | 10.6 ps | schematic |
+| Delay range at 2 Gb/s (`deskew_range`) | ≥ 500 ps | 1201 ps | 1497 ps | 1586 ps | 952 ps | schematic |
+| Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3.9 mV | 3.1 mV | 3.1 mV | 3.6 mV | schematic |
+| Training failures of 16 lanes, both rates (`training`) | 0 | 0 | 0 | 0 | 0 | model |
+| Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 54, 28 | 51, 27 | 64, 33 | 56, 29 | model |
+| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.830 UI | 0.814 UI | 0.806 UI | 0.836 UI | model |
+| Data-path energy (`energy`) | ≤ 36 pJ/bit | 7.50 pJ/bit | | | | schematic |
+| Forwarded-clock path energy (`clock_energy`) | reported | 9.85 pJ/bit | | | | schematic |
+| Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
 
-The transistor lane compares 272 bits, so its zero count proves no low error rate. The PRBS errors
-at the slow corners come from the bench's delay-code placement, which reads the clock phase while the
-clock path is still settling, and the eyes there are open (doc/design_notes.rst). The eye plot at
-typical is [doc/eye_tt_025C_1v80.png](doc/eye_tt_025C_1v80.png), and the channel's loss and
-crosstalk are in [doc/channel_loss.png](doc/channel_loss.png).
+The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
+The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
+1 mV rms noise at the slicer, half a trim step of residual offset and both neighbours with their
+own PRBS7. Wake at ss_n40C_1v71 meets its limit with no margin. The rows still open are the
+OpenROAD flow (not built), the trim range and the trim's sigma estimate, and the duty cycle of the
+slicer clocks under mismatch, which misses its 25 ps budget by about three times.
 
-A transistor lane is costly. At tt_025C_1v80 the lane bench spent 3293 s of CPU on one ngspice
-thread for 392 simulated bits (a 36 ns placement run and the 160 ns compared run), about 8.4 CPU
-seconds a bit. Much of each run goes to expanding the kit's transistor models, which took 192 s
-for an earlier lane of 2850 devices (the lane now has about 2400). The slowest
-corner, ff_n40C_1v89, took 3846 s. CI runs the four corners in parallel and took 3926 s of wall time
-on 8 cores.
+Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
+[ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, the model's
+[bathtub](doc/bathtub_tt_025C_1v80.png) and lane 0's [training trace](doc/training_trace.png) at
+tt_025C_1v80 from the model run of the same CI, and the channel's [loss and
+crosstalk](doc/channel_loss.png).
+
+## Cost
+
+The lane bench costs 663 to 947 CPU s a corner in that run, model part included, against 3293 to
+3846 s for the first lane. ngspice spends 1.5 to 2.4 CPU s a simulated bit (8.4 before), by its own
+accounting (`.options acct`). The gains come from comparing bits at the slicer outputs, with
+`rx_deser` proven on a bench of its own, from starting the clock path's AC couplings at their
+settled levels, from `method=trap` and from merged bench devices. The whole CI run took 1856 s of
+wall time on 8 cores and about 210 CPU minutes, above the 180 that a 2-core machine can finish in
+120 minutes, so that budget stands in `signoff/pending` (`deskew` 50, `lane` 51, `clock_duty` 37
+and `offset` 29 CPU minutes lead). `.ci/run` prints its wall time and its children's CPU time.
 
 ## Running it
 
-Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice and `signoff` on the
-path. The first runs the transistor lane at the typical corner and writes its eye plot to
+Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and
+`signoff` on the path. The first runs the transistor lane at the typical corner and writes its eye plot to
 `doc/eye_tt_025C_1v80.png`, the second runs the tests and the sign-off of every configuration:
 
 ```
@@ -59,6 +86,8 @@ make check
 
 `make check` is also what CI runs (`.ci/run`, which first installs what the project uses). It runs
 pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+`make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
+(`CORNER=...`), and `make datasheet` writes `doc/datasheet.md` from the last whole run.
 
 ## Sign-off
 
@@ -72,9 +101,9 @@ of the specification that is not built yet.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_lane`) hold only instances. |
+| `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, `chan_10mm`, `pad_esd`) and its measurement helpers. It is no part of the IP. |
-| `benches/` | The lane bench (`lane.py`), the Rin deck (`rin.sp`) and the eye plot. |
+| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the plots and the datasheet generator. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
 | `rtl/` | The SystemVerilog controller `span_ctrl`, one module a file. |
@@ -83,5 +112,6 @@ of the specification that is not built yet.
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/`. |
 | `doc/` | Design review, design notes and plots. |
 
-Python packages come from PyPI (`requirements.txt`): numpy, scipy, scikit-rf, matplotlib and
-pytest, installed into `build/venv`.
+Python packages come from PyPI (`requirements.txt`): numpy, scipy, scikit-rf, matplotlib, pytest
+and cocotb, installed into `build/venv`. The logic benches need Icarus Verilog, which `.ci/run`
+installs from Debian where it is missing.
