@@ -69,9 +69,10 @@ The lane bench costs 663 to 947 CPU s a corner in that run, model part included,
 accounting (`.options acct`). The gains come from comparing bits at the slicer outputs, with
 `rx_deser` proven on a bench of its own, from starting the clock path's AC couplings at their
 settled levels, from `method=trap` and from merged bench devices. The whole CI run took 1856 s of
-wall time on 8 cores and about 210 CPU minutes, above the 180 that a 2-core machine can finish in
-120 minutes, so that budget stands in `signoff/pending` (`deskew` 50, `lane` 51, `clock_duty` 37
-and `offset` 29 CPU minutes lead). `.ci/run` prints its wall time and its children's CPU time.
+wall time on 8 cores, and the next clean-clone run of the same design (commit c40317a, whose figures
+are equal) took 1910 s and 206 CPU minutes by `.ci/run`'s own count. That is above the 180 that a
+2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending` (`deskew` 50, `lane` 51, `clock_duty` 37
+and `offset` 29 CPU minutes are the largest). `.ci/run` prints its wall time and its children's CPU time.
 
 ## Running it
 
