@@ -95,7 +95,9 @@ XGN4 0 clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=18 ad=0.1218 as=0.1218 p
 Cwclk clk 0 20f
 Cwclkb clkb 0 20f
 
-.options method=gear
+* KLU, with gmin stepping for the operating point, because its first direct iteration
+* overflows a poly resistor in rx_c2c
+.options method=gear klu noopiter
 .save v(vdd) v(clk) v(clkb) v(ck) v(ckd)
 
 .control

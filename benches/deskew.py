@@ -31,14 +31,23 @@ CKBUF_LOAD = "80f"              # slicer, divider latches and wire on each rx_ck
 # The source's rising edges sit at CLOCK_START_S + n periods.
 CLOCK_START_S = 0.5e-9
 HOLD_S = 13e-9                  # held codes, longer than the line's delay at ss, for whole edges
-CARRY_HOLD_S = 11e-9            # codes whose change moves coarse cells
-START_S = 4e-9                  # start-up of rx_c2c and the line before the first window
 CODE_STEP_S = 2.4e-9            # table: one period of edges through every stage after settling
 TABLE_SETTLE_S = 0.6e-9         # table: from a select change to a settled stage
 STROBE_SETTLE_S = 0.6e-9        # events: from the latches opening to a settled stage
-HALF_RATE_CODES = range(254, 246, -1)
-HALF_RATE_STEP_S = 3.2e-9
 METHOD_TOLERANCE_S = 2e-12
+
+# Code 0 is timed only after 12 ns of clock. The line's falling-edge delay still moves by 7 ps
+# over the first 20 ns at ss_n40C_1v71, and a window from 4.5 ns failed the whole-edge check.
+START_S = 12e-9
+
+# A change into a multiple of 16 disturbs the pulses in flight, so that code is timed only once
+# they have left the line. The wait grows with the code like the line's delay at ss_125C_1v71
+# (5.6 ns at code 0, 8.6 ns at 255) with about 0.5 ns to spare, and the table checks it. Holds
+# are whole periods, because a change at another phase of the clock moves single delays by up
+# to 2 ps.
+CARRY_WAIT_S = 6.2e-9
+CARRY_WAIT_PER_CODE_S = 11e-12
+
 TABLE_MAX_STEP = "10p"          # 20 ps scatters single delays by about 2 ps
 EVENTS_MAX_STEP = "20p"         # enough for pulse widths
 OUTPUT_SKEW_S = 100e-12         # latch outputs of one capture may cross this far apart
@@ -200,7 +209,10 @@ def deck(env, title, rises_s, periods_s, stop_s, line_text, code_text, saves, ma
     lines.append(code_text)
 
     lines.append(".save " + " ".join(f"v({node})" for node in saves))
-    lines.append(".options method=gear")
+    # KLU factors this deck in half the time of the default solver, with the same waveforms.
+    # Its direct operating point overflows a poly resistor's body expression in rx_c2c, so
+    # the operating point starts with gmin stepping.
+    lines.append(".options method=gear klu noopiter")
     lines.append(f".tran 5p {stop_s:.5e} 0 {max_step}")
     lines += [".control", "set num_threads=1", "run", "write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -230,8 +242,14 @@ def run_ngspice(text, name, directory, stop_s):
 
 # Schedules
 
+def carry_hold_s(code):
+    """Whole periods from a carry code's change to the next, its window opening after the wait."""
+    shortest = CARRY_WAIT_S + CARRY_WAIT_PER_CODE_S * code + CODE_STEP_S - TABLE_SETTLE_S
+    return np.ceil(shortest / 1e-9 - 1e-6) * 1e-9
+
+
 def table_schedule():
-    """Every code from 0 to 255 at 1 GHz, then a few at 500 MHz, as (select change, code).
+    """Every code from 0 to 255 at 1 GHz, as (select change, code).
 
     Code 0 and code 255 are held long enough for whole edges to cross the line. A change
     into a multiple of 16 moves coarse cells, and the pulses in flight then come out up to
@@ -242,18 +260,10 @@ def table_schedule():
     t = CLOCK_START_S + START_S + HOLD_S
     for code in range(1, CODES_HALF):
         changes.append((t, code))
-        t += CARRY_HOLD_S if code % 16 == 0 else CODE_STEP_S
+        t += carry_hold_s(code) if code % 16 == 0 else CODE_STEP_S
     t += HOLD_S - CODE_STEP_S
-    fast = int(np.ceil((t - CLOCK_START_S) / 1e-9))
-
-    # 500 MHz, each window holding one period after settling
-    slow_start = CLOCK_START_S + fast * 1e-9
-    t = slow_start + 2e-9
-    for code in HALF_RATE_CODES:
-        changes.append((t, code))
-        t += HALF_RATE_STEP_S
-    slow = int(np.ceil((t - slow_start) / 2e-9)) + 1
-    rises, periods = clock_edges([1e-9] * fast + [2e-9] * slow)
+    count = int(np.ceil((t - CLOCK_START_S) / 1e-9)) + 1
+    rises, periods = clock_edges([1e-9] * count)
     return rises, periods, changes, t
 
 
@@ -271,15 +281,15 @@ def strobe_at(rises_s, periods_s, index, code, **flags):
 def events_schedule():
     """Carries both ways, some with a skewed bus, then a rate change and a carry at 500 MHz.
 
-    Steps come 12 ns apart at 1 GHz, longer than the line's delay at ss, and one word (16 ns)
-    apart at 500 MHz. The first strobe and jumps to a new start code are not counted in the
-    pulse figure.
+    Strobes come 10 periods apart at 1 GHz and 6 at 500 MHz, which leaves 2.4 ns and more
+    after the line's delay at ss for codes up to 128. The first strobe and jumps to a new
+    start code are not counted in the pulse figure.
     """
-    rises, periods = clock_edges([1e-9] * 74 + [2e-9] * 36)
-    plan = [(2, 127, {"counted": False}), (14, 128, {"skewed": True}), (26, 127, {"skewed": True}),
-            (38, 16, {"counted": False}), (50, 15, {}), (62, 16, {"skewed": True}),
-            (72, 17, {}),               # applied as the clock changes to 500 MHz
-            (82, 127, {"counted": False}), (90, 128, {}), (98, 127, {})]
+    rises, periods = clock_edges([1e-9] * 64 + [2e-9] * 23)
+    plan = [(2, 127, {"counted": False}), (12, 128, {"skewed": True}), (22, 127, {"skewed": True}),
+            (32, 16, {"counted": False}), (42, 15, {}), (52, 16, {"skewed": True}),
+            (62, 17, {}),               # applied as the clock changes to 500 MHz
+            (68, 127, {"counted": False}), (74, 128, {}), (80, 127, {})]
     strobes = [strobe_at(rises, periods, index, code, **flags) for index, code, flags in plan]
     return rises, periods, strobes, rises[-1] + periods[-1]
 
@@ -383,6 +393,15 @@ def lost_edges(data, first_window, last_window, delays_s, vdd):
     return entered - left
 
 
+def carry_overrun(changes, windows, rise_s, fall_s):
+    """Carry codes whose window opened before an edge that was at the input at the change left."""
+    late = []
+    for (t, code), (start, _) in zip(changes, windows):
+        if code % 16 == 0 and 0 < code < CODES_HALF - 1 and max(rise_s[code], fall_s[code]) > start - t:
+            late.append(code)
+    return late
+
+
 def pulse_range(data, spans, vdd):
     """Shortest and longest high or low pulse of clk and clkb over the given spans."""
     shortest, longest = np.inf, 0.0
@@ -415,17 +434,15 @@ def table(env, directory):
     lost = lost_edges(data, windows[0], windows[CODES_HALF - 1], (rise_s[0], rise_s[CODES_HALF - 1]), vdd)
     if lost:
         raise DeskewError(f"{lost} clock edges entered the line and never left it")
+    late = carry_overrun(changes, windows, rise_s, fall_s)
+    if late:
+        raise DeskewError("the line is slower than the carry waits at codes " + ", ".join(map(str, late)))
 
-    # 500 MHz codes against the same codes at 1 GHz
-    slow = range(CODES_HALF, len(changes))
-    rate_error_s = max(max(abs(rise_s[k] - rise_s[changes[k][1]]), abs(fall_s[k] - fall_s[changes[k][1]]))
-                       for k in slow)
-
-    # pulses through one-step changes at both rates
+    # pulses through one-step changes
     line_delay_s = max(rise_s.max(), fall_s.max())
     shortest, longest = pulse_range(data, [(windows[0][0] + line_delay_s, stop)], vdd)
-    return {"rise_s": rise_s[:CODES_HALF], "fall_s": fall_s[:CODES_HALF], "method_error_s": error_s,
-            "rate_error_s": rate_error_s, "shortest_s": shortest, "longest_s": longest, "cpu_s": cpu_s}
+    return {"rise_s": rise_s, "fall_s": fall_s, "method_error_s": error_s,
+            "shortest_s": shortest, "longest_s": longest, "cpu_s": cpu_s}
 
 
 def events(env, directory, table_rise_s, table_fall_s):
@@ -447,7 +464,7 @@ def events(env, directory, table_rise_s, table_fall_s):
 
     # Edges in flight when a code changes leave the line within one line delay, before the
     # next strobe, so each counted strobe is watched until the next one opens the latches.
-    spacing = min(b[0] - a[0] for a, b in zip(windows, windows[1:]))
+    spacing = min(end - start for start, end in windows)
     codes = [strobe.code for strobe in strobes]
     line_delay_s = max(table_rise_s[codes].max(), table_fall_s[codes].max())
     if line_delay_s + 0.5e-9 > spacing:
@@ -491,8 +508,7 @@ def main():
           f"255 {rise_s[255] * 1e12:.1f} / {fall_s[255] * 1e12:.1f} ps")
     print(f"diag: largest step {result['step_max_ps']:.2f} ps from code {worst} to {worst + 1}, "
           f"smallest {result['step_min_ps']:.2f} ps, rise and fall delays differ by up to {result['duty_ps']:.1f} ps")
-    print(f"diag: summed stages against whole edges {measured['method_error_s'] * 1e12:.2f} ps, "
-          f"500 MHz against 1 GHz {measured['rate_error_s'] * 1e12:.2f} ps")
+    print(f"diag: summed stages against whole edges {measured['method_error_s'] * 1e12:.2f} ps")
     print(f"diag: clk and clkb pulses {measured['shortest_s'] * 1e12:.1f} to {measured['longest_s'] * 1e12:.1f} ps "
           f"in the table run, {cases['shortest_s'] * 1e12:.1f} to {cases['longest_s'] * 1e12:.1f} ps in the events run")
     print(f"diag: CPU {measured['cpu_s']:.1f} s table, {cases['cpu_s']:.1f} s events")

@@ -263,7 +263,9 @@ def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=
     if clock_start:
         lines.append(".ic " + " ".join(f"v(xrx.{node})={value:.5f}" for node, value in clock_start.items()))
     lines.append(".save " + " ".join(saves))
-    lines.append(f".options method={method} acct")
+    # KLU factors this matrix in half the time with the same timepoints. Its first direct
+    # operating-point iteration overflows a poly resistor in rx_c2c, so gmin stepping starts.
+    lines.append(f".options method={method} acct klu noopiter")
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n", serial

@@ -24,10 +24,9 @@ from model import channel, link, margin  # noqa: E402
 LANES = 16
 SEED = 2026
 NEIGHBOUR_SEEDS = (0x1D, 0x62)
-# Offsets of lanes 1 to 15, slicer and last LA stage together. The offset bench's 16-sample
-# mismatch runs give a combined sigma of 8 to 13.6 mV over the corners, and the row trim_sigma
-# holds it under 14 mV.
-OFFSET_SIGMA_V = 14e-3
+# Offsets of lanes 1 to 15, slicer and last LA stage together, drawn with the sigma that the
+# offset bench's rows hold each group of corners to: trim_sigma at ss, trim_sigma_tt_ff at tt and ff.
+OFFSET_SIGMA_V = {"ss": 14e-3, "tt": 18e-3, "ff": 18e-3}
 MARGIN_JITTER_S = 5e-12
 TRAINING_KEYS = ("training_failures", "wake_full_cycles", "wake_half_cycles", "lanes", "lane0_errors_per_code")
 
@@ -652,9 +651,9 @@ def wake_deck(env, common_mode_v):
 
     ngspice's m does not reach the kit resistors inside our cells, so the other fifteen lanes
     are kit devices with m=15 at the nodes that move at wake: tail mirrors, their switches,
-    the pairs above them, and die A's bias filters with their decoupling and mirrors. Die B's
-    tails and die A's drivers all turn on at WAKE_STEP_S, the worst case, because the logic
-    restores tx_en and rx_en together.
+    the pairs above them and the kick dummies beside them, and die A's bias filters with their
+    decoupling, mirrors and dummies. Die B's tails and die A's drivers all turn on at
+    WAKE_STEP_S, the worst case, because the logic restores tx_en and rx_en together.
     """
     vdd = float(env["SIGNOFF_VDD"])
     lines = header(env, "wake of sixteen lanes: bias_gen with the lumped lane load", parents=["rx_afe", "rx_la"])
@@ -678,7 +677,13 @@ def wake_deck(env, common_mode_v):
               "XTo vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=270 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "* front ends and clock paths, always on, as mirror gates",
               "XLN vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2400 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-              "XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=960 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+              "XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=960 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "* kick dummies of rx_sdc2 and of the two segments a stage that gain code 2 switches",
+              "XKs enb_b nbias enb_b 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+              "XKa enb_b nbias enb_b 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=90 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+              "* the third segment's dummies, off at gain code 2",
+              "XKo vdd nbias vdd 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=45 ad=0.725 as=0.725 pd=5.58 ps=5.58",
+              "Renb_b enb_ideal enb_b 1k"]
 
     # die A, one driver
     lines += ["Xbias_a pd nbias_a pbias_a vref_a vdd 0 bias_gen",
@@ -695,6 +700,8 @@ def wake_deck(env, common_mode_v):
               "XMp psource plocal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=315 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "XSn_a vdd en nsink 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=60 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "XSp_a lines enb_a psource vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "XKn_a enb_a nlocal enb_a 0 sky130_fd_pr__nfet_01v8 w=9 l=0.5 m=15 ad=2.61 as=2.61 pd=18.58 ps=18.58",
+              "XKp_a en plocal en vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 m=15 ad=5.655 as=5.655 pd=39.58 ps=39.58",
               f"Venb enb_ideal 0 {pwl_text([(0, vdd), (WAKE_STEP_S, vdd), (WAKE_STEP_S + EDGE_S, 0)])}",
               "Renb enb_ideal enb_a 1k",
               "Rlines lines vterm 3.33"]
@@ -788,6 +795,14 @@ def pulse_error_pct(runner, tx, channel_step):
 
 def rounded(values, digits=6):
     return [float(f"{value:.{digits}g}") for value in np.asarray(values, dtype=float)]
+
+
+def offset_sigma_v(corner):
+    """Stated offset sigma of the corner's process group, from the corner's name."""
+    process = corner.split("_")[0]
+    if process not in OFFSET_SIGMA_V:
+        raise BenchError(f"no offset sigma is stated for corner {corner}")
+    return OFFSET_SIGMA_V[process]
 
 
 def fit_corner(env, directory):
@@ -887,7 +902,7 @@ def fit_corner(env, directory):
         clock_path_delay_full_s=delay_s[0], clock_path_delay_half_s=delay_s[0],
         data_path_delay_s=data_delay_s,
         settle_s=settle_s,
-        offset_sigma_v=OFFSET_SIGMA_V,
+        offset_sigma_v=offset_sigma_v(env["SIGNOFF_CORNER"]),
         notes={name: float(value) for name, value in figures.items()},
     )
     return parameters, figures, runner.cpu_s

@@ -2,9 +2,9 @@ rin: rx_rgc input resistance and input device headroom
 
 .param side=0
 
-* die A's largest current, 0.626 mA (edge peak of bench tx_drv at ff_n40C_1v89, schematic),
-* with 4 % of margin
-.param ipeak=0.65m
+* die A's largest current, 0.865 mA (edge peak of bench tx_drv at ss 125 C 1.71 V with low
+* passives, a crossed corner, schematic), with 4 % of margin
+.param ipeak=0.9m
 
 * supply and bias
 Vsup vdd 0 {vdd}

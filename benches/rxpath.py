@@ -18,9 +18,10 @@ BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
 PATTERN = prbs.prbs7(127)
 
-# Die A's largest current over the four corners is 0.626 mA (edge peak of bench tx_drv at
-# ff_n40C_1v89, schematic). The source holds it with 4 % of margin at every die B corner.
-PEAK_CURRENT_A = 0.65e-3
+# Die A's largest current is 0.865 mA (edge peak of bench tx_drv at ss 125 C 1.71 V with low
+# passives, a crossed corner, schematic). The source holds it with 4 % of margin at every
+# die B corner, the same current as bench rin.
+PEAK_CURRENT_A = 0.9e-3
 SOURCE_RESISTANCE = "10k"
 EDGE_S = 50e-12
 TERMINATION_V = 0.5

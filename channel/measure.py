@@ -201,6 +201,33 @@ def line_impedance(two_port):
     return np.where(root.real < 0, -root, root)
 
 
+def group_delay(frequency, transmission, centre, span=0.4):
+    """Phase-slope delay over centre * (1 +- span / 2), band edges included."""
+    return phase_slope_delay(frequency, transmission, centre * (1 - span / 2) * (1 - 1e-9),
+                             centre * (1 + span / 2) * (1 + 1e-9))
+
+
+def line_constants(two_port, length):
+    """Per-metre R, L, G and C of a uniform line from its 2-port, valid while the line
+    is shorter than half a wavelength."""
+    if two_port.nports != 2:
+        raise ValueError(f"line_constants needs a 2-port, got {two_port.nports} ports")
+    abcd = two_port.a
+    a, b, c = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0]
+    if not np.all(np.isfinite(abcd)) or np.any(np.abs(c) == 0):
+        raise ValueError("the 2-port holds no usable line")
+    # arccosh is even in the propagation, so take the root with a positive phase constant
+    propagation = np.arccosh(a) / length
+    propagation = np.where(propagation.imag < 0, -propagation, propagation)
+    impedance = np.sqrt(b / c)
+    impedance = np.where(impedance.real < 0, -impedance, impedance)
+    omega = 2 * np.pi * two_port.f
+    series = propagation * impedance
+    shunt = propagation / impedance
+    return {"r": series.real, "l": series.imag / omega,
+            "g": shunt.real, "c": shunt.imag / omega}
+
+
 # pulse response
 
 def pulse_waveform(time, amplitude, width, rise, start=0.0):

@@ -2,15 +2,19 @@
 .subckt rx_ckbuf in clk clkb vdd vss
 
 * phase split, the always-on pass gate matches the delay of the inverter
+* The pass gate (P 1.2, N 0.42) and the pull-up of b1 (P 3) are small because at P 2 / N 1
+* and P 3.5 clkb stayed high 18 ps longer than clk stayed low at ss_125C_1v71. The pass gate's
+* rise and fall move apart with temperature, so the balance holds only within about 10 ps over
+* the slow corners.
 XP0 a0 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XN0 a0 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPG b0 vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNG b0 vdd in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG b0 vss in vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XNG b0 vdd in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first stage
 XPA1 a1 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNA1 a1 a0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XPB1 b1 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNB1 b1 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak cross-coupled pair on the first stage

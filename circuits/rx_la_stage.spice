@@ -45,6 +45,20 @@ XN1P2 on1 g1b n1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 XN1N1 on1 onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1N2 on1 g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* wake kick dummies, one a segment
+* A segment's mirror drain climbs from 0 V when its switch closes and hands charge to
+* nbias (see rx_sdc2). Each dummy takes it back as the complement of its segment's
+* enable falls, so wake, cal and gain changes leave nbias where it was.
+* minimum inverters, they only switch with en, cal and the gain code
+XO0P on0b on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XO0N on0b on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XO1P on1b on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XO1N on1b on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.21 of each segment's mirror gate area
+XK0 onb nbias onb vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XK1 on0b nbias on0b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XK2 on1b nbias on1b vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * wire estimates
 Cwp outp vss 2f
 Cwn outn vss 2f

@@ -2,25 +2,24 @@
 .subckt rx_rgc_rep in out vref nbias pbias vdd vss
 
 * series resistor, 4x rx_rgc
-XRS in x vss sky130_fd_pr__res_high_po_5p73 l=1.3
+XRS in x vss sky130_fd_pr__res_high_po_5p73 l=1.45
 
 * input device and cascode, 1/4
-XM1 drain gate x x sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMC out vdd drain vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1 drain gate x x sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=7 mult=7 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMC out vdd drain vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=18 mult=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 0.47 mA input bias
-XMS x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.7 mA input bias
+XMS x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bleed
-XMB drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drain load, four of rx_rgc's in series
-* One long resistor missed 4x by its heads and left 14 mV between out and the main stage's
-* out at ss_125C_1v71.
-XRD1 vdd rd1 vss sky130_fd_pr__res_high_po_2p85 l=0.9
-XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po_2p85 l=0.9
-XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po_2p85 l=0.9
-XRD4 rd3 out vss sky130_fd_pr__res_high_po_2p85 l=0.9
+* One resistor four times as long misses 4x, because its heads do not scale with length.
+XRD1 vdd rd1 vss sky130_fd_pr__res_high_po_2p85 l=0.3
+XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po_2p85 l=0.3
+XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po_2p85 l=0.3
+XRD4 rd3 out vss sky130_fd_pr__res_high_po_2p85 l=0.3
 
 * booster, 1/4
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -133,9 +133,9 @@ XDn4F en4 gn4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218
 XDn4G cn4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDn4H cn4 en4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fixed load of 26 units, holds the trim step below 4 mV at ff_n40C_1v89
-XCp vss xp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=26 mult=26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCn vss xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=26 mult=26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fixed load of 22 units, holds the trim step below 4 mV at ff_n40C_1v89 and the full scale above 4 sigma at ss_n40C_1v71
+XCp vss xp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=22 mult=22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCn vss xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=22 mult=22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Trim units are MOS capacitors with the gate on xp or xn. A low control
 * inverts the channel and adds about 0.5 fF a unit, so that side integrates

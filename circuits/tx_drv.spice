@@ -18,6 +18,15 @@ XRFP pbias plocal vss sky130_fd_pr__res_high_po_0p35 l=20
 XCN vss nlocal vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCP vdd plocal vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* wake kick dummies
+* At wake both mirror drains leave their rails and hand channel and Cgd charge to
+* nlocal and plocal, and through the filters to the die's shared lines. Each dummy
+* forms its channel at its mirror's overdrive as the enable switches and takes the
+* same charge back.
+* 0.21 and 0.23 of the mirrors' gate areas
+XBN enb nlocal enb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XBP en plocal en vdd sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 ad=5.655 as=5.655 pd=39.58 ps=39.58
+
 * input inverters, small to keep din load near 3 fF
 XIA1 ina dinb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA2 ina dinb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -17,13 +17,14 @@ two mirrored 0.5 mA sources between the pad and a dummy, so the line sees ±0.5 
 edges and the sources never switch off. With ``en`` low every switch is off and the pad carries
 less than 10 nA on average.
 
-The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 1.9 mA
+The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 2.8 mA
 sink, a booster amplifier (a PMOS pair with poly loads and a 1.4 mA tail) on its gate, and an lvt
 cascode above it. The booster alone has a gain of about 4, too little to hold 35 to 65 Ω over
-corners, so about 37 Ω of kit poly sits in series in front of a strong RGC. This is the plan's
+corners, so about 39 Ω of kit poly sits in series in front of a strong RGC. This is the plan's
 fallback, and it gives 45 to 46 Ω at typical. The input bias is sized for die A's largest current
-(0.65 mA) at die B's slowest bias, ss_n40C_1v71, where it falls to 1.19 mA. The drain load is about
-250 Ω of poly with a small PMOS bleed below the cascode. A quarter-size replica with no input gives
+(0.865 mA at ss 125 °C with low poly, taken as 0.9 mA) at die B's weakest bias, ss_n40C_1v71,
+where it falls to 1.8 mA. The drain load is about 180 Ω of poly, and a PMOS bleed below the
+cascode takes a third of the bias out of it. A quarter-size replica with no input gives
 ``rx_sdc1`` a DC-exact reference, so the data path needs no AC coupling and has nothing to settle
 after idle.
 
@@ -39,6 +40,44 @@ removes the converter's offset before two LA stages. ``rx_c2c`` makes a CMOS clo
 delays it by a trained code, and ``rx_ckbuf`` drives the slicers and the deserialiser. The clock
 driver on die A has its own enable, ``clk_en``, which stays high in idle, so the receive clocks
 keep running while the data path is parked.
+
+Channel
+-------
+
+The package trace is our own model, ``chan_10mm``: 20 sections of 0.5 mm (``chan_section``) with a
+neighbour lane on each side, and ``pad_esd`` (200 fF) at each end. Its own inductance and
+capacitance are 240 nH/m and 150 pF/m, which gives 40 Ω and 60 ps for the 10 mm, a stripline in a
+build-up film. We need 3.0 dB of loss at 1 GHz between 50 Ω ports. Skin loss in a trace a few µm
+wide or more gives well under 1 dB at 1 GHz over 10 mm, and dielectric loss even less, so the loss
+is the DC resistance of a fine-line trace, 38.9 Ω. Two R-L pairs follow Rdc·√(1 + jf/2 GHz), so R
+rises as √f above a few GHz and its internal inductance falls with it. Two small Debye branches
+hold the loss tangent near 0.01. ``channel/fit_section.py`` writes the section from these numbers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (50 Ω ports, no pads)
+     - Value
+   * - Loss at 0.1, 0.5, 1 and 2 GHz
+     - 2.85, 2.90, 3.00 and 3.32 dB
+   * - Group delay at 100 MHz and 1 GHz
+     - 80.6 and 78.2 ps
+   * - Capacitance at 20 MHz and 1 GHz
+     - 1.59 and 1.56 pF
+   * - Resistance at 20 MHz, 1 GHz and 4 GHz
+     - 39.8, 41.1 and 52.7 Ω
+   * - \|Z0\| at 1 GHz and 5 GHz
+     - 70 and 54 Ω
+   * - NEXT and FEXT at 1 GHz, one neighbour
+     - −30.5 and −44.3 dB
+
+Since R is close to ωL at 1 GHz, the line is heavier there than its L and C suggest: \|Z0\| is 70 Ω
+and the group delay 78 ps. The loss is nearly flat below 1 GHz, and most of it is series resistance.
+A current-mode driver into a terminated receiver does not lose that at low frequency, and it
+shows as a larger swing at die A's pad. The neighbours couple with Lm = 0.10 of the series
+inductance at 1 GHz (k = 0.161 on the line inductance, since the skin pairs do not couple) and
+Cm = 0.08 of the capacitance. ``channel/report.py`` prints these figures for any section netlist,
+and ``tests/test_channel.py`` holds them.
 
 Bias
 ----
@@ -174,9 +213,11 @@ The bench ``deskew`` drives the line from ``rx_c2c`` (fed like an LA output, 0.5
   the eight selects from the bench, so a code can change every 2.4 ns instead of every few ns
   through the strobe. After each change the delay of every stage is timed on the first rising
   and falling edges that enter it 0.6 ns after the change, and the line's delay is the sum. Codes
-  0 and 255 are held for 13 ns and checked against whole edges from input to output. Codes that
-  move coarse cells are held for 11 ns and timed at the end, after the disturbed pulses have
-  left. A few codes are timed again at 500 MHz against the 1 GHz table.
+  0 and 255 are held for 13 ns and checked against whole edges from input to output. Code 0 is
+  timed only after 12 ns of clock, because the line's delay still moves by several ps while the
+  clock path starts. Codes that
+  move coarse cells are timed once the edges in flight at the change have left the line, 7.2 to
+  9.2 ns after it, and held a whole number of clock periods.
 * The events deck holds the whole ``rx_dline`` and moves the code through ``load``. It crosses
   the largest carry (127 to 128) both ways with a code bus skewed over 1.75 ns across the
   strobe, crosses 15 to 16 both ways, applies a step as the clock changes from 1 GHz to 500 MHz,

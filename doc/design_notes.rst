@@ -12,15 +12,25 @@ Internal inductance too large
    the group delay at 10 MHz was 350 ps and \|Z0\| 114 Ω. The skin resistance now follows
    Rdc·√(1 + f/200 MHz), so the √f rise starts near 200 MHz.
 
-Nominal L and C could not be kept
-   3 dB on a 67 ps line needs R close to ωL at 1 GHz, and the causal loss branches then add large
-   reactance. The lossless L (1.65 nH) and C (0.67 pF) were set so that delay and \|Z0\| are right at
-   1 GHz. The line is dispersive below that, with a time of flight near 33 ps.
+Dielectric branches not physical (review L8)
+   To reach 3 dB at 1 GHz with R close to ωL, the first fit put 1 dB into two dielectric R-C
+   branches and set the line's L and C from the 1 GHz figures. The branches added 2.5 pF below
+   100 MHz to a line of 0.67 pF, the group delay was 146 ps at 100 MHz against 68 ps at 1 GHz, and
+   the extracted loss tangent at 1 GHz was 0.37. Every branch that adds loss adds reactance below
+   its corner, and in 10 mm of trace only series resistance can give 3 dB at 1 GHz. The section is
+   now written by ``channel/fit_section.py``: 38.9 Ω of DC resistance, skin pairs from 2 GHz, a loss
+   tangent of 0.01, and 240 nH/m and 150 pF/m of line L and C. The capacitance at 20 MHz is now
+   1.7 % above that at 1 GHz, and the group delay at 100 MHz 3 % above.
+
+Skin pairs from 1 GHz slowed the low band
+   A skin corner of 1 GHz (R 10 % above DC at 1 GHz) puts 3 nH of internal inductance into the
+   trace below 1 GHz, and the group delay at 100 MHz came out 6.4 % above that at 1 GHz in the
+   fit's own 6-port model. The corner is now 2 GHz (1.55 nH, 3 %). A corner of 0.5 GHz gave 19 %.
 
 Crosstalk too weak
-   k = 0.10 on the line inductance alone gave about 0.04 effective coupling at 1 GHz, because the
-   internal inductance does not couple. k = 0.239 and Cm = 8.05 fF hold Lm/L = 0.10 and Cm/C = 0.08
-   at 1 GHz.
+   k = 0.10 on the line inductance alone gave too little inductive coupling at 1 GHz, because the
+   internal inductance does not couple. ``fit_section.py`` sets k from Lm = 0.10 of the whole series
+   inductance at 1 GHz (k = 0.161) and Cm = 0.08 of C (6.1 fF a section).
 
 Pads made every timepoint four times dearer
    The plain kit diodes put a picoohm series resistance next to the pad node, and ngspice needed
@@ -54,8 +64,9 @@ Headroom 120 mV at ss_125C_1v71
 
 Rin window needed the fallback
    The pair booster's headroom limits its gain to about 4, too little to hold 35 to 65 Ω alone. Four
-   kit poly resistors in parallel sit in front of a strong RGC, about 146 Ω each and 37 Ω in all at
-   tt_025C_1v80 since the bias was raised for the far die's current (about 32 Ω before). The kit
+   kit poly resistors in parallel sit in front of a strong RGC, about 155 Ω each and 39 Ω in all at
+   tt_025C_1v80 since the bias was raised for the crossed corners (about 32 Ω before the first
+   raise). The kit
    resistors ignore ``m``, so they are separate instances.
 
 ``pd`` pulled ``vref`` to vdd
@@ -71,7 +82,7 @@ Cascode turned off when the far die drove harder
    1.19 mA at ss_n40C_1v71) and the bleed to 8 units, so the input device keeps 0.55 mA at that peak.
    RD fell to 250 Ω so the larger DC current leaves about the same drop, the cascode grew from 16 to
    40 fingers to hold 186 mV of headroom at the negative peak at ss_125C_1v71, and the series poly
-   grew to 37 Ω at tt to keep ff_n40C_1v89 above 35 Ω. Rin now stays within 37.1 to 63.4 Ω at ±0.65 mA.
+   grew to 37 Ω at tt to keep ff_n40C_1v89 above 35 Ω. Rin then stayed within 37.1 to 63.4 Ω at ±0.65 mA.
 
 Larger booster tail cost headroom
    A 100-unit tail lowered the high end of Rin by only 1 Ω and cut the headroom at ss_125C_1v71 to
@@ -225,10 +236,40 @@ Offset of the last LA stage and of the slicer
    stage (chain bandwidth 4.2 GHz in place of 6.6 GHz at ss_n40C_1v71).
 
 Slow decisions at the full-scale search
-   With the slower slicer, decisions on inputs of a few mV are often still between the rails at
-   the 450 ps read at ss_125C_1v71, and one sample read a full scale of 31 mV. Read 520 ps after
-   the edge it gave 63 mV. The read stays at 450 ps for now, because a later read moves slicer A's
-   input change into slicer B's evaluation.
+   With the slower slicer, q moves about 400 ps after the buffered clock edge at ss_125C_1v71 even
+   for 100 mV, so the 450 ps read caught large decisions halfway, and one sample read a full scale
+   of 31 mV in place of 63 mV. The old bench left about 240 decisions between the rails in 16
+   samples at each slow corner. The read could not move later while both slicers hung on one LA
+   output, because slicer A's input step then landed in slicer B's evaluation. Each slicer now has
+   its own copy of the last two LA stages, and every decision is read 150 ps before that slicer's
+   next buffered edge, which is enough for the LA copy to settle a 64 mV step. A read at 950 ps
+   after the source edge still left six decisions open at the slow corners. They came from the
+   searches, where the input can sit a fraction of a mV from the threshold, and the StrongARM had
+   not finished when the clock fell (it needs about 0.5 mV at ss_n40C_1v71). The SR latch then took
+   a partial pulse and crept to the rail during the reset phase. The searches now end on 1 mV steps, and the bench counts the decisions read off a
+   rail or while the slicer still evaluates (``unsettled_decisions``, 0 at every corner).
+
+   The LA copies carry one slicer each where the lane's LA carries two, and the trim's full scale
+   reads about 2 mV lower for it (59 mV against 61 to 63 mV, nominal devices at ss_n40C_1v71).
+   That is on the safe side for ``trim_range``.
+
+Trim range 1 mV short at ss_n40C_1v71
+   Read settled, the smallest full scale at ss_n40C_1v71 was 55 mV in 16 samples, 3.93 times the
+   14 mV stated for the slow corners, although the measured sigma there was 10.6 mV. The trim
+   step at ff_n40C_1v89 read 3.03 to 3.42 mV, so there was room below the 4 mV row. The fixed
+   load of ``rx_slicer`` went from 26 to 22 units a side, which makes every trim unit worth about
+   8 % more. The same bench now gives 59 to 69 mV (4.21 sigma over 14 mV) at ss_n40C_1v71 and a
+   step of 3.26 to 3.68 mV at ff_n40C_1v89, with no decision read unsettled (16 samples each,
+   schematic).
+
+One sigma estimate for every corner
+   ``trim_range`` divided the full scale by one stated sigma of 14 mV, and ``trim_sigma`` held every
+   corner to it. That fits the slow corners, where the full scale is smallest, but tt and ff
+   measured 14.3 and 15.2 mV in one 16-sample draw, above 14 mV, while their full scale is 75 to
+   107 mV. The rows are now split by group of corners. The slow corners keep 14 mV (full scale at
+   least 56 mV), and tt and ff state 18 mV (full scale at least 72 mV). In each group the sigma
+   row holds the measured sigma to the stated one, so no corner is held to less than 4 sigma of its
+   own measured offset.
 
 Clock path
 ----------
@@ -309,17 +350,60 @@ Carries disturbed the table
    A change that moves coarse cells lengthens or shortens the pulses in flight by up to 120 ps,
    and the stages they pass then run a few ps off. Measured 0.6 ns after the change, a step
    into a multiple of 16 read up to 6 ps low at ss_125C_1v71 and the next one as much high.
-   Those codes are now held for 11 ns and measured at the end.
+   Those codes are now timed once every edge that was at the line's input at the change has
+   left it, at least 6.2 ns plus 11 ps a code after the change. That follows the line's delay
+   at ss_125C_1v71 with 0.56 ns or more to spare, and the bench fails if a carry code's own
+   delay is longer than its wait.
+
+Table delays depend on the clock phase of a change
+   A code's delay is the mean over the one or two edges that enter each stage in its window, and
+   the edges in flight carry a little of the previous change. With the changes moved to another
+   phase of the 1 GHz clock, single delays moved by up to 1.8 ps at ss_n40C_1v71, although the
+   largest and smallest steps moved by only 0.2 and 0.33 ps. Holds are whole periods, so every
+   change keeps its phase.
+
+Deskew bench cost (open)
+   The bench took 611 to 787 CPU s a corner in the CI run of a9657fd. The table deck's points
+   are set by its 10 ps step cap under gear. Trap, a 15 or 20 ps cap and looser tolerances moved
+   single delays by 1 to 48 ps against the 10 ps gear run, and a shorter code step cut edges
+   from the windows. We dropped the 500 MHz re-timing, which set no row, shortened the carry
+   holds and the events schedule, and moved both decks to KLU, which factors in half the time
+   with the same waveforms. KLU's direct operating point overflows a poly resistor expression
+   in rx_c2c, so the decks start with gmin stepping. The bench now takes 455 to 650 CPU s a
+   corner, with every row figure within 0.9 ps of the old bench on the same netlists.
+
+Line delay drifts after start
+   With the line cells at four fingers (a trial for the duty error), the falling-edge delay
+   through the line moved by 7 ps over the first 20 ns at ss_n40C_1v71 (3 ps on the rising
+   edge), and code 0, timed from 4.5 ns, missed the 2 ps check of summed stages against whole
+   edges (2.71 ps). It settles to 0.4 ps by 21 ns. Code 0 is now timed from 12.5 ns, and the
+   check reads 0.43 ps.
 
 Slicer clock duty error under mismatch (open)
-   In a 16-sample mismatch run of the clock path from the pad (bench ``clock_duty``, code 64)
-   the high time of the slicer clocks missed the 25 ps budget at both slow corners, 74.9 ps at
-   ss_125C_1v71 and 97.2 ps at ss_n40C_1v71, in a run made before ``mult`` was written beside
-   ``m``. The largest part is random rise and fall imbalance in the stages of ``rx_dline`` (sigma
-   20.5 and 24.4 ps from its input to its output), which the inversion between the halves does
-   not cancel. At ss_n40C_1v71 the two clock LA stages after ``rx_acc`` add their own untrimmed
-   offset (sigma 22 ps at the output of ``rx_c2c``), and ``rx_ckbuf`` makes ``clkb`` up to 19 ps
-   longer than the complement of its input even without mismatch.
+   In a 16-sample mismatch run of the clock path from the pad (bench ``clock_duty``, code 64), the
+   high time of the slicer clocks missed the 25 ps budget at both slow corners, 77.1 ps at
+   ss_125C_1v71 and 74.9 ps at ss_n40C_1v71 (CI run of a9657fd). The line's stages gave 28 ps sigma
+   of random rise and fall imbalance, 2.7 ps for each of its 106 inverters. ``rx_ckbuf``'s pass
+   gate kept ``clkb`` high 18 ps longer than the complement of its input at ss_125C_1v71, and
+   ``rx_c2c``'s output carried 17 ps sigma at ss_n40C_1v71. Attempts, all 16 samples a corner:
+
+   1. The line cells and ``rx_dinv`` at four fingers, which halved the line's sigma (15 and 14 ps)
+      and left step and range where they were, and a smaller pass gate (P 1.2, N 0.42) and b1
+      pull-up (P 3) in ``rx_ckbuf``: 40.6 ps at both slow corners.
+   2. As 1, with ``rx_c2c`` scaled as a whole by two (coupling doubled, feedback resistor halved,
+      so its waveforms stay): 43.9 ps at ss_125C_1v71 and 36.3 ps at ss_n40C_1v71. ``rx_c2c``'s own
+      sigma fell from 14.0 to 9.4 ps at ss_n40C_1v71. Larger stages alone in ``rx_c2c`` made it
+      worse, because a heavier load on the self-biased first stage slows the edges on which the
+      second stage's threshold acts.
+   3. As 2 with the line at two fingers: 52.9 ps at ss_125C_1v71, and 48.1 ps at ss_n40C_1v71 with
+      the old ``rx_c2c`` (scratch runs before the CI run).
+
+   Four fingers put the line's supply current at 10.9 mA at tt_025C_1v80 against 2.98 mA at one,
+   about 7 pJ/bit more in the forwarded-clock path, for 9 ps less duty error than two fingers,
+   and neither meets the row. We keep two fingers with the doubled ``rx_c2c``. Reaching 25 ps by
+   area needs about 18 times the line's first size (about 97 mW a lane at tt_025C_1v80), so the
+   row waits for duty restoration after the line, the duty-cycle correction that the
+   specification leaves to a later release. The row stays in ``signoff/pending``.
 
 AC couplings kicked by the first clock cycle
    A clock bench that starts from its operating point with a full first half-cycle leaves a charge
@@ -436,16 +520,22 @@ Delay table too costly code by code
    line at 255 (scale about 1.2). The clock decks run at reltol 1e-4, because at the default the
    clock edge came out 26 to 39 ps late.
 
-Wake kicked the bias line
-   The tails' mirror drains sit at 0 V in idle and jump at wake, which kicks ``nbias`` about
-   40 mV up through their Cgd, and ``bias_gen`` takes close to a microsecond to pull it back. A
-   transistor run of both dies' ``bias_gen`` with one lane's blocks and fifteen more lumped gives
-   423 ns at tt_025C_1v80 and 490 ns at ss_n40C_1v71 for the LA output and the driver current to
-   come within 10 % of their final values. The model counts that whole time as lost words, and at
-   ss_n40C_1v71 the logic then counts 64 word clocks against the limit of 64. Holding the tail
-   mirror drains near their working level in idle is the fix still to be made. ngspice's ``m``
+Wake kicked the bias line (fixed)
+   The tails' mirror drains sit at 0 V in idle and climb to their working level at wake, and
+   each mirror hands its triode channel charge and its Cgd charge to its gate line. With sixteen
+   lanes that lifted ``nbias`` by 33 to 40 mV, and ``bias_gen``'s loop, with about 35 pF on the
+   line, took close to a microsecond to pull it back. The model bench's wake run gave 411 ns at
+   tt_025C_1v80 and 489 ns at ss_n40C_1v71 in the clean-clone CI run of a9657fd, and wake_full
+   read 64 word clocks against 64. Every switched mirror now has a dummy beside it, an NMOS of
+   0.21 of its gate area (a PMOS of 0.23 for the driver's source mirror) whose gate is on the
+   mirror's gate line and whose source and drain are on the complement of the segment's enable.
+   At wake its channel forms at the mirror's own overdrive and takes the same charge back, so it
+   tracks at every corner and draws no current. The same wake run now gives 4.9 ns at
+   ss_n40C_1v71 and 7.0 ns at tt_025C_1v80 (schematic), and wake_full reads 3 word clocks.
+   Holding the drains at their working level would spend the idle saving, and a ``bias_gen``
+   core four times as strong reached only 100 to 127 ns for 0.27 mW a die. ngspice's ``m``
    does not reach the kit resistors inside a subcircuit, so the other lanes are lumped as kit
-   devices of their own.
+   devices of their own, dummies included.
 
 Offset spread of the model lanes out of date
    The model drew the offsets of lanes 1 to 15 with the 30 mV sigma that the offset bench measured
@@ -470,15 +560,26 @@ locked ss_n40C_1v71 itself. The runs used ``bias_startup``, ``rin``, ``tx_drv``,
 ``la_stage``, ``acc``, ``c2c``, ``ckbuf``, ``clock_duty`` without mismatch, ``deser`` at two of them
 and ``offset`` at three. The delay-line table, the lane and ``tx_ser8`` were not run there.
 
-Far die's current beyond the RGC's design current (open)
+Far die's current beyond the RGC's design current
    Low poly raises every constant-gm current as 1/(µR²), and die A's peak reaches 0.865 mA at
-   ss 125 °C 1.71 V with low passives (0.835 mA at ff 125 °C 1.71 V), against the 0.65 mA that
-   the RGC rows take. At its own crossed corners the RGC misses by a little: headroom 132.7 mV at
-   ss 125 °C with low passives (row 150 mV), and Rin 65.05 Ω at the signal peak at ff_n40C_1v89 with
-   high passives. Everything else works there: bias_gen starts, the LA swing stays 0.74 to 1.32 V,
-   and the clock duty without mismatch stays within 5.6 to 15.8 ps. The case stands in
-   ``signoff/pending`` as ``crossed_corners_rgc``. Sizing the RGC for 0.9 mA, or a TX current
-   referred to a reference that does not follow the poly, are the fixes to weigh.
+   ss 125 °C 1.71 V with low passives, against the 0.65 mA the RGC was sized for. We took 0.9 mA
+   as the new design current, and at 0.9 mA the old RGC failed in two ways. At the two weak-bias
+   corners (ss_n40C_1v71, and ff_n40C_1v89 with high passives) XM1 kept only 0.3 mA at the positive
+   peak and Rin reached 85 Ω near 1 GHz. At the hot corners with low poly XM1 carried 3.9 mA at the
+   negative peak, the cascode sat in triode and the headroom fell to 96 mV. The input bias went to
+   120 units and the bleed to 40, so the weak corners keep 0.89 mA in XM1 while RD carries about
+   what it did. RD fell to 177 Ω, XM1 grew to 28 fingers and the cascode to 72 for the hot
+   corners, and the series poly went to l = 1.45 to keep ff_n40C_1v89 above 35 Ω. At ±0.9 mA Rin
+   now stays within 37.4 to 62.9 Ω and the headroom above 179 mV at the four locked and five
+   crossed corners. The old 250 Ω RD never met both rows in any sizing we tried, and a 5.73 µm RD
+   of half the resistance met both but halved the transimpedance. The cost is 2.15 mW more in
+   ``rx_afe`` at tt.
+
+Wide cascode slowed the RGC output
+   The first sizing that met the rows used a 120-finger cascode on 200 Ω. Its drain junction put
+   the output pole at 1.7 GHz at ss_125C_1v71 (4.8 GHz before), and the lane's eye there fell from
+   0.920 to 0.892 UI. A 72-finger cascode on 177 Ω, with XM1 widened to win back the headroom,
+   puts the pole at 4.2 GHz, and the lane's eye at ss_125C_1v71 is 0.911 UI.
 
 Measurement code
 ----------------

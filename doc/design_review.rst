@@ -27,7 +27,7 @@ First review
        kit poly loads, comparing ``in`` with ``vref``. The fallback is a poly series resistor in front
        of a strong RGC.
      - Locked rows ``rin_low`` and ``rin_high`` at every corner (bench ``rin``), and project rows
-       ``rin_signal_low`` and ``rin_signal_high`` at ±0.65 mA of DC input at every corner.
+       ``rin_signal_low`` and ``rin_signal_high`` at ±0.9 mA of DC input at every corner.
    * - R2
      - The input device leaves saturation at the signal peak. The headroom sum left out RD, and with
        2 mA of bias and 250 Ω the drain fell 0.2 to 0.4 V into triode at ss_125C_1v71.
@@ -35,7 +35,7 @@ First review
      - ±0.5 mA of TX current on 1 mA of RGC bias, a PMOS bleed that takes part of the DC from RD, and
        headroom budgeted at the peak at both slow corners.
      - Project row ``rgc_headroom`` (bench ``rin``, figure ``headroom_mv``, at least 150 mV at
-       ±0.65 mA at every corner).
+       ±0.9 mA at every corner).
    * - R3
      - The receive words had no clock. 8 bits at 250 MHz met RTL on the 125 MHz word clock, so every
        other byte was dropped and every lane would end in ``train_fail``.
@@ -68,7 +68,9 @@ First review
      - The clock path is AC-coupled after ``rx_sdc2`` (``rx_acc``, kit MIM and poly, about 20 MHz),
        and the timing budget carries a line for pulse-width distortion.
      - Project row ``clock_duty`` (bench ``clock_duty``, 16 mismatch samples at both slow corners).
-       Not met, see ``signoff/pending``.
+       Not met after three attempts (about 40 to 53 ps against 25), because the delay line's own
+       random rise and fall imbalance needs duty restoration after the line, see
+       ``signoff/pending``.
    * - R7
      - A delay-code change with an edge between taps emits a runt pulse, which can upset the
        dividers and the count handshake.
@@ -84,7 +86,9 @@ First review
        self-synchronising PRBS check.
      - moderate
      - Transistor wake run of ``bias_gen`` with a lumped 16-lane load gives the model its settling
-       time. The checker counts a word with no transition as an error.
+       time. Every switched tail mirror has a charge-cancelling dummy driven by the complement of
+       its enable, so waking 16 lanes moves ``nbias`` by under 3 mV after 50 ns. The checker counts
+       a word with no transition as an error.
      - Project row ``wake_settle`` at both slow corners (bench ``model``), locked rows ``wake_full``
        and ``wake_half``, logic case ``stuck_input``. Project rows ``bias_startup`` and
        ``bias_current`` hold the start-up at every corner.
@@ -145,11 +149,13 @@ covered by a run.
        15 % low and die B's 15 % high, the driver gives ±0.69 mA into an input bias of 0.76 mA, so
        the input device keeps 0.07 mA at one peak and Rin rises far above 65 Ω.
      - serious
-     - The RGC input bias is 80 units with an 8-unit bleed, sized for die A's largest current over
-       the four corners (0.626 mA from bench ``tx_drv``, taken as 0.65 mA) at die B's slowest bias.
-     - Rows ``rin_signal_low``, ``rin_signal_high`` and ``rgc_headroom`` at ±0.65 mA at every corner,
-       ``tx_peak_current`` and ``rx_eye_width``. A whole-lane run with the dies at opposite corners
-       is not built yet (``review_crossed_dies`` in ``signoff/pending``).
+     - The RGC input bias is 120 units with a 40-unit bleed and a 180 Ω drain load, sized for die
+       A's largest current over the locked and crossed corners (0.865 mA from bench ``tx_drv`` at
+       ss 125 °C with low poly, taken as 0.9 mA) at die B's weakest bias.
+     - Rows ``rin_signal_low``, ``rin_signal_high`` and ``rgc_headroom`` at ±0.9 mA at every corner
+       and, in ``signoff/crossed.toml``, at the two crossed corners where the old RGC missed;
+       ``tx_peak_current`` in both configurations and ``rx_eye_width``. A whole-lane run with the
+       dies at opposite corners is not built yet (``review_crossed_dies`` in ``signoff/pending``).
    * - S3
      - Retiming onto the low phase cannot prevent a runt pulse on a large code jump. At
        ff_n40C_1v89 the jump from code 127 to code 25 moves the edge by 723 ps, and the divider can
@@ -198,7 +204,8 @@ single blocks.
        once die A's current passed 0.7 of die B's bias (die B at ss_n40C_1v71, 0.112 UI eye at
        ±0.65 mA).
      - serious
-     - Input bias and bleed sized for the far die's largest current (case S2).
+     - Input bias, bleed and drain load sized for the far die's largest current over the locked and
+       crossed corners (case S2).
      - Rows ``rin_signal_low``, ``rin_signal_high``, ``rgc_headroom``, ``tx_peak_current`` and
        ``rx_eye_width``.
    * - L3
@@ -222,8 +229,11 @@ single blocks.
      - moderate
      - The offset was halved: the last data stage is its own block, ``rx_la_last``, with a larger
        pair, the slicer's pair is longer, and ``mult`` stands beside ``m`` so the kit draws the
-       mismatch of the whole device. The step's spread over corners is unchanged.
-     - Project rows ``trim_range``, ``trim_sigma`` and ``trim_step`` (bench ``offset``).
+       mismatch of the whole device. The slicer's fixed load went from 26 to 22 units, so the
+       full scale grows with the step, which still stays under 4 mV at ff_n40C_1v89.
+     - Project rows ``trim_range`` and ``trim_sigma`` at the slow corners (14 mV),
+       ``trim_range_tt_ff`` and ``trim_sigma_tt_ff`` at tt and ff (18 mV), ``trim_step`` and
+       ``offset_settled`` (bench ``offset``).
    * - L6
      - The transistor lane cost 8.4 CPU s a bit and 55 to 64 CPU minutes a corner.
      - moderate
@@ -240,5 +250,10 @@ single blocks.
      - The channel's dielectric branches add 2.5 pF below 100 MHz to a line of 0.67 pF and need a
        loss tangent near 0.55.
      - moderate
-     - Not done yet.
-     - Listed as ``review_channel_loss_split`` in ``signoff/pending``.
+     - The section is refitted by ``channel/fit_section.py``. The loss is the DC resistance of a
+       fine-line trace (38.9 Ω over 10 mm), skin pairs follow Rdc·√(1 + jf/2 GHz), two Debye
+       branches hold a loss tangent of 0.01, and the line is 240 nH/m and 150 pF/m (40 Ω, 60 ps).
+       3.0 dB at 1 GHz is kept.
+     - ``tests/test_channel.py``: ``test_no_low_frequency_excess`` (capacitance at 20 MHz within
+       3 % and group delay at 100 MHz within 5 % of 1 GHz), ``test_loss_at_1ghz`` and
+       ``test_line_constants``. Benches ``model``, ``lane`` and ``rxpath`` run on the new channel.

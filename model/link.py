@@ -279,12 +279,14 @@ class LinkLane:
         self.parameters = parameters
         self.skew_s = float(skew_ps) * 1e-12
         self.offset_v = (float(offset_a_mv) * 1e-3, float(offset_b_mv) * 1e-3)
+        self._offset_per_bit_v = np.repeat(self.offset_v, WORD_BITS // 2)
         self.random = np.random.default_rng(seed)
         seeds = self.random.integers(1, 128, size=2)
         self.neighbour_patterns = [prbs.prbs7(prbs.PRBS7_PERIOD, seed=int(value)) for value in seeds]
         self.neighbour_position = 0
         self._fine_t, self._steps = fine_steps(parameters)
         self._responses = {}
+        self._edges = {}
         self._half_rate = None
         self._words_since_rx = 0
         self._words_since_tx = 0
@@ -324,9 +326,12 @@ class LinkLane:
     def _sample_times_s(self, codes):
         """Slicer A and B sampling times inside this word clock, absolute from bit 0 of word 0."""
         ui = ui_s(codes.half_rate)
-        delay = clock_delay_s(self.parameters, codes.dly, codes.half_rate, self.skew_s)
+        key = (int(codes.dly), bool(codes.half_rate))
+        if key not in self._edges:
+            self._edges[key] = (clock_delay_s(self.parameters, codes.dly, codes.half_rate, self.skew_s),
+                                falling_edge_lag_s(self.parameters, codes.dly, codes.half_rate))
+        delay, lag = self._edges[key]
         start = WORD_BITS * self._word * ui
-        lag = falling_edge_lag_s(self.parameters, codes.dly, codes.half_rate)
         first_a = math.ceil((start / ui - 0.5 - delay / ui) / 2)
         first_b = math.ceil((start / ui - 0.5 - (delay + lag) / ui) / 2)
         n = np.arange(WORD_BITS // 2)
@@ -343,9 +348,8 @@ class LinkLane:
         offsets = np.rint((times_s[:, None] - bit_times[None, :]) / FINE_STEP_S).astype(int)
         inside = (offsets >= 0) & (offsets < responses.shape[1])
         index = np.clip(offsets, 0, responses.shape[1] - 1)
-        current = np.zeros(times_s.size)
-        for source in range(3):
-            current += np.sum(np.where(inside, responses[source][index], 0.0) * self._symbols[source], axis=1)
+        taps = np.where(inside, responses[:, index], 0.0)
+        current = np.einsum("sth,sh->t", taps, self._symbols)
         return la_output_v(self.parameters, current, codes.la_gain)
 
     def receive_word(self, sent_bits: np.ndarray, codes: LaneCodes) -> int:
@@ -370,7 +374,7 @@ class LinkLane:
         # symbols into the history, the driver parked gives none
         victim = (2.0 * sent_bits - 1) if codes.tx_en else np.zeros(WORD_BITS)
         neighbours = [2.0 * bits - 1 for bits in self._neighbour_bits()]
-        self._symbols = np.roll(self._symbols, -WORD_BITS, axis=1)
+        self._symbols[:, :-WORD_BITS] = self._symbols[:, WORD_BITS:]
         self._symbols[:, -WORD_BITS:] = [victim, *neighbours]
 
         # slicer decisions
@@ -383,7 +387,7 @@ class LinkLane:
             signal = np.zeros(WORD_BITS)
         threshold = np.repeat([trims[0] * self.parameters.trim_step_v,
                                trims[1] * self.parameters.trim_step_v], WORD_BITS // 2)
-        offset = np.repeat(self.offset_v, WORD_BITS // 2)
+        offset = self._offset_per_bit_v
         noise = self.random.normal(0.0, self.parameters.noise_rms_v, size=WORD_BITS)
         decisions = (signal + offset - threshold + noise > 0).astype(int)
         self._word += 1

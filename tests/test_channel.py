@@ -1,6 +1,7 @@
 # Package channel model and its measurement helpers
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,6 +21,8 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/
 # 20 MHz grid up to 20 GHz, so the pulse check repeats every 50 ns
 STEP = 20e6
 POINTS = 1000
+
+LENGTH_M = 10e-3
 
 PULSE_WIDTH = 500e-12
 PULSE_RISE = 40e-12
@@ -54,13 +57,46 @@ def test_loss_at_1ghz(channel):
 def test_delay(channel):
     network, _ = channel
     delay = measure.phase_slope_delay(network.f, network.s[:, 1, 0], 0.5e9, 1.5e9)
-    assert delay == pytest.approx(67e-12, rel=0.05)
+    assert delay == pytest.approx(78e-12, rel=0.05)
 
 
 def test_line_impedance(channel):
     network, _ = channel
     z0 = measure.line_impedance(network.subnetwork([0, 1]))
-    assert abs(measure.value_at(network.f, z0, 1e9)) == pytest.approx(50, rel=0.05)
+    assert abs(measure.value_at(network.f, z0, 1e9)) == pytest.approx(70, rel=0.05)
+
+
+def test_line_constants(channel):
+    network, _ = channel
+    line = measure.line_constants(network.subnetwork([0, 1]), LENGTH_M)
+    resistance_dc = measure.value_at(network.f, line["r"], 20e6) * LENGTH_M
+    resistance_4ghz = measure.value_at(network.f, line["r"], 4e9) * LENGTH_M
+    capacitance = measure.value_at(network.f, line["c"], 1e9) * LENGTH_M
+    tangent = measure.value_at(network.f, line["g"] / (2 * np.pi * network.f * line["c"]), 1e9)
+    assert resistance_dc == pytest.approx(39.5, rel=0.05)
+    assert resistance_4ghz > 1.2 * resistance_dc
+    assert capacitance == pytest.approx(1.56e-12, rel=0.05)
+    assert 0.005 < tangent < 0.03
+
+
+def test_no_low_frequency_excess(channel):
+    # dielectric or skin branches with large reactance make the line slow and heavy below 1 GHz
+    network, _ = channel
+    s21 = network.s[:, 1, 0]
+    line = measure.line_constants(network.subnetwork([0, 1]), LENGTH_M)
+    capacitance_low = measure.value_at(network.f, line["c"], 20e6)
+    capacitance_high = measure.value_at(network.f, line["c"], 1e9)
+    delay_low = measure.group_delay(network.f, s21, 100e6)
+    delay_high = measure.group_delay(network.f, s21, 1e9)
+    assert capacitance_low == pytest.approx(capacitance_high, rel=0.03)
+    assert delay_low == pytest.approx(delay_high, rel=0.05)
+
+
+def test_section_matches_its_generator(tmp_path):
+    written = tmp_path / "chan_section.spice"
+    subprocess.run([sys.executable, str(ROOT / "channel" / "fit_section.py"), "--output",
+                    str(written)], check=True, capture_output=True)
+    assert written.read_text() == (ROOT / "channel" / "chan_section.spice").read_text()
 
 
 def test_coupled_terms(channel):
@@ -131,8 +167,33 @@ def test_ideal_line_known_answer(tmp_path):
     assert np.allclose(np.abs(s21), 1, atol=1e-6)
     assert measure.phase_slope_delay(network.f, s21, 0.5e9, 1.5e9) == pytest.approx(
         67e-12, rel=1e-3)
+    assert measure.group_delay(network.f, s21, 100e6) == pytest.approx(67e-12, rel=1e-3)
     z0 = measure.line_impedance(network)
     assert abs(measure.value_at(network.f, z0, 1e9)) == pytest.approx(50, rel=1e-3)
+
+    # 10 mm of 50 ohm and 67 ps is 335 nH/m and 134 pF/m
+    line = measure.line_constants(network, LENGTH_M)
+    assert np.allclose(line["l"], 335e-9, rtol=1e-3)
+    assert np.allclose(line["c"], 134e-12, rtol=1e-3)
+    assert np.max(np.abs(line["r"])) < 0.1 and np.max(np.abs(line["g"])) < 1e-6
+
+
+def test_lossy_line_known_answer(tmp_path):
+    # 100 cells of 0.1 mm stand for a uniform line far below their own cut-off
+    cells = []
+    for cell in range(100):
+        left = "p1" if cell == 0 else f"n{cell}"
+        right = "p2" if cell == 99 else f"n{cell + 1}"
+        cells += [f"R{cell} {left} m{cell} 0.39", f"L{cell} m{cell} {right} 24p",
+                  f"G{cell} {right} gnd {right} gnd 2u", f"C{cell} {right} gnd 15f"]
+    network = two_port_network(tmp_path, "lossy", "\n".join(cells), points=100)
+    line = measure.line_constants(network, LENGTH_M)
+    assert np.allclose(line["r"], 3900, rtol=0.01)
+    assert np.allclose(line["l"], 240e-9, rtol=0.01)
+    assert np.allclose(line["g"], 0.02, rtol=0.01)
+    assert np.allclose(line["c"], 150e-12, rtol=0.01)
+    # the same line read as 20 mm halves every constant
+    assert np.allclose(measure.line_constants(network, 2 * LENGTH_M)["r"], 1950, rtol=0.01)
 
 
 def test_mismatched_line_known_answer(tmp_path):
@@ -201,6 +262,14 @@ def test_bad_deck_raises(tmp_path):
     deck.write_text("* bad deck\nXmissing a b nothing_here\n.control\nop\n.endc\n.end\n")
     with pytest.raises(measure.SimulationError):
         measure.run_ngspice(deck)
+
+
+def test_line_constants_needs_a_two_port(channel):
+    network, _ = channel
+    with pytest.raises(ValueError):
+        measure.line_constants(network, LENGTH_M)
+    with pytest.raises(ValueError):
+        measure.line_constants(network.subnetwork([0, 2, 4]), LENGTH_M)
 
 
 def test_uneven_grid_raises():

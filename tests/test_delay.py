@@ -164,3 +164,64 @@ def test_delay_path_of_a_broken_line_raises(tmp_path):
     bench.LINE = broken
     with pytest.raises(bench.DeskewError, match="no chain"):
         bench.delay_path()
+
+
+def test_table_times_every_code_once_at_1_ghz():
+    bench = load_bench()
+    rises, periods, changes, stop = bench.table_schedule()
+    assert [code for _, code in changes] == list(range(256))
+    assert np.all(periods == 1e-9)
+    assert rises[-1] + periods[-1] >= stop
+    windows = bench.table_windows(changes, stop)
+    for (t, code), (start, end), (following, _) in zip(changes[1:-1], windows[1:-1], changes[2:]):
+        assert end == following
+        assert end - start == pytest.approx(bench.CODE_STEP_S - bench.TABLE_SETTLE_S)
+        if code % 16:
+            assert start - t == pytest.approx(bench.TABLE_SETTLE_S)
+        else:
+            assert start - t >= bench.CARRY_WAIT_S + code * bench.CARRY_WAIT_PER_CODE_S - 1e-15
+            assert (end - t) / 1e-9 == pytest.approx(round((end - t) / 1e-9))
+
+
+def slowest_line():
+    """Delays of the CI run at ss_125C_1v71, the slowest corner: 5.56 ns at code 0, 8.57 ns at 255."""
+    return 5.56e-9 + np.arange(256) * (8.57e-9 - 5.56e-9) / 255
+
+
+def test_carry_waits_cover_the_line_at_ss():
+    bench = load_bench()
+    rises, periods, changes, stop = bench.table_schedule()
+    windows = bench.table_windows(changes, stop)
+    slowest = slowest_line()
+    assert bench.carry_overrun(changes, windows, slowest, slowest) == []
+    assert bench.carry_overrun(changes, windows, slowest + 0.6e-9, slowest) == [176]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_carry_overrun_names_the_late_code(edge):
+    bench = load_bench()
+    rises, periods, changes, stop = bench.table_schedule()
+    windows = bench.table_windows(changes, stop)
+    rise = np.full(256, 5e-9)
+    fall = np.full(256, 5e-9)
+    late = rise if edge == "rise" else fall
+    late[96] = windows[96][0] - changes[96][0] + 1e-12
+    late[97] = 20e-9                    # not a carry code, timed 0.6 ns after its change
+    late[255] = 20e-9                   # held code, checked against whole edges instead
+    assert bench.carry_overrun(changes, windows, rise, fall) == [96]
+
+
+def test_events_keep_their_cases():
+    bench = load_bench()
+    rises, periods, strobes, stop = bench.events_schedule()
+    moves = [(a.code, b.code, b.skewed) for a, b in zip(strobes, strobes[1:]) if b.counted]
+    assert (127, 128, True) in moves and (128, 127, True) in moves and (15, 16, True) in moves
+    assert (16, 15, False) in moves
+    change = rises[np.flatnonzero(np.diff(periods))[0] + 1]
+    at_change = [s for s in strobes if abs(s.rise_s - change) < 2.5e-9]
+    assert len(at_change) == 1 and at_change[0].counted
+    slow = [(a.code, b.code) for a, b in zip(strobes, strobes[1:]) if b.counted and b.rise_s > change]
+    assert (127, 128) in slow and (128, 127) in slow
+    # every strobe, the last too, leaves at least 8 ns for the line and rx_ckbuf
+    times = [s.rise_s for s in strobes] + [stop]
+    assert min(np.diff(times)) >= 8e-9

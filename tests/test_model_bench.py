@@ -109,3 +109,15 @@ def test_clock_current_alternates_from_zero():
     high = current[np.argmin(np.abs(time_s - 0.6e-9))]
     low = current[np.argmin(np.abs(time_s - 1.1e-9))]
     assert high == pytest.approx(0.5e-3) and low == pytest.approx(-0.5e-3)
+
+
+def test_offset_sigma_by_process_group():
+    assert bench.offset_sigma_v("ss_n40C_1v71") == pytest.approx(14e-3)
+    assert bench.offset_sigma_v("ss_125C_1v71_rclow") == pytest.approx(14e-3)
+    assert bench.offset_sigma_v("ff_n40C_1v89") == pytest.approx(18e-3)
+    assert bench.offset_sigma_v("tt_025C_1v80") == pytest.approx(18e-3)
+
+
+def test_offset_sigma_of_an_unknown_corner_fails():
+    with pytest.raises(bench.BenchError):
+        bench.offset_sigma_v("nokit_025C_1v80")
