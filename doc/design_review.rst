@@ -238,8 +238,12 @@ single blocks.
      - The transistor lane cost 8.4 CPU s a bit and 55 to 64 CPU minutes a corner.
      - moderate
      - Bits compared at the slicer outputs with ``rx_deser`` on a bench of its own, no placement
-       run, the clock path started settled, merged bench inverters and ``method=trap``.
-     - Stretch row ``lane_cpu`` and the README's CPU figures.
+       run, the clock path started settled, merged bench inverters and ``method=trap``. The lane,
+       ``clock_duty``, ``offset`` and ``deskew`` decks factor with KLU, and the model lanes cache
+       their clock timing by code.
+     - Stretch row ``lane_cpu``, the README's CPU figures and ``.ci/run``'s count of CI's CPU
+       minutes. The ``deskew`` bench is still above its own budget (``deskew_cpu`` in
+       ``signoff/pending``).
    * - L7
      - Block figures in ``doc/design.rst`` came from decks that were never committed.
      - moderate
