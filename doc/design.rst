@@ -128,7 +128,8 @@ Blocks
      - Transmission-gate mux, ``y`` = ``a`` while ``sel`` is high.
    * - ``tx_drv``
      - din dinb en nbias pbias pad
-     - +0.5 mA into the pad for ``din`` = 1, −0.5 mA for 0. 21 units a half.
+     - +0.5 mA into the pad for ``din`` = 1, −0.5 mA for 0. 21 units a half. A dummy on the
+       complement of ``en`` at each mirror gate takes back the charge the mirror hands out at wake.
    * - ``bias_gen``
      - pd nbias pbias vref
      - Constant-gm reference, ``pd`` = 1 turns every current off.
@@ -140,25 +141,28 @@ Blocks
      - NMOS pair on 16 units, ``outp`` rises when current flows into the line pin.
    * - ``rx_sdc2``
      - inp inn outp outn nbias en
-     - NMOS lvt pair on 24 units, ``en`` = 0 turns the tail off.
+     - NMOS lvt pair on 24 units, ``en`` = 0 turns the tail off. A dummy on the complement of ``en``
+       takes back the charge that the tail mirror hands to ``nbias`` when it switches.
    * - ``rx_la_stage``, ``rx_la_last``
      - inp inn outp outn g0 g1 en cal nbias
      - Tail of 12 + 6·g0 + 12·g1 units (0.5, 0.75, 1.0, 1.25 of nominal, code 10 nominal). The tail
-       is on only while ``en`` = 1 and ``cal`` = 0. ``rx_la_last`` has a regular-Vt pair of twice the
-       area and loads of four times the area.
+       is on only while ``en`` = 1 and ``cal`` = 0, and each segment has a charge-cancelling dummy as
+       in ``rx_sdc2``. ``rx_la_last`` has a regular-Vt pair of twice the area and loads of four times
+       the area.
    * - ``rx_acc``
      - inp inn outp outn
      - 249 fF MIM a side and 29 kΩ to a divider at the LA common mode.
    * - ``rx_slicer``
      - inp inn clk trim0..trim5 q qb
-     - StrongARM latch into a NOR SR latch. ``trim5`` is the sign, ``trim4..0`` the magnitude.
+     - StrongARM latch into a NOR SR latch. ``trim5`` is the sign, ``trim4..0`` the magnitude, with
+       a fixed load of 22 units a side.
    * - ``rx_c2c``
      - inp inn out outb
-     - CML-to-CMOS converter for the clock, AC-coupled inside.
+     - CML-to-CMOS converter for the clock, AC-coupled inside, every stage at two fingers.
    * - ``rx_dcell``, ``rx_dfine``
      - in out sel / in out fine0..fine3
      - Inverting cell of three inverters with nfet channel loads of eight steps, or of half, one, two
-       and four steps.
+       and four steps. Every device has two fingers to hold down the duty error.
    * - ``rx_dclk``, ``rx_dinv``, ``rx_dstrobe``
      - in ck ckb / in out / (see netlist)
      - Retiming clock pair, line inverter, and the gate that opens the code latches for one low
@@ -179,9 +183,9 @@ During offset calibration ``cal`` turns off the tail of the second LA stage, so 
 last stage sit at vdd and the slicers see only the last stage's own mismatch and their own offset.
 The last stage is never shorted, because a short would hide its mismatch from the trim. The bench
 ``offset`` runs exactly this path with 16 mismatch samples at every corner and searches the trim as
-the logic does. The trim step follows the slicer pair's overdrive, about 2 mV at the slow corners
-and 3.6 mV at ff_n40C_1v89, so the full scale is smallest at the slow corners (about 57 mV, some
-4 sigma of the combined offset there).
+the logic does. The trim step follows the slicer pair's overdrive, about 2.0 to 2.3 mV at ss_n40C_1v71
+and 3.3 to 3.7 mV at ff_n40C_1v89, so the full scale is smallest at the slow corners (59 mV or more
+at ss_n40C_1v71, 4.2 times the 14 mV of offset sigma stated there, against 10.7 mV measured).
 
 Delay line
 ----------

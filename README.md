@@ -25,8 +25,8 @@ Icarus under cocotb, and the transistor lane then runs on the codes that the log
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from one run, the clean-clone CI run of commit a9657fd (`bash .ci/run`, `signoff run
-signoff/lane.toml`), and from the schematic, since no block is drawn yet. Training, wake and
+below comes from one run, the clean-clone CI run of commit 1493f88 (`bash .ci/run`, `signoff run`
+on each configuration), and from the schematic, since no block is drawn yet. Training, wake and
 margin come from the link model fitted at that corner. The full table by corner is in
 [doc/datasheet.md](doc/datasheet.md), and what is not met or not built stands in
 [signoff/pending](signoff/pending).
@@ -34,27 +34,32 @@ margin come from the link model fitted at that corner. The full table by corner 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | schematic |
-| Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.920 UI | 0.933 UI | | schematic |
-| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1081 mV | 622 mV | | schematic |
-| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.28 % | 2.5 % | 0.14 % | 1.87 % | model, schematic |
-| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.4 Ω | 54.3 to 58.1 Ω | 50.0 to 52.6 Ω | 38.0 to 39.2 Ω | schematic |
-| Rin at ±0.65 mA of far-die current (`rin_signal_high`) | ≤ 65 Ω | 49.6 Ω | 62.0 Ω | 63.4 Ω | 41.7 Ω | schematic |
-| Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 14.0 ps | 14.0 ps | 18.7 ps | 10.6 ps | schematic |
-| Delay range at 2 Gb/s (`deskew_range`) | ≥ 500 ps | 1201 ps | 1497 ps | 1586 ps | 952 ps | schematic |
-| Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3.9 mV | 3.1 mV | 3.1 mV | 3.6 mV | schematic |
+| Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.966 UI | | schematic |
+| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1083 mV | 628 mV | | schematic |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.49 % | 0.36 % | 1.55 % | 2.87 % | model, schematic |
+| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.7 to 46.4 Ω | 54.2 to 57.8 Ω | 49.8 to 52.4 Ω | 38.0 to 39.1 Ω | schematic |
+| Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 44.0 to 48.7 Ω | 54.1 to 60.6 Ω | 48.4 to 62.4 Ω | 37.4 to 40.9 Ω | schematic |
+| Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 12.4 ps | 14.5 ps | 19.0 ps | 11.7 ps | schematic |
+| Delay range at 2 Gb/s (`deskew_range`) | ≥ 500 ps | 1197 ps | 1493 ps | 1586 ps | 948 ps | schematic |
+| Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3 mV | 3 mV | 3 mV | 3 mV | schematic |
 | Training failures of 16 lanes, both rates (`training`) | 0 | 0 | 0 | 0 | 0 | model |
-| Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 54, 28 | 51, 27 | 64, 33 | 56, 29 | model |
-| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.830 UI | 0.814 UI | 0.806 UI | 0.836 UI | model |
-| Data-path energy (`energy`) | ≤ 36 pJ/bit | 7.50 pJ/bit | | | | schematic |
-| Forwarded-clock path energy (`clock_energy`) | reported | 9.85 pJ/bit | | | | schematic |
+| Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 3, 3 | 3, 3 | 3, 3 | 3, 3 | model |
+| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.840 UI | 0.828 UI | 0.818 UI | 0.848 UI | model |
+| Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.56 pJ/bit | | | | schematic |
+| Forwarded-clock path energy (`clock_energy`) | reported | 13.67 pJ/bit | | | | schematic |
+| Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 52.9 ps | 43.4 ps | | schematic |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
 
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
 The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
 1 mV rms noise at the slicer, half a trim step of residual offset and both neighbours with their
-own PRBS7. Wake at ss_n40C_1v71 meets its limit with no margin. The rows still open are the
-OpenROAD flow (not built), the trim range and the trim's sigma estimate, and the duty cycle of the
-slicer clocks under mismatch, which misses its 25 ps budget by about three times.
+own PRBS7. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
+locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
+corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
+die A's current at the two crossed corners where the earlier RGC missed. The rows still open are
+the OpenROAD flow (not built) and the duty cycle of the slicer clocks under mismatch, which misses
+its 25 ps budget by about two times after three attempts, because the delay line's own random rise
+and fall imbalance needs the duty correction that the specification leaves to a later release.
 
 Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
 [ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, the model's
@@ -64,15 +69,17 @@ crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 663 to 947 CPU s a corner in that run, model part included, against 3293 to
-3846 s for the first lane. ngspice spends 1.5 to 2.4 CPU s a simulated bit (8.4 before), by its own
-accounting (`.options acct`). The gains come from comparing bits at the slicer outputs, with
-`rx_deser` proven on a bench of its own, from starting the clock path's AC couplings at their
-settled levels, from `method=trap` and from merged bench devices. The whole CI run took 1856 s of
-wall time on 8 cores, and the next clean-clone run of the same design (commit c40317a, whose figures
-are equal) took 1910 s and 206 CPU minutes by `.ci/run`'s own count. That is above the 180 that a
-2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending` (`deskew` 50, `lane` 51, `clock_duty` 37
-and `offset` 29 CPU minutes are the largest). `.ci/run` prints its wall time and its children's CPU time.
+The lane bench costs 853 to 1110 CPU s a corner in that run, model part included, against 3293 to
+3846 s for the first lane. ngspice spends 2.0 to 2.7 CPU s a simulated bit (8.4 before), by its own
+accounting (`.options acct`), on a machine running eight benches at once. The gains come from
+comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its own, from starting
+the clock path's AC couplings at their settled levels, from `method=trap`, KLU and merged bench
+devices. The whole CI run took 2155 s of wall time on 8 cores and 233 CPU minutes by `.ci/run`'s
+own count (`lane` 63, `deskew` 51 and `model` 14 CPU minutes by the benches' own counts; `clock_duty`,
+`offset`, the planted faults and the small decks make up the rest). That is above the 180 that a
+2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending`. The same decks
+take 25 to 35 % less CPU when fewer run beside them. `.ci/run` prints its wall time and its
+children's CPU time.
 
 ## Running it
 
@@ -86,7 +93,8 @@ make check
 ```
 
 `make check` is also what CI runs (`.ci/run`, which first installs what the project uses). It runs
-pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+pytest, then `signoff run` on each configuration in `signoff/` (`lane.toml` for the lane and
+`crossed.toml` for the front end at the crossed corners), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
 (`CORNER=...`), and `make datasheet` writes `doc/datasheet.md` from the last whole run.
 
@@ -103,7 +111,7 @@ of the specification that is not built yet.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
-| `channel/` | The bench's package model (`chan_section`, `chan_10mm`, `pad_esd`) and its measurement helpers. It is no part of the IP. |
+| `channel/` | The bench's package model (`chan_section`, written by `fit_section.py`, `chan_10mm`, `pad_esd`), its report and its measurement helpers. It is no part of the IP. |
 | `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the plots and the datasheet generator. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
