@@ -25,7 +25,7 @@ Icarus under cocotb, and the transistor lane then runs on the codes that the log
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from one run, the clean-clone CI run of commit 1493f88 (`bash .ci/run`, `signoff run`
+below comes from one run, the clean-clone CI run of commit a97ad1c (`bash .ci/run`, `signoff run`
 on each configuration), and from the schematic, since no block is drawn yet. Training, wake and
 margin come from the link model fitted at that corner. The full table by corner is in
 [doc/datasheet.md](doc/datasheet.md), and what is not met or not built stands in
@@ -69,17 +69,19 @@ crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 853 to 1110 CPU s a corner in that run, model part included, against 3293 to
-3846 s for the first lane. ngspice spends 2.0 to 2.7 CPU s a simulated bit (8.4 before), by its own
-accounting (`.options acct`), on a machine running eight benches at once. The gains come from
-comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its own, from starting
-the clock path's AC couplings at their settled levels, from `method=trap`, KLU and merged bench
-devices. The whole CI run took 2155 s of wall time on 8 cores and 233 CPU minutes by `.ci/run`'s
-own count (`lane` 63, `deskew` 51 and `model` 14 CPU minutes by the benches' own counts; `clock_duty`,
-`offset`, the planted faults and the small decks make up the rest). That is above the 180 that a
-2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending`. The same decks
-take 25 to 35 % less CPU when fewer run beside them. `.ci/run` prints its wall time and its
-children's CPU time.
+The lane bench costs 746 to 1003 CPU s a corner in the clean-clone CI run of commit a97ad1c (the
+design of 1493f88 with only its pending list and one row's keys changed), model part included,
+against 3293 to 3846 s for the first lane. ngspice spends 1.6 to 2.3 CPU s a simulated bit (8.4
+before), by its own accounting (`.options acct`), on a machine running eight benches at once. The
+gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its own,
+from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU and
+merged bench devices. That CI run took 1907 s of wall time on 8 cores and 208 CPU minutes by
+`.ci/run`'s own count (`lane` 56, `deskew` 42 and `model` 12 CPU minutes by the benches' own
+counts; `clock_duty`, `offset`, the planted faults and the small decks make up the rest). The run
+of 1493f88 before it, with the same figures, counted 2155 s and 233 CPU minutes while other
+simulations shared the machine, so the count moves with the load. Both are above the 180 that a
+2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending`. `.ci/run`
+prints its wall time and its children's CPU time.
 
 ## Running it
 
