@@ -97,12 +97,15 @@ Cwclkb clkb 0 20f
 
 * KLU, with gmin stepping for the operating point, because its first direct iteration
 * overflows a poly resistor in rx_c2c
-.options method=gear klu noopiter
+* Trap at a 20 ps step stays within 2.7 ps of gear at 5 ps on the high times, where gear at
+* 10 ps was up to 4.7 ps off, and it takes a fifth less CPU. The error is made edge by edge
+* in the hundred-odd stages of rx_dline.
+.options method=trap klu noopiter
 .save v(vdd) v(clk) v(clkb) v(ck) v(ckd)
 
 .control
 set num_threads=1
-tran 2p 20.8n 0 10p
+tran 2p 20.8n 0 20p
 let half = v(vdd)[0] / 2
 
 * four periods from 16 ns

@@ -12,10 +12,16 @@ from measure import compare, energy, prbs, slicer  # noqa: E402
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
 CLOCK_PERIOD_S = 2 * UI_S
-RUN_S = 66e-9
-# The first two words hold bits from before the shift registers filled, and the
-# divider's start-up phase is arbitrary, so we drop them.
-FIRST_WORD_S = 17e-9
+WORDS = 6
+# The word clock divider starts in a set state, so wclk rises after the 6th rising edge of
+# clk and every 8th after it. The word at the 6th edge still holds bits from before the
+# shift registers filled, so the first word compared is the one at the 14th (13.5 ns).
+DIVIDER_START = {"div2": 1, "div4m": 1, "div4": 1, "sync4": 0, "div8": 0, "load": 0}
+FIRST_WORD_S = 13e-9
+RUN_S = 58e-9
+# We start the pattern 16 bits in, which keeps the energy window on the same stretch of
+# PRBS7 as in earlier runs. The energy figure moves by up to 4 % with the stretch.
+PATTERN_START = 16
 SLICER_SOURCE_OHM = 500         # about an LA stage's load resistor
 SLICER_SWING_V = 0.25           # a side, below the LA's limited swing
 SLICER_COMMON_BELOW_VDD_V = 0.3
@@ -52,7 +58,7 @@ def buffer_delay_s(env, directory):
 def deser_deck(env, stop_s, data_delay_s):
     vdd = float(env["SIGNOFF_VDD"])
     bits = int(stop_s / UI_S) + 2
-    pattern = prbs.prbs7(bits)
+    pattern = prbs.prbs7(PATTERN_START + bits)[PATTERN_START:]
     common_v = vdd - SLICER_COMMON_BELOW_VDD_V
 
     lines = [f"lerwick-span rx_deser at {env['SIGNOFF_CORNER']}",
@@ -86,8 +92,13 @@ def deser_deck(env, stop_s, data_delay_s):
     lines += [f"Cload_d{bit} d{bit} vss 5f" for bit in range(16)]
     lines.append("Cload_wclk wclk vss 10f")
 
+    # divider start
+    lines.append(".ic " + " ".join(f"v(xdeser.{node})={vdd * level:.4g}" for node, level in DIVIDER_START.items()))
+
     lines.append(".save " + " ".join(SAVES))
-    lines.append(f".options method={bench.METHOD} acct")
+    # With KLU the direct operating point does not converge on this deck, so we go
+    # straight to gmin stepping.
+    lines.append(f".options method={bench.METHOD} acct klu noopiter")
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -121,6 +132,9 @@ def main():
     words = compare.sample_logic(time_s, data["v(wclk)"], signals, vdd, edge="rising")
     edges_s = compare.clock_edges_s(time_s, data["v(wclk)"], vdd, edge="rising")
     words = words[edges_s[: len(words)] >= FIRST_WORD_S]
+    if len(words) < WORDS:
+        raise bench.LaneError(f"{len(words)} words from {FIRST_WORD_S * 1e9:.1f} ns, {WORDS} expected; "
+                              f"the word clock did not start where the divider was set")
     a_words, b_words = compare.slicer_streams(words)
     a_bits, b_bits = slicer.slicer_bits(time_s, data["v(clk)"], data["v(qa)"], data["v(qb)"], vdd, 0.0)
     errors_a, start_a = slicer.stream_errors(a_words, a_bits)

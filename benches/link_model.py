@@ -52,6 +52,9 @@ CLOCK_FIRST_EDGE_S = 0.25e-9
 CLOCK_PERIOD_S = 1e-9
 FRONT_STOP_S = 13.1e-9
 FRONT_SETTLE_S = 9.5e-9
+# With a 10 ps step cap the front end's delay comes out 0.3 ps later than with steps near 1 ps,
+# and with 3 ps it is within 0.05 ps at tt_025C_1v80 and ff_n40C_1v89.
+FRONT_STEP_S = 3e-12
 LINE_TOP_CODES = (255, 224, 192, 160, 128)
 # At ngspice's default reltol the clock edges through rx_c2c, rx_dline and rx_ckbuf come out
 # 26 to 39 ps late against a converged run, so the clock decks run at 1e-4.
@@ -63,8 +66,10 @@ CELL_STOP_S = 2.5e-9
 
 # slicer
 TRIM_PROBE = 10
-SLICER_RAMP_V = 45e-3
-SLICER_RAMP_S = 60e-9
+# The ramp climbs 1.5 mV a clock period, which sets the offset's resolution. Its ends must
+# clear the probes' thresholds, up to 32 mV at ff_n40C_1v89.
+SLICER_RAMP_V = 37.5e-3
+SLICER_RAMP_S = 50e-9
 
 # wake
 WAKE_STEP_S = 20e-9
@@ -189,11 +194,14 @@ def tx_deck(env):
     # a second driver held high, for its output admittance
     lines += [f"Vhold hold 0 {vdd}", "Xcap hold 0 en nbias pbias out vdd 0 tx_drv",
               "Iac 0 out dc 0 ac 1", "Rcap out vterm 50"]
+    # Every deck saves only the vectors it measures or writes, because keeping every node
+    # costs about a fifth of a run's CPU.
     lines += [".control", "set num_threads=1",
               "ac lin 1 1g 1g",
               "let yout = 1/v(out) - 1/50",
               "let cout = imag(yout) / (2*pi*1e9)",
               "echo \"tx_capacitance_f = $&cout\"",
+              "save i(vsense)",
               "tran 1p 10n 0 5p",
               "meas tran ihigh avg i(vsense) from=5n to=6n",
               "meas tran ilow avg i(vsense) from=1n to=2n",
@@ -259,7 +267,7 @@ def receive_deck(env):
     lines = header(env, "receive chain: static transfer and small-signal response, slicers as load",
                    parents=["rx_afe", "rx_la"])
     lines += bias_lines(vdd)
-    lines += [".param idc=0", "Iin 0 in dc {idc} ac 1",
+    lines += ["Iin 0 in dc 0 ac 1",
               "Xafe in s1p s1n vref nbias pbias vdd 0 rx_afe",
               "Xsdc2 s1p s1n s2p s2n nbias en vdd 0 rx_sdc2",
               "Xla s2p s2n lap lan g0 g1 en cal nbias vdd 0 rx_la"]
@@ -269,16 +277,21 @@ def receive_deck(env):
               "Vclk clk 0 0",
               "Xsa lap lan clk 0 0 0 0 0 0 qa qab vdd 0 rx_slicer",
               "Xsb lap lan clk 0 0 0 0 0 0 qb qbb vdd 0 rx_slicer"]
+    # Each of the deck's three operating points failed direct Newton and dynamic gmin stepping
+    # before true gmin stepping converged. Spice3 gmin stepping and then source stepping take
+    # half the iterations, and the transfer and AC response move by about 1e-6 of their peaks.
+    lines.append(".options noopiter gminsteps=10")
     sweep = f"dc Iin {-LA_SWEEP_A} {LA_SWEEP_A} {LA_SWEEP_STEP_A}"
     stop = CHANNEL_STEP_HZ * CHANNEL_POINTS
+    # alter moves the input to the zero crossing without alterparam's reset, which would
+    # parse and set up the whole deck a second time
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               sweep,
               "let vla = v(lap) - v(lan)",
               "wrdata la_transfer.txt vla",
               "meas dc izero when vla=0",
               "set izero_value = \"$&izero\"",
-              "alterparam idc = $izero_value",
-              "reset",
+              "alter Iin dc = $izero_value",
               "op",
               "let cm = (v(lap) + v(lan)) / 2",
               "echo \"la_common_mode_v = $&cm\"",
@@ -341,6 +354,7 @@ def slicer_deck(env, common_mode_v):
         lines.append(f"X{name} inp inn clk {trims} q{name} qb{name} vdd 0 rx_slicer")
         lines.append(f"Xload{name} q{name} clkb clk l{name} lb{name} vdd 0 cmos_latch")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(clk) v(qzero) v(qup) v(qdown)",
               f"tran 5p {SLICER_RAMP_S} 0 20p",
               "wrdata slicer.txt v(clk) v(qzero) v(qup) v(qdown)",
               ".endc", ".end"]
@@ -389,9 +403,18 @@ def clock_receive_current(tx, channel_step, stop_s):
     return time_s[keep], current[keep]
 
 
-def clock_current_points(time_s, current_a, start_s):
-    points = [(0.0, 0.0)] + [(start_s + t, i) for t, i in zip(time_s, current_a) if t > 0]
-    return pwl_text(points)
+def clock_current_source(time_s, current_a):
+    """The receive current as a B source, eight points a line.
+
+    An I source's pwl puts a breakpoint on every point, 5 ps apart here, and ngspice cuts its
+    step after each one, which gave the front deck about 11 700 timepoints. The B source's pwl
+    is the same piecewise-linear current and sets no breakpoints, so the deck's step cap takes
+    over from them.
+    """
+    points = [(0.0, 0.0)] + [(t, i) for t, i in zip(time_s, current_a) if t > 0]
+    pairs = [f"{t:.6e}, {i:.6g}" for t, i in points]
+    rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return ["Bclock 0 in i=pwl(time,"] + [f"+ {row}," for row in rows[:-1]] + [f"+ {rows[-1]})"]
 
 
 def front_deck(env, clock_time_s, clock_current_a):
@@ -404,7 +427,7 @@ def front_deck(env, clock_time_s, clock_current_a):
     vdd = float(env["SIGNOFF_VDD"])
     lines = header(env, "forwarded-clock front end, RGC input to rx_c2c", parents=["rx_afe"])
     lines += bias_lines(vdd)
-    lines.append(f"Iclock 0 in {clock_current_points(clock_time_s, clock_current_a, 0.0)}")
+    lines += clock_current_source(clock_time_s, clock_current_a)
     lines += ["Xafe in c1p c1n vref nbias pbias vdd 0 rx_afe",
               "Xsdc2 c1p c1n c2p c2n nbias vdd vdd 0 rx_sdc2",
               "Xcoupling c2p c2n c3p c3n vdd 0 rx_acc",
@@ -416,7 +439,8 @@ def front_deck(env, clock_time_s, clock_current_a):
               "Xload_clock ck lck lckb vdd 0 rx_dclk"]
     lines += [CLOCK_TOLERANCE]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 2p {FRONT_STOP_S:.6e} 0 10p", "wrdata front.txt v(ck)", ".endc", ".end"]
+              "save v(ck)",
+              f"tran 2p {FRONT_STOP_S:.6e} 0 {FRONT_STEP_S:.0e}", "wrdata front.txt v(ck)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -522,6 +546,7 @@ def line_deck(env, code, stop_s):
     lines.append(".ic " + " ".join(conditions))
     lines += [CLOCK_TOLERANCE]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(src) v(clk)",
               f"tran 2p {stop_s:.6e} 0 10p", f"wrdata line_{code}.txt v(src) v(clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -591,6 +616,7 @@ def cell_deck(env):
         lines.append(f"X{name}4 {name}3 {name}4 vdd vdd 0 rx_dcell")
     saves = " ".join(f"v({name}2) v({name}3)" for name, _, _ in cell_chains())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {saves}",
               f"tran 2p {CELL_STOP_S:.6e} 0 10p", f"wrdata cells.txt {saves}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -707,6 +733,7 @@ def wake_deck(env, common_mode_v):
               "Rlines lines vterm 3.33"]
     lines.append("Vsense pad_sense pad 0")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(lap) v(lan) i(vsense) v(nbias) v(pbias) v(nbias_a) v(pbias_a)",
               f"tran 0.1n {WAKE_STOP_S} 0 1n",
               "let vla = v(lap) - v(lan)",
               "wrdata wake.txt vla i(vsense) v(nbias) v(pbias) v(nbias_a) v(pbias_a)",
@@ -763,6 +790,7 @@ def pulse_deck(env, tx):
     for node in ("near", "far", "nb1_near", "nb1_far", "nb2_near", "nb2_far"):
         lines.append(f"Xpad_{node} {node} vdd 0 pad_esd")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save i(vsense)",
               f"tran 1p {PULSE_STOP_S:.4e} 0 5p", "wrdata pulse.txt i(vsense)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

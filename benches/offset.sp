@@ -144,6 +144,9 @@ let failed = 0
 let unsettled = 0
 let rail = 0
 
+* Only the vectors read below are saved. Keeping every node's vector took
+* about a fifth of a run's CPU time.
+save clk clkb q_a q_b vdd
 let end_time = minus_end*1n + 1.5n
 stop when time > 0.9n
 tran 20p $&end_time
@@ -263,10 +266,13 @@ while cycle < minus_end
     let bit = (trim_$side lt 0)*rail
     alter vtrim5_$side dc = $&bit
 
-    delete all
-    let next_stop = stop_time + 0.5n
-    stop when time > $&next_stop
-    resume
+    * no transient after the last decision
+    if (cycle lt minus_end - 1) or (side_index lt 2)
+      delete all
+      let next_stop = stop_time + 0.5n
+      stop when time > $&next_stop
+      resume
+    end
   end
   if failed
     break

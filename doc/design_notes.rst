@@ -581,6 +581,74 @@ Wide cascode slowed the RGC output
    0.920 to 0.892 UI. A 72-finger cascode on 177 Ω, with XM1 widened to win back the headroom,
    puts the pole at 4.2 GHz, and the lane's eye at ss_125C_1v71 is 0.911 UI.
 
+Simulation cost
+---------------
+
+CI's whole run took 208 CPU minutes in the clean-clone run of a97ad1c, against the 180 or so that
+a 2-core machine finishes within 120 minutes. The entries below are what each bench gave up.
+Every figure was compared against the unchanged bench at the same samples or corners, run back
+to back, because a single run's CPU time moved by up to 1.5 times with the machine's load.
+
+Offset deck saved every node
+   The offset deck kept all 2461 node vectors at every timepoint, although its control script
+   reads five. It now saves ``clk``, ``clkb``, ``q_a``, ``q_b`` and ``vdd`` and stops after the
+   last decision, which takes 18 to 23 % off a run with every printed line unchanged at samples
+   1, 5 and 11 of all four corners. Starting each phase 0.3 ns before the previous phase's last
+   read was dropped, because the MOS-capacitor trim units need more than the remaining 450 ps
+   to settle after a swing from +31 to -31 and the minus full scale came out 6 to 8 mV short
+   at ff_n40C_1v89. A larger step cap, gear, xmu and bypass each moved a full-scale trip by one
+   2 mV search step, so the full-scale figures carry about 2 mV of numerical uncertainty.
+
+Model block decks saved every node and stepped on source corners
+   The model's block decks cost about 104 CPU s a corner at ss_n40C_1v71. The front deck drew its
+   clock current from a pwl with a corner every 5 ps, and ngspice restarts its step after every
+   corner, so 13 ns took 11 702 timepoints. The same pwl now comes from a B source, which sets no
+   breakpoints, under a 3 ps cap (4375 timepoints). At a 10 ps cap the front delay came out 0.3 ps
+   late and at tt_025C_1v80 the trained half-rate code moved from 180 to 75, because the two
+   half-rate eye windows there differ by one code. The receive deck moves its input with
+   ``alter`` instead of ``alterparam`` and ``reset``, which built the deck twice, and the slicer
+   ramp keeps its slope over a shorter span. Every deck now saves only the vectors it writes or
+   measures, which took a fifth off a line deck with the same output. The fitted delays moved by
+   0.05 ps or less at every corner and the trained codes are the same. A 20 ps cap or KLU on the
+   line decks and a ramp of its own for each slicer each moved a fitted figure and were dropped.
+
+Model lane training in small numpy calls
+   The model lanes spent most of the training run in numpy calls on arrays of 16 values, one lane
+   at a time, and the harness built a logic object for each of the 256 bits of ``tx_pair`` to
+   test it for X. Each lane now starts its word on its own (checks, history, random draws) and
+   the slicer inputs of all 16 lanes come from one pass over only the bits whose responses reach
+   the samples. The sums run in the old order, so every decision and training result is the
+   same, and training takes about 2.2 times less CPU (35 to 45 s a corner).
+
+Deserialiser bench waited for a random divider start
+   The ``deser`` bench ran 66 ns and compared words from 17 to 25 ns on, because the word-clock
+   divider started in whatever state the operating point gave. Its latches now start by ``.ic``,
+   the first word of slicer decisions is compared at 13.5 ns and the run ends at 58 ns. The
+   pattern starts 16 bits in, so the energy window holds the same bits, and the deck uses KLU.
+   The bench takes 19 % less CPU over the four corners, with no error in 96 bits and the energy
+   within 1.2 %.
+
+Duty error carried the integration error of 106 inverters
+   Against gear at a 5 ps step, the ``clock_duty`` deck's gear at 10 ps was up to 4.7 ps off on
+   the high times (ss_n40C_1v71, sample 7). Between gear and trap at 10 ps, ``rx_c2c``'s output
+   differed by 0.03 ps a cycle while the line's output differed by a constant 5.2 ps, so the error
+   is made edge by edge in ``rx_dline``. Trap at 10 ps stays within 0.45 ps of the reference for
+   the same cost, and trap at 20 ps within 2.7 ps on the five samples compared, for a fifth less
+   CPU. The deck now runs trap at 20 ps. Starting the window before 16 ns was not taken, because
+   ``clk`` and ``clkb`` still drift by 0.1 to 0.2 ps a ns there and the figure would read low.
+
+Lane deck held by its own accuracy (tried, not taken)
+   The lane deck spends about 80 s in set-up and the rest in its transient. The set-up comes
+   from the kit's FET subcircuits, which carry their binned model cards with each instance's
+   w and nf in them, so every one of about 2400 FET instances gets its own copy. Every corner
+   of a pulse or pwl source is a breakpoint, and the deck had ten of them a ns. Driving the
+   serialiser clocks, data and neighbour currents from B sources with the same corners cut the
+   transient iterations by 18 to 19 %, but at ss_n40C_1v71 the data crossings at the LA output
+   moved by 3.1 ps rms and the eye width fell by 0.0105 UI. Freeing the forwarded clock's
+   sources as well moved the slicer clock by 26 ps and the eye height by 4.8 %, because the
+   slicers' kickback lands near the eye centre, and device bypass cut the data energy by 2.2 %.
+   The lane deck is unchanged.
+
 Measurement code
 ----------------
 

@@ -2,6 +2,7 @@
 
 import json
 import math
+from itertools import chain
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
@@ -131,7 +132,7 @@ class LinkParameters:
         return cls.from_json(NOMINAL_FILE)
 
 
-@dataclass
+@dataclass(frozen=True)
 class LaneCodes:
     dly: int
     half_rate: bool
@@ -270,6 +271,45 @@ def la_output_waveform(parameters, bits, neighbour_bits, half_rate=False, la_gai
     return time_s, la_output_v(parameters, current, la_gain)
 
 
+@dataclass
+class RateTables:
+    """What a lane needs at one rate, fixed by the parameters and the lane's skew."""
+
+    ui: float
+    response_s: float
+    history_bits: int
+    settle_words: int
+    responses: np.ndarray
+    padded_responses: np.ndarray
+    bit_numbers: np.ndarray
+
+
+@dataclass
+class CodeSetting:
+    """One set of lane codes, checked once, with the values the word loop takes from them."""
+
+    rate: RateTables
+    half_rate: bool
+    dly: int
+    rx_en: bool
+    tx_en: bool
+    sampled: bool
+    no_clock: bool
+    delay_s: float
+    lag_s: float
+    threshold_v: np.ndarray
+    la_share: float
+    la_root: float
+
+
+BIT_WEIGHTS = 1 << np.arange(WORD_BITS)
+WORD_SYMBOLS = np.where((np.arange(1 << WORD_BITS)[:, None] >> np.arange(WORD_BITS)) & 1,
+                        1, -1).astype(np.int8)
+
+# words of symbol history kept ahead, so that the history moves only once in so many words
+SPARE_WORDS = 64
+
+
 class LinkLane:
     """One lane: sent bits, codes and this lane's own skew and offsets in, rx_deser words out."""
 
@@ -285,119 +325,269 @@ class LinkLane:
         self.neighbour_patterns = [prbs.prbs7(prbs.PRBS7_PERIOD, seed=int(value)) for value in seeds]
         self.neighbour_position = 0
         self._fine_t, self._steps = fine_steps(parameters)
-        self._responses = {}
-        self._edges = {}
+        self._la_input_a = np.asarray(parameters.la_input_a, dtype=float)
+        self._la_output_v = np.asarray(parameters.la_output_v, dtype=float)
+
+        # neighbour symbols, long enough to lay out every spare word from any position
+        patterns = np.array(self.neighbour_patterns)
+        repeats = math.ceil((SPARE_WORDS + 1) * WORD_BITS / prbs.PRBS7_PERIOD) + 1
+        self._neighbour_symbols = 2.0 * np.tile(patterns, repeats) - 1
+
+        self._rates = {}
+        self._settings = {}
+        self._last_codes = None
+        self._last_setting = None
         self._half_rate = None
         self._words_since_rx = 0
         self._words_since_tx = 0
         self._rx_en = False
         self._tx_en = False
 
-    def symbol_responses(self, half_rate):
-        """Victim and neighbour symbol responses at one rate, kept once computed."""
-        if half_rate not in self._responses:
+    # tables kept once computed
+
+    def rate_tables(self, half_rate):
+        half_rate = bool(half_rate)
+        if half_rate not in self._rates:
             ui = ui_s(half_rate)
             p = self.parameters
-            self._responses[half_rate] = np.array([
+            responses = np.array([
                 symbol_response_a(self._steps[0], p.tx_ramp_s, p.tx_current_a, ui),
                 symbol_response_a(self._steps[1], NEIGHBOUR_RAMP_S, NEIGHBOUR_CURRENT_A, ui),
                 symbol_response_a(self._steps[2], NEIGHBOUR_RAMP_S, NEIGHBOUR_CURRENT_A, ui),
             ])
-        return self._responses[half_rate]
+            longest_s = self._fine_t[-1] + p.clock_path_delay_half_s + line_delay_s(p, 255) + \
+                abs(self.skew_s)
+            history_bits = WORD_BITS * (math.ceil(longest_s / ui / WORD_BITS) + 2)
+            self._rates[half_rate] = RateTables(
+                ui=ui,
+                response_s=responses.shape[1] * FINE_STEP_S,
+                history_bits=history_bits,
+                settle_words=math.ceil(p.settle_s / (WORD_BITS * ui)),
+                responses=responses,
+                padded_responses=np.pad(responses, ((0, 0), (1, 1))),
+                bit_numbers=np.arange(history_bits),
+            )
+        return self._rates[half_rate]
+
+    def symbol_responses(self, half_rate):
+        """Victim and neighbour symbol responses at one rate."""
+        return self.rate_tables(half_rate).responses
 
     def settle_words(self, half_rate):
-        word_s = WORD_BITS * ui_s(half_rate)
-        return math.ceil(self.parameters.settle_s / word_s)
+        return self.rate_tables(half_rate).settle_words
 
-    def _restart(self, half_rate):
-        ui = ui_s(half_rate)
-        longest_s = self._fine_t[-1] + self.parameters.clock_path_delay_half_s + \
-            line_delay_s(self.parameters, 255) + abs(self.skew_s)
-        self._history_bits = WORD_BITS * (math.ceil(longest_s / ui / WORD_BITS) + 2)
-        self._symbols = np.zeros((3, self._history_bits))
+    def code_setting(self, codes):
+        """The codes' setting, checked and derived on first use."""
+        if codes is self._last_codes:
+            return self._last_setting
+        key = (codes.dly, codes.half_rate, codes.trim_a, codes.trim_b, codes.la_gain, codes.cal,
+               codes.rx_en, codes.tx_en)
+        setting = self._settings.get(key)
+        if setting is None:
+            setting = self._settings[key] = self._new_setting(codes)
+        self._last_codes, self._last_setting = codes, setting
+        return setting
+
+    def _new_setting(self, codes):
+
+        dly = int(codes.dly)
+        half_rate = bool(codes.half_rate)
+        if not 0 <= dly < (256 if half_rate else 128):
+            raise ValueError(f"delay code {codes.dly} is outside the range of this rate")
+        step_v = self.parameters.trim_step_v
+        threshold_v = np.repeat([signed_trim(codes.trim_a) * step_v,
+                                 signed_trim(codes.trim_b) * step_v], WORD_BITS // 2)
+        share = la_tail_share(codes.la_gain)
+        setting = CodeSetting(
+            rate=self.rate_tables(half_rate),
+            half_rate=half_rate,
+            dly=dly,
+            rx_en=bool(codes.rx_en),
+            tx_en=bool(codes.tx_en),
+            sampled=bool(codes.rx_en and not codes.cal),
+            no_clock=dly > self.parameters.clock_top_code,
+            delay_s=clock_delay_s(self.parameters, dly, half_rate, self.skew_s),
+            lag_s=falling_edge_lag_s(self.parameters, dly, half_rate),
+            threshold_v=threshold_v,
+            la_share=share,
+            la_root=math.sqrt(share),
+        )
+        return setting
+
+    # word loop
+
+    def _restart(self, rate):
+        self._history_bits = rate.history_bits
+        self._symbols = np.zeros((3, rate.history_bits + SPARE_WORDS * WORD_BITS))
+        self._history_start = -WORD_BITS
         self._word = 0
-        self._half_rate = half_rate
+        self._lay_neighbours(rate.history_bits - WORD_BITS)
 
-    def _neighbour_bits(self):
-        index = (self.neighbour_position + np.arange(WORD_BITS)) % prbs.PRBS7_PERIOD
-        self.neighbour_position = (self.neighbour_position + WORD_BITS) % prbs.PRBS7_PERIOD
-        return [pattern[index] for pattern in self.neighbour_patterns]
+    def _lay_neighbours(self, column):
+        """Neighbour symbols of this word and the spare words after it, from `column` on."""
+        count = self._symbols.shape[1] - column
+        position = self.neighbour_position
+        self._symbols[1:, column:] = self._neighbour_symbols[:, position:position + count]
 
-    def _sample_times_s(self, codes):
+    def _history(self):
+        """The symbols of the last history_bits bits, oldest first, victim and two neighbours."""
+        return self._symbols[:, self._history_start:self._history_start + self._history_bits]
+
+    def _sample_times_s(self, setting, jitter_draws):
         """Slicer A and B sampling times inside this word clock, absolute from bit 0 of word 0."""
-        ui = ui_s(codes.half_rate)
-        key = (int(codes.dly), bool(codes.half_rate))
-        if key not in self._edges:
-            self._edges[key] = (clock_delay_s(self.parameters, codes.dly, codes.half_rate, self.skew_s),
-                                falling_edge_lag_s(self.parameters, codes.dly, codes.half_rate))
-        delay, lag = self._edges[key]
+        ui = setting.rate.ui
+        delay = setting.delay_s
+        lag = setting.lag_s
+        rms = self.parameters.jitter_rms_s
         start = WORD_BITS * self._word * ui
         first_a = math.ceil((start / ui - 0.5 - delay / ui) / 2)
         first_b = math.ceil((start / ui - 0.5 - (delay + lag) / ui) / 2)
-        n = np.arange(WORD_BITS // 2)
-        edges_a = (2 * (first_a + n) + 0.5) * ui + delay
-        edges_b = (2 * (first_b + n) + 0.5) * ui + delay + lag
-        return edges_a, edges_b
+        half = WORD_BITS // 2
+        edges_a = [(2 * (first_a + n) + 0.5) * ui + delay + rms * jitter_draws[n] for n in range(half)]
+        edges_b = [(2 * (first_b + n) + 0.5) * ui + delay + lag + rms * jitter_draws[half + n]
+                   for n in range(half)]
+        return edges_a + edges_b
 
-    def _slicer_input_v(self, times_s, codes):
-        """LA output at the given times, from the symbols in the history window."""
-        ui = ui_s(codes.half_rate)
-        responses = self.symbol_responses(codes.half_rate)
-        first_bit = WORD_BITS * (self._word + 1) - self._history_bits
-        bit_times = (first_bit + np.arange(self._history_bits)) * ui
-        offsets = np.rint((times_s[:, None] - bit_times[None, :]) / FINE_STEP_S).astype(int)
-        inside = (offsets >= 0) & (offsets < responses.shape[1])
-        index = np.clip(offsets, 0, responses.shape[1] - 1)
-        taps = np.where(inside, responses[:, index], 0.0)
-        current = np.einsum("sth,sh->t", taps, self._symbols)
-        return la_output_v(self.parameters, current, codes.la_gain)
+    def start_word(self, sent_bits, codes: LaneCodes):
+        """Everything of receive_word but the slicer input, which finish_words adds.
 
-    def receive_word(self, sent_bits: np.ndarray, codes: LaneCodes) -> int:
-        sent_bits = np.asarray(sent_bits)
-        if sent_bits.shape != (WORD_BITS,) or not np.all((sent_bits == 0) | (sent_bits == 1)):
-            raise ValueError("sent_bits must hold exactly 16 bits of 0 or 1")
-        if not 0 <= int(codes.dly) < (256 if codes.half_rate else 128):
-            raise ValueError(f"delay code {codes.dly} is outside the range of this rate")
-        trims = (signed_trim(codes.trim_a), signed_trim(codes.trim_b))
-        if not 0 <= int(codes.la_gain) < 4:
-            raise ValueError(f"la_gain {codes.la_gain} is outside 2 bits")
+        The word must be finished before this lane starts its next one, because the slicer
+        input is read from the lane's symbol history.
+        """
+        if isinstance(sent_bits, (int, np.integer)) and not isinstance(sent_bits, bool):
+            if not 0 <= sent_bits < 1 << WORD_BITS:
+                raise ValueError(f"sent word {sent_bits} is outside 16 bits")
+            victim = WORD_SYMBOLS[sent_bits]
+        else:
+            sent_bits = np.asarray(sent_bits)
+            if sent_bits.shape != (WORD_BITS,) or not np.all((sent_bits == 0) | (sent_bits == 1)):
+                raise ValueError("sent_bits must hold exactly 16 bits of 0 or 1")
+            victim = 2.0 * sent_bits - 1
+        setting = self.code_setting(codes)
+        rate = setting.rate
 
         # rate change restarts the bit timeline
-        if codes.half_rate != self._half_rate:
-            self._restart(codes.half_rate)
+        if setting.half_rate != self._half_rate:
+            self._restart(rate)
+            self._half_rate = setting.half_rate
 
         # wake counters
-        self._words_since_rx = self._words_since_rx + 1 if (codes.rx_en and self._rx_en) else 0
-        self._words_since_tx = self._words_since_tx + 1 if (codes.tx_en and self._tx_en) else 0
-        self._rx_en, self._tx_en = bool(codes.rx_en), bool(codes.tx_en)
+        self._words_since_rx = self._words_since_rx + 1 if (setting.rx_en and self._rx_en) else 0
+        self._words_since_tx = self._words_since_tx + 1 if (setting.tx_en and self._tx_en) else 0
+        self._rx_en, self._tx_en = setting.rx_en, setting.tx_en
 
         # symbols into the history, the driver parked gives none
-        victim = (2.0 * sent_bits - 1) if codes.tx_en else np.zeros(WORD_BITS)
-        neighbours = [2.0 * bits - 1 for bits in self._neighbour_bits()]
-        self._symbols[:, :-WORD_BITS] = self._symbols[:, WORD_BITS:]
-        self._symbols[:, -WORD_BITS:] = [victim, *neighbours]
-
-        # slicer decisions
-        times_a, times_b = self._sample_times_s(codes)
-        jitter = self.random.normal(0.0, self.parameters.jitter_rms_s, size=WORD_BITS)
-        times = np.concatenate([times_a, times_b]) + jitter
-        if codes.rx_en and not codes.cal:
-            signal = self._slicer_input_v(times, codes)
-        else:
-            signal = np.zeros(WORD_BITS)
-        threshold = np.repeat([trims[0] * self.parameters.trim_step_v,
-                               trims[1] * self.parameters.trim_step_v], WORD_BITS // 2)
-        offset = self._offset_per_bit_v
-        noise = self.random.normal(0.0, self.parameters.noise_rms_v, size=WORD_BITS)
-        decisions = (signal + offset - threshold + noise > 0).astype(int)
-        self._word += 1
+        history = self._history_bits
+        start = self._history_start + WORD_BITS
+        if start + history > self._symbols.shape[1]:
+            self._symbols[:, :history - WORD_BITS] = self._symbols[:, start:start + history - WORD_BITS]
+            start = 0
+            self._lay_neighbours(history - WORD_BITS)
+        self._history_start = start
+        self._symbols[0, start + history - WORD_BITS:start + history] = victim if setting.tx_en else 0.0
+        self.neighbour_position = (self.neighbour_position + WORD_BITS) % prbs.PRBS7_PERIOD
 
         # garbage while the bias settles after a wake, or with no clock out of the line
-        if codes.dly > self.parameters.clock_top_code:
-            return int(self.random.integers(0, 1 << WORD_BITS))
-        settle = self.settle_words(codes.half_rate)
-        if codes.rx_en and self._words_since_rx < settle:
-            return int(self.random.integers(0, 1 << WORD_BITS))
-        if codes.tx_en and self._words_since_tx < settle:
-            return int(self.random.integers(0, 1 << WORD_BITS))
-        return int(np.sum(decisions << np.arange(WORD_BITS)))
+        settle = rate.settle_words
+        garbage = setting.no_clock or (setting.rx_en and self._words_since_rx < settle) or \
+            (setting.tx_en and self._words_since_tx < settle)
+
+        # Jitter and noise come from one draw of standard normals, scaled as normal() would
+        # scale them, and a garbage word draws its bits after them. A garbage word skips the
+        # slicer input, which no draw depends on.
+        pending = PendingWord(self, setting)
+        draws = self.random.standard_normal(2 * WORD_BITS)
+        if setting.sampled and not garbage:
+            pending.times_s = self._sample_times_s(setting, draws[:WORD_BITS].tolist())
+            first_bit = WORD_BITS * (self._word + 1) - rate.history_bits
+            earliest = math.floor((min(pending.times_s) - rate.response_s) / rate.ui)
+            latest = math.floor(max(pending.times_s) / rate.ui)
+            pending.first_bit = first_bit
+            pending.low = max(0, earliest - first_bit - 1)
+            pending.high = min(rate.history_bits, latest - first_bit + 2)
+        pending.noise_draws = draws[WORD_BITS:]
+        self._word += 1
+        if garbage:
+            pending.word = int(self.random.integers(0, 1 << WORD_BITS))
+        return pending
+
+    def receive_word(self, sent_bits, codes: LaneCodes) -> int:
+        """The word rx_deser delivers for 16 sent bits, given as 0 and 1 or packed bit 0 first."""
+        return finish_words([self.start_word(sent_bits, codes)])[0]
+
+
+@dataclass(slots=True)
+class PendingWord:
+    """A word between start_word and finish_words."""
+
+    lane: LinkLane
+    setting: CodeSetting
+    noise_draws: np.ndarray = None
+    times_s: list = None
+    first_bit: int = 0
+    low: int = 0
+    high: int = 0
+    word: int = None
+
+
+def slicer_inputs_v(pending):
+    """LA output at the sampling times of words from lanes on one parameter set, rate and history.
+
+    Each sample sums its taps in bit order, as a sum over the whole history would, and the sum
+    over the first axis of a C-ordered array runs in that order. Only a window of bits whose
+    responses can reach a lane's samples is visited, because the others add exact zeros and
+    leave every sum as it was. The window is as wide as the widest lane's, and a sample outside
+    a response reads a zero from the table's padding.
+    """
+    rate = pending[0].setting.rate
+    width = max(max(item.high - item.low for item in pending), 1)
+    starts = [min(item.low, rate.history_bits - width) for item in pending]
+
+    # arrays are (bit, lane, sample) after the source axis
+    bits = np.array([item.first_bit + start for item, start in zip(pending, starts)])
+    bit_times = (bits + rate.bit_numbers[:width, None]) * rate.ui
+    times = np.fromiter(chain.from_iterable(item.times_s for item in pending), float,
+                        len(pending) * WORD_BITS).reshape(len(pending), WORD_BITS)
+    index = np.rint((times - bit_times[:, :, None]) / FINE_STEP_S).astype(np.intp)
+    index += 1
+    taps = rate.padded_responses.take(index, axis=1, mode="clip")
+    symbols = np.empty((3, width, len(pending)))
+    for number, (item, start) in enumerate(zip(pending, starts)):
+        symbols[:, :, number] = item.lane._history()[:, start:start + width]
+    terms = taps * symbols[:, :, :, None]
+    current = (terms[0] + terms[1] + terms[2]).sum(axis=0)
+
+    lane = pending[0].lane
+    roots = np.array([[item.setting.la_root] for item in pending])
+    shares = np.array([[item.setting.la_share] for item in pending])
+    return shares * np.interp(current * roots, lane._la_input_a, lane._la_output_v)
+
+
+def finish_words(pending):
+    """Received words for words started on any number of lanes, with their slicer inputs."""
+    words = [item.word for item in pending]
+    deciding = [item for item in pending if item.word is None]
+    if not deciding:
+        return words
+
+    # slicer inputs, one pass a group of lanes that share their tables
+    groups = {}
+    for row, item in enumerate(deciding):
+        if item.times_s is not None:
+            key = (id(item.lane.parameters), item.setting.half_rate, item.setting.rate.history_bits)
+            groups.setdefault(key, []).append(row)
+    if len(groups) == 1 and len(next(iter(groups.values()))) == len(deciding):
+        signal = slicer_inputs_v(deciding)
+    else:
+        signal = np.zeros((len(deciding), WORD_BITS))
+        for rows in groups.values():
+            signal[rows] = slicer_inputs_v([deciding[row] for row in rows])
+
+    # decisions
+    shape = (len(deciding), WORD_BITS)
+    signal += np.concatenate([item.lane._offset_per_bit_v for item in deciding]).reshape(shape)
+    signal -= np.concatenate([item.setting.threshold_v for item in deciding]).reshape(shape)
+    noise_rms = np.array([[item.lane.parameters.noise_rms_v] for item in deciding])
+    signal += noise_rms * np.concatenate([item.noise_draws for item in deciding]).reshape(shape)
+    decided = iter(((signal > 0) @ BIT_WEIGHTS).tolist())
+    return [next(decided) if word is None else word for word in words]

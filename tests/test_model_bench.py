@@ -111,6 +111,17 @@ def test_clock_current_alternates_from_zero():
     assert high == pytest.approx(0.5e-3) and low == pytest.approx(-0.5e-3)
 
 
+def test_clock_current_source_holds_every_point():
+    time_s = np.arange(0, 101) * 5e-12
+    current = 1e-4 * np.sin(time_s / 1e-10)
+    lines = bench.clock_current_source(time_s, current)
+    assert lines[0].startswith("Bclock 0 in i=pwl(time,")
+    assert lines[-1].endswith(")") and all(line.endswith(",") for line in lines[1:-1])
+    numbers = [float(value) for line in lines[1:] for value in line.strip("+ ,)").split(",")]
+    assert numbers[0::2] == pytest.approx(list(time_s), abs=1e-18)
+    assert numbers[1::2] == pytest.approx([0.0] + list(current[1:]), rel=1e-5, abs=1e-12)
+
+
 def test_offset_sigma_by_process_group():
     assert bench.offset_sigma_v("ss_n40C_1v71") == pytest.approx(14e-3)
     assert bench.offset_sigma_v("ss_125C_1v71_rclow") == pytest.approx(14e-3)

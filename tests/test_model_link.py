@@ -186,3 +186,55 @@ def test_codes_above_the_clock_top_give_garbage():
     model = settled_lane(parameters)
     words = [model.receive_word(pattern[16 * i:16 * i + 16], codes(dly=210, half_rate=True)) for i in range(30)]
     assert prbs_errors(slicer_streams(words[2:])[0]) > 10
+
+
+def test_packed_word_matches_its_bits():
+    parameters = ideal_parameters(jitter_rms_s=5e-12, noise_rms_v=1e-3)
+    by_bits, packed = settled_lane(parameters), settled_lane(parameters)
+    pattern = prbs.prbs7(127 * 4)
+    for index in range(30):
+        bits = pattern[16 * index:16 * index + 16]
+        word = int(np.sum(bits.astype(int) << np.arange(16)))
+        assert by_bits.receive_word(bits, codes(dly=20)) == packed.receive_word(word, codes(dly=20))
+    for word in (1 << 16, -1):
+        with pytest.raises(ValueError):
+            packed.receive_word(word, codes(dly=20))
+
+
+def test_slicer_input_window_matches_the_whole_history():
+    parameters = link.LinkParameters.nominal()
+    model = link.LinkLane(parameters, skew_ps=-30.0, offset_a_mv=0.0, offset_b_mv=0.0, seed=5)
+    pattern = prbs.prbs7(127 * 8)
+    # the first 53 words are garbage while the bias settles
+    for index in range(60):
+        pending = model.start_word(pattern[16 * index:16 * index + 16], codes(dly=60, la_gain=1))
+        if index < 59:
+            link.finish_words([pending])
+    assert pending.word is None
+    windowed = link.slicer_inputs_v([pending])[0]
+    rate = pending.setting.rate
+    bit_times = (pending.first_bit + np.arange(rate.history_bits)) * rate.ui
+    offsets = np.rint((np.array(pending.times_s)[:, None] - bit_times) / link.FINE_STEP_S).astype(int)
+    inside = (offsets >= 0) & (offsets < rate.responses.shape[1])
+    taps = np.where(inside, rate.responses[:, np.clip(offsets, 0, rate.responses.shape[1] - 1)], 0.0)
+    current = np.einsum("sth,sh->t", taps, model._history())
+    expected = link.la_output_v(parameters, current, la_gain=1)
+    assert np.max(np.abs(expected)) > 0.05
+    assert windowed == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+def test_lanes_finished_together_match_lanes_run_alone():
+    parameters = link.LinkParameters.nominal()
+    settings = [(-40.0, 3.0, -2.0, 1), (0.0, 0.0, 0.0, 2), (25.0, -5.0, 4.0, 3), (60.0, 1.0, 1.0, 4)]
+    alone = [link.LinkLane(parameters, *setting) for setting in settings]
+    together = [link.LinkLane(parameters, *setting) for setting in settings]
+    pattern = prbs.prbs7(127 * 16)
+    for index in range(80):
+        half_rate = index >= 40
+        lane_codes = [codes(dly=30 + 7 * lane + index % 3, half_rate=half_rate, la_gain=lane,
+                            cal=(lane == 1 and index < 20), trim_a=lane, trim_b=0x20 | lane)
+                      for lane in range(len(settings))]
+        bits = pattern[16 * index:16 * index + 16]
+        expected = [lane.receive_word(bits, lane_codes[number]) for number, lane in enumerate(alone)]
+        started = [lane.start_word(bits, lane_codes[number]) for number, lane in enumerate(together)]
+        assert link.finish_words(started) == expected

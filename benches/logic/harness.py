@@ -1,12 +1,13 @@
 """Word-level harness that closes span_ctrl's 16 lanes around LinkLane objects."""
 
 import random
+from collections import deque
 from dataclasses import dataclass, field, replace
 
 import cocotb
 from cocotb.triggers import RisingEdge
 
-from model.link import LaneCodes
+from model.link import LaneCodes, LinkLane, finish_words
 
 LANES = 16
 WORD_BITS = 16
@@ -14,6 +15,13 @@ FULL_RATE_HALF_PERIOD_PS = 2000
 HALF_RATE_HALF_PERIOD_PS = 4000
 SWEEP_FULL = 128
 SWEEP_HALF = 256
+TRAIL_WORDS = 12
+
+# one word copied into every lane's field of a bus
+EVERY_LANE = sum(1 << (16 * lane) for lane in range(LANES))
+
+# weak levels read as the strong ones, as LogicArray does
+WEAK_LEVELS = str.maketrans("LH", "01")
 
 STATES = {0: "RESET", 1: "OFFSET_CAL", 2: "DELAY_TRAIN", 3: "ACTIVE", 4: "IDLE", 5: "WAKE",
           6: "FAIL", 7: "RATE"}
@@ -40,6 +48,18 @@ def lane_register(lane, offset):
 
 def field_of(value, index, width):
     return (value >> (index * width)) & ((1 << width) - 1)
+
+
+def resolved_value(value):
+    """A LogicArray as an unsigned integer, or None if any bit is X, Z, U, W or -.
+
+    The bit string is read once. is_resolvable makes an object for every bit, which on the
+    256-bit buses took longer than the rest of the word loop.
+    """
+    try:
+        return int(str(value).translate(WEAK_LEVELS), 2)
+    except ValueError:
+        return None
 
 
 def trim_value(code):
@@ -110,7 +130,7 @@ class LaneRecord:
     code_changes: int = 0
     load_due: bool = False
     stale_words: int = 0
-    recent: list = field(default_factory=list)
+    recent: deque = field(default_factory=lambda: deque(maxlen=4))
     step_violations: list = field(default_factory=list)
 
 
@@ -125,6 +145,8 @@ class SpanHarness:
     def __init__(self, dut, lanes, stuck=None, phases_ps=None, line_codes=None):
         self.dut = dut
         self.lanes = lanes
+        # LinkLane objects take their slicer inputs in one pass over all lanes
+        self.batched = [isinstance(lane, LinkLane) for lane in lanes]
         self.stuck = dict(stuck or {})
         self.phases_ps = phases_ps or [700 + 97 * lane for lane in range(LANES)]
         # the line's latches power up in no defined state
@@ -140,7 +162,11 @@ class SpanHarness:
         self.hold_seen = False
         self.previous_codes = None
         self.previous_loads = 0
-        self.trail = [[] for _ in range(LANES)]
+        self.trail = deque(maxlen=TRAIL_WORDS)
+        self.loads_due = False
+        self.known_codes = {}
+        self.code_inputs = None
+        self.codes_by_lane = []
         self.line_rates = [False] * LANES
         self.random = random.Random(1)
         self.task = None
@@ -273,13 +299,19 @@ class SpanHarness:
             await RisingEdge(dut.clk)
             self.step()
 
+    def lane_codes_of(self, values):
+        """LaneCodes for a tuple of field values, one object for each distinct tuple."""
+        codes = self.known_codes.get(values)
+        if codes is None:
+            codes = self.known_codes[values] = LaneCodes(*values)
+        return codes
+
     def step(self):
         dut = self.dut
-        if not dut.rst_n.value.is_resolvable or int(dut.rst_n.value) == 0:
-            reset = True
-        else:
-            reset = False
-        pairs = int(dut.tx_pair.value) if dut.tx_pair.value.is_resolvable else 0
+        top = dut.u_dut
+        rst_n = dut.rst_n.value
+        reset = not rst_n.is_resolvable or int(rst_n) == 0
+        pairs = resolved_value(dut.tx_pair.value) or 0
         codes = int(dut.dly_code.value)
         loads = int(dut.dly_load.value)
         half_rate = bool(int(dut.half_rate.value))
@@ -289,21 +321,22 @@ class SpanHarness:
         cal = int(dut.cal.value)
         rx_en = int(dut.rx_en.value)
         tx_en = int(dut.tx_en.value)
-        state = int(dut.u_dut.state_code.value)
+        state = int(top.state_code.value)
         self.states.append(state)
-        if int(dut.u_dut.hold.value):
+        if int(top.hold.value):
             self.hold_seen = True
 
         # sweep results as the lanes take them on this edge
-        if int(dut.u_dut.sweep_result.value):
-            self.sweeps.append((half_rate, int(dut.u_dut.sweep_code.value),
-                                int(dut.u_dut.code_bad.value)))
-            first = dut.u_dut.gen_lane[0]
-            self.trace.append((half_rate, int(dut.u_dut.sweep_code.value),
-                               int(first.count_a.value) + int(first.count_b.value)))
+        if int(top.sweep_result.value):
+            sweep_code = int(top.sweep_code.value)
+            self.sweeps.append((half_rate, sweep_code, int(top.code_bad.value)))
+            first = top.gen_lane[0]
+            self.trace.append((half_rate, sweep_code, int(first.count_a.value) + int(first.count_b.value)))
 
-        # delay code steps and strobes
-        if self.previous_codes is not None and not reset:
+        # Delay code steps and strobes. Nothing can happen while the codes hold and no lane
+        # waits for a load.
+        if self.previous_codes is not None and not reset and (codes != self.previous_codes or self.loads_due):
+            self.loads_due = False
             for lane in range(LANES):
                 record = self.records[lane]
                 before = field_of(self.previous_codes, lane, 8)
@@ -313,6 +346,7 @@ class SpanHarness:
                 record.load_due = False
                 if before != after:
                     record.load_due = True
+                    self.loads_due = True
                     record.code_changes += 1
                     if abs(after - before) != 1:
                         record.step_violations.append((self.word, "jump", before, after))
@@ -321,57 +355,72 @@ class SpanHarness:
         self.previous_codes = codes
         self.previous_loads = loads
 
-        for lane in range(LANES):
-            if (loads >> lane) & 1:
-                self.line_codes[lane] = field_of(codes, lane, 8)
-                self.line_rates[lane] = half_rate
-            self.trail[lane] = self.trail[lane][-11:] + [
-                (STATES[state], half_rate, field_of(codes, lane, 8), (loads >> lane) & 1)]
+        state_name = STATES[state]
+        if loads:
+            for lane in range(LANES):
+                if (loads >> lane) & 1:
+                    self.line_codes[lane] = field_of(codes, lane, 8)
+                    self.line_rates[lane] = half_rate
+        self.trail.append((state_name, half_rate, codes, loads))
 
         # the bench clocks follow the rate
         if half_rate != self.half_rate:
             self.set_rate(half_rate)
 
-        received = 0
+        # each lane's codes, the same objects while nothing changes
+        code_inputs = (tuple(self.line_codes), half_rate, trims_a, trims_b, gains, cal, rx_en, tx_en)
+        if code_inputs != self.code_inputs:
+            self.code_inputs = code_inputs
+            self.codes_by_lane = [self.lane_codes_of((
+                self.line_codes[lane], half_rate, field_of(trims_a, lane, 6), field_of(trims_b, lane, 6),
+                field_of(gains, lane, 2), bool((cal >> lane) & 1), bool((rx_en >> lane) & 1),
+                bool((tx_en >> lane) & 1))) for lane in range(LANES)]
+
+        words = [0] * LANES
+        started = []
         for lane in range(LANES):
             pair = field_of(pairs, lane, 16)
-            bits = [(pair >> index) & 1 for index in range(WORD_BITS)]
-            lane_codes = LaneCodes(
-                dly=self.line_codes[lane],
-                half_rate=half_rate,
-                trim_a=field_of(trims_a, lane, 6),
-                trim_b=field_of(trims_b, lane, 6),
-                la_gain=field_of(gains, lane, 2),
-                cal=bool((cal >> lane) & 1),
-                rx_en=bool((rx_en >> lane) & 1),
-                tx_en=bool((tx_en >> lane) & 1),
-            )
+            line_code = self.line_codes[lane]
+            lane_codes = self.codes_by_lane[lane]
             # A reset at half rate can leave the line on a code above the full-rate range until
             # the controller loads it again. The lane then gets garbage, which training never
             # counts, but a code loaded out of range at this rate is a fault.
-            out_of_range = self.line_codes[lane] >= (SWEEP_HALF if half_rate else SWEEP_FULL)
+            out_of_range = line_code >= (SWEEP_HALF if half_rate else SWEEP_FULL)
             if out_of_range and self.line_rates[lane] == half_rate:
-                raise AssertionError(f"lane {lane} loaded code {self.line_codes[lane]} at "
+                raise AssertionError(f"lane {lane} loaded code {line_code} at "
                                      f"{'half' if half_rate else 'full'} rate")
             if lane in self.stuck:
-                word = self.stuck[lane]
+                words[lane] = self.stuck[lane]
             elif out_of_range:
-                word = self.random.getrandbits(WORD_BITS)
-                self.lanes[lane].receive_word(bits, replace(lane_codes, dly=0))
+                # the lane's own word is thrown away, so it is never finished
+                words[lane] = self.random.getrandbits(WORD_BITS)
+                if self.batched[lane]:
+                    self.lanes[lane].start_word(pair, replace(lane_codes, dly=0))
+                else:
+                    self.lanes[lane].receive_word(pair, replace(lane_codes, dly=0))
                 self.records[lane].stale_words += 1
             else:
                 try:
-                    word = self.lanes[lane].receive_word(bits, lane_codes)
+                    if self.batched[lane]:
+                        started.append((lane, self.lanes[lane].start_word(pair, lane_codes)))
+                    else:
+                        words[lane] = self.lanes[lane].receive_word(pair, lane_codes)
                 except ValueError as error:
-                    recent = self.trail[lane][-12:]
-                    raise ValueError(f"lane {lane} at word {self.word} in {STATES[state]}: {error}; "
+                    recent = [(name, rate, field_of(word_codes, lane, 8), (word_loads >> lane) & 1)
+                              for name, rate, word_codes, word_loads in self.trail]
+                    raise ValueError(f"lane {lane} at word {self.word} in {state_name}: {error}; "
                                      f"last (state, half rate, code, load): {recent}") from error
+        for (lane, _), word in zip(started, finish_words([pending for _, pending in started])):
+            words[lane] = word
+
+        received = 0
+        for lane, word in enumerate(words):
             received |= word << (16 * lane)
-            self.records[lane].errors.append(word_errors(self.checkers[lane], word))
-            self.records[lane].recent = self.records[lane].recent[-3:] + [word]
+            record = self.records[lane]
+            record.errors.append(word_errors(self.checkers[lane], word))
+            record.recent.append(word)
         dut.rx_next.value = received
 
         # user words are PRBS7 too, so errors stay visible in ACTIVE
-        word = self.source.word()
-        dut.tx_data.value = sum(word << (16 * lane) for lane in range(LANES))
+        dut.tx_data.value = self.source.word() * EVERY_LANE
         self.word += 1

@@ -1,5 +1,6 @@
 """Training of 16 model lanes at both rates, with idle and wake, for the model bench."""
 
+import gc
 import json
 import os
 from pathlib import Path
@@ -72,6 +73,9 @@ async def training(dut):
     parameters = LinkParameters.from_json(os.environ["LOGIC_PARAMETERS"])
     setups = lane_setups(os.environ["LOGIC_LANES"])
     harness = SpanHarness(dut, [setup.lane(parameters) for setup in setups])
+
+    # The objects made so far live to the end of the run, so the collector need not walk them.
+    gc.freeze()
     await harness.start()
     result_path = Path(os.environ["LOGIC_TRAINING_RESULT"])
 
