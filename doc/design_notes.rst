@@ -589,6 +589,27 @@ a 2-core machine finishes within 120 minutes. The entries below are what each be
 Every figure was compared against the unchanged bench at the same samples or corners, run back
 to back, because a single run's CPU time moved by up to 1.5 times with the machine's load.
 
+CI over its CPU budget (open)
+   Three attempts, each a clean-clone CI run:
+
+   1. KLU in the lane, ``clock_duty``, ``offset`` and ``deskew`` decks, a shorter ``deskew``
+      schedule and a per-code timing cache in the model lanes took the count from 233 to 208 CPU
+      minutes (runs of 1493f88 and a97ad1c, the first with other simulations on the machine).
+   2. Saved vectors, batched model lanes and cheaper model, ``deser`` and ``clock_duty`` decks
+      (the entries below) cut the work by about a fifth. The run of 0928939 counted 220 CPU
+      minutes and 2017 s of wall time, but the host ran the unchanged lane deck 1.34 to 1.38
+      times slower than in the run of a97ad1c, with the same iteration counts (584 against 783 s
+      at tt_025C_1v80), so at that run's speed the count is about 165 minutes.
+   3. Fewer timepoints in the lane, ``deskew`` and ``clock_duty`` decks (sources without
+      breakpoints, device bypass, trap or a larger step) cut up to a third of their iterations,
+      but each moved its figures beyond their tolerances, so none was taken (entries below and
+      under Clock path).
+
+   The lane (68 minutes in the run of 0928939), ``deskew`` (59), ``clock_duty`` (35) and
+   ``offset`` (27) carry nine tenths of the count, and each is held by its own numerical
+   accuracy rather than by its length. The host's speed moves the count by a third from run to
+   run, which is more than the margin left. The budget stays in ``signoff/pending``.
+
 Offset deck saved every node
    The offset deck kept all 2461 node vectors at every timepoint, although its control script
    reads five. It now saves ``clk``, ``clkb``, ``q_a``, ``q_b`` and ``vdd`` and stops after the

@@ -239,11 +239,11 @@ single blocks.
      - moderate
      - Bits compared at the slicer outputs with ``rx_deser`` on a bench of its own, no placement
        run, the clock path started settled, merged bench inverters and ``method=trap``. The lane,
-       ``clock_duty``, ``offset`` and ``deskew`` decks factor with KLU, and the model lanes cache
-       their clock timing by code.
+       ``clock_duty``, ``offset`` and ``deskew`` decks factor with KLU, the decks save only what
+       they read, and the 16 model lanes are evaluated together.
      - Stretch row ``lane_cpu``, the README's CPU figures and ``.ci/run``'s count of CI's CPU
-       minutes. The ``deskew`` bench is still above its own budget (``deskew_cpu`` in
-       ``signoff/pending``).
+       minutes. The ``deskew`` bench and CI as a whole are still above their budgets
+       (``deskew_cpu`` and ``ci_cpu_budget`` in ``signoff/pending``).
    * - L7
      - Block figures in ``doc/design.rst`` came from decks that were never committed.
      - moderate

@@ -25,7 +25,7 @@ Icarus under cocotb, and the transistor lane then runs on the codes that the log
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from one run, the clean-clone CI run of commit a97ad1c (`bash .ci/run`, `signoff run`
+below comes from one run, the clean-clone CI run of commit 0928939 (`bash .ci/run`, `signoff run`
 on each configuration), and from the schematic, since no block is drawn yet. Training, wake and
 margin come from the link model fitted at that corner. The full table by corner is in
 [doc/datasheet.md](doc/datasheet.md), and what is not met or not built stands in
@@ -47,7 +47,7 @@ margin come from the link model fitted at that corner. The full table by corner 
 | Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.840 UI | 0.828 UI | 0.818 UI | 0.848 UI | model |
 | Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.56 pJ/bit | | | | schematic |
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.67 pJ/bit | | | | schematic |
-| Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 52.9 ps | 43.4 ps | | schematic |
+| Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 55.0 ps | 46.0 ps | | schematic |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
 
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
@@ -69,19 +69,18 @@ crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 746 to 1003 CPU s a corner in the clean-clone CI run of commit a97ad1c (the
-design of 1493f88 with only its pending list and one row's keys changed), model part included,
-against 3293 to 3846 s for the first lane. ngspice spends 1.6 to 2.3 CPU s a simulated bit (8.4
-before), by its own accounting (`.options acct`), on a machine running eight benches at once. The
-gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its own,
-from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU and
-merged bench devices. That CI run took 1907 s of wall time on 8 cores and 208 CPU minutes by
-`.ci/run`'s own count (`lane` 56, `deskew` 42 and `model` 12 CPU minutes by the benches' own
-counts; `clock_duty`, `offset`, the planted faults and the small decks make up the rest). The run
-of 1493f88 before it, with the same figures, counted 2155 s and 233 CPU minutes while other
-simulations shared the machine, so the count moves with the load. Both are above the 180 that a
-2-core machine can finish in 120 minutes, so the budget stands in `signoff/pending`. `.ci/run`
-prints its wall time and its children's CPU time.
+The lane bench costs 818 to 1177 CPU s a corner in the clean-clone CI run of commit 0928939, model
+part included, against 3293 to 3846 s for the first lane. ngspice spends 2.2 to 3.2 CPU s a
+simulated bit (8.4 before), by its own accounting (`.options acct`), on a machine running eight
+benches at once. The gains come from comparing bits at the slicer outputs, with `rx_deser` proven
+on a bench of its own, from starting the clock path's AC couplings at their settled levels, from
+`method=trap`, KLU and merged bench devices. That CI run took 2017 s of wall time on 8 cores and
+220 CPU minutes by `.ci/run`'s own count (`lane` 68, `deskew` 59, `clock_duty` 35 and `offset` 27
+CPU minutes by the run folders' times). The host ran the unchanged lane deck 1.34 to 1.38 times
+slower than in the run of a97ad1c, which counted 208 minutes, with the same iteration counts, so at
+that run's speed the work is about 165 minutes. The count moves by a third with the host's speed,
+so the budget of about 180 minutes that a 2-core machine finishes within 120 minutes stands in
+`signoff/pending`. `.ci/run` prints its wall time and its children's CPU time.
 
 ## Running it
 
