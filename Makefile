@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 RUN := build/signoff/lane.sim
 RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv test signoff check lane model logic deskew offset rin plots datasheet clean
+.PHONY: all venv layout test signoff check lane model logic deskew offset rin plots datasheet clean
 
 all: check
 
@@ -20,7 +20,20 @@ build/venv/.done: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# The drawn rx_afe: one GDS holding its three cells, and their extracted netlists with
+# parallel fingers merged, which signoff/rx_afe.toml and the lane simulate. Magic exits 0
+# after an error in its script, so old outputs are removed first and must reappear.
+LAYOUT_CELLS := rx_afe rx_rgc rx_rgc_rep rx_sdc1
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/rx_afe.gds $(LAYOUT_CELLS:%=build/layout/%.spice) $(LAYOUT_CELLS:%=build/extracted/%.spice)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_afe.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/rx_afe.gds || { tail -20 build/layout/magic.log; exit 1; }
+	signoff extract layout/extract.toml $(LAYOUT_CELLS)
+	for cell in $(LAYOUT_CELLS); do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
+
+signoff: venv layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
@@ -28,32 +41,33 @@ check: test signoff
 	@cat signoff/pending
 
 # one bench at one corner while designing
-lane: venv
+lane: venv layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/plot_eye.py $(RUN).lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
 
-model: venv
+model: venv layout
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 	$(PYTHON) benches/plot_model.py $(RUN).model/spec/model/$(CORNER)
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt_025C_1v80
 
-deskew: venv
+deskew: venv layout
 	signoff sim signoff/lane.toml deskew --corner $(CORNER)
 
-offset: venv
+offset: venv layout
 	signoff sim signoff/lane.toml offset --corner $(CORNER) --samples 16
 
-rin: venv
+rin: venv layout
 	signoff sim signoff/lane.toml rin --corner $(CORNER)
 
-plots: venv
+plots: venv layout
 	$(PYTHON) channel/plot_loss.py doc/channel_loss.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/rx_afe.gds doc/rx_afe_layout.png --width 1000
 
 # doc/datasheet.md from the values of the last whole run
 datasheet: venv
-	$(PYTHON) benches/datasheet.py build/signoff/lane/spec/values.csv doc/datasheet.md "$(RUN_NAME)"
+	$(PYTHON) benches/datasheet.py build/signoff/lane/spec/values.csv doc/datasheet.md "$(RUN_NAME)" build/signoff/rx_afe/report.json
 
 clean:
 	rm -rf build/signoff

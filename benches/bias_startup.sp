@@ -5,13 +5,13 @@ Vsup vdd 0 pwl(0 0 10u {vdd})
 Vpd pd 0 0
 Xbias pd nbias pbias vref vdd 0 bias_gen
 
-* mirror gates of die B's lane, counted from rx_lane
-* 430 nbias and 220 pbias units outside bias_gen, the decoupling MOS capacitors of both
-* rx_rgc, and the 80 booster gates of both rx_afe on vref. The NMOS units draw their current
-* through Vunit so that one unit's current can be read at the end.
+* mirror gates of die B's lane, counted from rx_core as gate area in these units
+* 571 nbias and 340 pbias units outside bias_gen (the tail dummies included), the decoupling
+* MOS capacitors of both rx_rgc, and the 80 booster gates of both rx_afe on vref. The NMOS
+* units draw their current through Vunit so that one unit's current can be read at the end.
 Vunit vdd nload 0
-XLN nload nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=430 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=220 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN nload nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=571 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=340 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCN 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCP vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLR vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=80 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -31,27 +31,26 @@ XMS x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=120 mult=120 ad=0.58 as=
 * 0.25 mA, and Rin there climbs past 64 ohm near 1 GHz.
 XMB drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* drain load, 177 ohm, most of it the heads
+* drain load, 177 ohm
 * It carries up to 3.8 mA at the negative peak, where the drop reaches 0.6 V at ss 125 C
-* with low poly.
-XRD vdd out vss sky130_fd_pr__res_high_po_2p85 l=0.3
+* with low poly. The shortest 2p85 the kit draws is l = 0.51, 13 % too high, so this is a
+* 5p73 that gives the same 177 ohm with more of it in the body.
+XRD vdd out vss sky130_fd_pr__res_high_po_5p73 l=1.85
 
-* booster pair, 1.4 mA tail
-* The tail current sets the booster pole. A smaller tail lets the real part of Rin rise
-* past 65 ohm near 1 GHz at the positive peak on cold dies with the least bias.
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=80 mult=80 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* booster pair, 1.7 mA tail
+* The tail current and the loads set the booster pole, and the drawn gate net carries about
+* 40 fF. With less tail or longer loads the real part of Rin rises past 63.5 ohm near 1 GHz
+* at the positive peak on cold dies. The loads are 1.18 kohm rather than 1.29 because the
+* larger tail alone drops XM1's headroom to 155 mV at ss 125 C with low poly.
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=96 mult=96 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA gate x tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR side vref tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLA side vss vss sky130_fd_pr__res_high_po_1p41 l=4.5
-XRLR gate vss vss sky130_fd_pr__res_high_po_1p41 l=4.5
+XRLA side vss vss sky130_fd_pr__res_high_po_1p41 l=4.0
+XRLR gate vss vss sky130_fd_pr__res_high_po_1p41 l=4.0
 
 * local bias decoupling
 XCN vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCP vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimates
-Cwx x vss 3f
-Cwg gate vss 1f
-Cwd drain vss 2f
-Cwo out vss 2f
+* No wire estimates, because the lane simulates this cell's extraction (make layout).
 .ends rx_rgc

@@ -16,19 +16,18 @@ XMB drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 a
 
 * drain load, four of rx_rgc's in series
 * One resistor four times as long misses 4x, because its heads do not scale with length.
-XRD1 vdd rd1 vss sky130_fd_pr__res_high_po_2p85 l=0.3
-XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po_2p85 l=0.3
-XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po_2p85 l=0.3
-XRD4 rd3 out vss sky130_fd_pr__res_high_po_2p85 l=0.3
+* They are 5p73 at l = 1.85 like rx_rgc's, since the kit draws no 2p85 shorter than 0.51.
+XRD1 vdd rd1 vss sky130_fd_pr__res_high_po_5p73 l=1.85
+XRD2 rd1 rd2 vss sky130_fd_pr__res_high_po_5p73 l=1.85
+XRD3 rd2 rd3 vss sky130_fd_pr__res_high_po_5p73 l=1.85
+XRD4 rd3 out vss sky130_fd_pr__res_high_po_5p73 l=1.85
 
 * booster, 1/4
-XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA gate x tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR side vref tail tail sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLA side vss vss sky130_fd_pr__res_high_po_1p41 l=21.6
-XRLR gate vss vss sky130_fd_pr__res_high_po_1p41 l=21.6
+XRLA side vss vss sky130_fd_pr__res_high_po_1p41 l=19.6
+XRLR gate vss vss sky130_fd_pr__res_high_po_1p41 l=19.6
 
-* wire estimates
-Cwx x vss 1f
-Cwo out vss 1f
+* No wire estimates, because the lane simulates this cell's extraction (make layout).
 .ends rx_rgc_rep

@@ -12,8 +12,5 @@ XMR outp ref tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XRN vdd outn vss sky130_fd_pr__res_high_po_1p41 l=7.5
 XRP vdd outp vss sky130_fd_pr__res_high_po_1p41 l=7.5
 
-* wire estimates
-Cwt tail vss 1f
-Cwp outp vss 1f
-Cwn outn vss 1f
+* No wire estimates, because the lane simulates this cell's extraction (make layout).
 .ends rx_sdc1

@@ -1,10 +1,11 @@
 Lane design
 ===========
 
-This is the lane as it trains itself on the model. Every transistor figure comes from schematic
-simulation in ngspice with junction areas and estimated wire loads, since no block is drawn yet.
-Each figure names its bench, and the table by corner is ``doc/datasheet.md``, generated from a
-whole ``signoff run``.
+This is the lane as it trains itself on the model. The receive front end (``rx_rgc``, its replica
+and ``rx_sdc1``, together ``rx_afe``) is drawn in ``layout/rx_afe.tcl``, and every bench that holds
+it simulates Magic's extraction of that layout. Every other block is simulated from its schematic
+in ngspice with junction areas and estimated wire loads. Each figure names its bench, and the table
+by corner is ``doc/datasheet.md``, generated from a whole ``signoff run``.
 
 Signal path
 -----------
@@ -18,7 +19,7 @@ edges and the sources never switch off. With ``en`` low every switch is off and 
 less than 10 nA on average.
 
 The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 2.8 mA
-sink, a booster amplifier (a PMOS pair with poly loads and a 1.4 mA tail) on its gate, and an lvt
+sink, a booster amplifier (a PMOS pair with poly loads and a 1.7 mA tail) on its gate, and an lvt
 cascode above it. The booster alone has a gain of about 4, too little to hold 35 to 65 Ω over
 corners, so about 39 Ω of kit poly sits in series in front of a strong RGC. This is the plan's
 fallback, and it gives 45 to 46 Ω at typical. The input bias is sized for die A's largest current
@@ -135,7 +136,8 @@ Blocks
      - Constant-gm reference, ``pd`` = 1 turns every current off.
    * - ``rx_rgc``, ``rx_rgc_rep``
      - in out vref nbias pbias
-     - RGC input stage and its quarter-size replica.
+     - RGC input stage and its quarter-size replica. Drawn, with the input device on a deep n-well
+       of its own and the booster pair interdigitated ABBA.
    * - ``rx_sdc1``
      - in ref outp outn nbias
      - NMOS pair on 16 units, ``outp`` rises when current flows into the line pin.

@@ -581,6 +581,68 @@ Wide cascode slowed the RGC output
    0.920 to 0.892 UI. A 72-finger cascode on 177 Ω, with XM1 widened to win back the headroom,
    puts the pole at 4.2 GHz, and the lane's eye at ss_125C_1v71 is 0.911 UI.
 
+Layout
+------
+
+``rx_afe`` is drawn by ``layout/rx_afe.tcl`` from the kit's device generators. The entries are from
+``signoff run signoff/rx_afe.toml`` and the ``rin`` bench on the merged extraction.
+
+Drain load too short to draw
+   XRD was a 2p85 poly resistor of l = 0.3, whose heads make up most of its 177 Ω. The kit's poly
+   resistor body must be at least 0.35 µm long, and Magic reports l as the drawn body plus 0.16,
+   so l = 0.51 is the shortest, 13 % too much resistance. XRD is now a 5p73 of l = 1.85, within
+   0.5 % of the old value at typical and about 1.6 % higher at 125 °C, because more of it is body.
+   The replica's four loads changed the same way.
+
+Resistor implant missing from the GDS
+   Magic wrote the RPM layer of the poly resistors only in the first GDS of a session, and in none
+   written after a DRC run. The re-read layout then showed generic poly and failed LVS. The script
+   writes exactly one GDS, with all four cells in it, before any check runs.
+
+Straps off their strips
+   The finger pitch came out wrong because Tcl divides integers as integers (w = 3 gave w/2 = 1).
+   Every size is converted to a double first. Vias were also 5 nm narrow where a centre at a
+   2.5 nm position was rounded at both edges, so via centres are snapped to the 5 nm grid first.
+
+Notches beside via1
+   A 0.26 µm via1 on a 0.23 µm strip left 15 nm ledges, which Magic flagged as met1 spacing next
+   to the dummy ties. The strips carry met1 only as via landings.
+
+Booster output carried 67 fF of wiring
+   The first extracted RGC raised the greatest Rin at ±0.9 mA to 66.1 Ω at ss_n40C_1v71, against
+   62.4 Ω for the schematic. Taking every extracted capacitor off ``gate`` brought it back to
+   62.6 Ω, so the booster output is the node to watch (about 0.05 Ω a fF). Narrow straps for
+   ``gate`` and ``side``, the booster rows moved level with XM1, and met1 only under the straps cut
+   ``gate`` to 41 fF, which gave 64.8 Ω, and still 65.6 Ω at the crossed corner
+   ff_n40C_1v89_rchigh. What remains is coupling inside the fingered devices, so the circuit
+   changed. A booster tail of 96 units instead of 80 gave 61.4 Ω but only 155 mV of headroom at
+   ss_125C_1v71_rclow, and 88 units kept only 1.7 Ω of margin. With 96 units and the loads
+   shortened from l = 4.5 to 4.0 (1.29 to 1.18 kΩ) the headroom comes back to 178 mV, and the
+   greatest Rin is 62.8 Ω at ss_n40C_1v71 and 62.3 Ω at ff_n40C_1v89_rchigh on the redrawn layout.
+   The replica scales the same way (24 units, loads at l = 19.6).
+
+Fingers made the extracted netlist 32 times dearer
+   Magic writes each finger as its own transistor. A 10 ns transient of ``rx_afe`` took 18.0 s of
+   analysis on the extraction against 0.56 s for the schematic. ``layout/merge_fingers.py`` merges
+   parallel fingers into one instance with ``m`` and keeps the total junction areas, which brings
+   it to 1.0 s. LVS holds the merged netlist to the schematic, as it does the GDS.
+
+Merged fingers shared one mismatch draw
+   The kit scales a device's threshold mismatch by 1/sqrt(l w mult). The first merge wrote ``m``
+   alone, so all fingers of a merged device moved together by one finger's sigma, and on eight
+   samples at tt the offset of ``rx_afe`` came out at 36.6 mV sigma against 27.0 mV for the
+   schematic. The merge writes ``mult`` beside ``m``, as the schematics do, and gives 26.5 mV.
+
+Bench cells must be drawn
+   In a drawn block's own configuration every cell of a bench must have a layout, so the ``afe``
+   bench could not use ``bias_gen`` and ``rx_sdc2``. It writes their core and input stage out in
+   kit devices, and its figures agree with the version that used the cells within 0.01 Ω.
+
+Bias start-up load out of date
+   ``bias_startup`` loaded ``bias_gen`` with 430 nbias and 220 pbias units, counted before the RGC
+   grew. Counted from ``rx_core`` as gate area, die B holds 571 and 340 (the larger booster tail,
+   the RGC bias and the tail dummies), and the bench now loads those.
+
 Simulation cost
 ---------------
 

@@ -84,9 +84,10 @@ so the budget of about 180 minutes that a 2-core machine finishes within 120 min
 
 ## Running it
 
-Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and
-`signoff` on the path. The first runs the transistor lane at the typical corner and writes its eye plot to
-`doc/eye_tt_025C_1v80.png`, the second runs the tests and the sign-off of every configuration:
+Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog,
+Magic, Netgen and `signoff` on the path. The first runs the transistor lane at the typical corner
+and writes its eye plot to `doc/eye_tt_025C_1v80.png`, the second runs the tests and the sign-off
+of every configuration:
 
 ```
 make lane
@@ -94,8 +95,9 @@ make check
 ```
 
 `make check` is also what CI runs (`.ci/run`, which first installs what the project uses). It runs
-pytest, then `signoff run` on each configuration in `signoff/` (`lane.toml` for the lane and
-`crossed.toml` for the front end at the crossed corners), then prints `signoff/pending`.
+pytest, then `make layout`, then `signoff run` on each configuration in `signoff/` (`lane.toml`
+for the lane, `crossed.toml` for the front end at the crossed corners and `rx_afe.toml` for the
+drawn front end), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
 (`CORNER=...`), and `make datasheet` writes `doc/datasheet.md` from the last whole run.
 
@@ -114,6 +116,7 @@ of the specification that is not built yet.
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, written by `fit_section.py`, `chan_10mm`, `pad_esd`), its report and its measurement helpers. It is no part of the IP. |
 | `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the plots and the datasheet generator. |
+| `layout/` | Magic Tcl for the drawn `rx_afe` (`rx_afe.tcl`), the finger merge of its extraction and the layout plot. `make layout` builds the GDS and the merged netlists into `build/layout/`. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
 | `rtl/` | The SystemVerilog controller `span_ctrl`, one module a file. |
@@ -124,4 +127,5 @@ of the specification that is not built yet.
 
 Python packages come from PyPI (`requirements.txt`): numpy, scipy, scikit-rf, matplotlib, pytest
 and cocotb, installed into `build/venv`. The logic benches need Icarus Verilog, which `.ci/run`
-installs from Debian where it is missing.
+installs from Debian where it is missing. The layout needs Magic and Netgen, and its plot KLayout's
+Python module (`$PYTHON_EXE`).
