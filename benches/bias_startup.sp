@@ -50,7 +50,8 @@ let startup_us = 1e6 * time[last + 1]
 let nbias_v = nbias_final
 let pbias_v = pbias_final
 let vref_v = vref_final
-let unit_ua = 1e6 * unit_final / 430
+* divided by the m of XLN
+let unit_ua = 1e6 * unit_final / 571
 print startup_us nbias_v pbias_v vref_v unit_ua
 .endc
 

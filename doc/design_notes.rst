@@ -641,7 +641,56 @@ Bench cells must be drawn
 Bias start-up load out of date
    ``bias_startup`` loaded ``bias_gen`` with 430 nbias and 220 pbias units, counted before the RGC
    grew. Counted from ``rx_core`` as gate area, die B holds 571 and 340 (the larger booster tail,
-   the RGC bias and the tail dummies), and the bench now loads those.
+   the RGC bias and the tail dummies), and the bench now loads those. Its unit current was still
+   divided by the old count and read 35.3 µA at tt in the CI run of 8940059. It divides by the
+   new count and reads 26.57 µA, as before the change, and start-up is 10.165 µs as before.
+
+Rows on the extracted front end
+   The clean-clone CI runs of 0928939 (schematic front end) and 8940059 (extracted ``rx_afe``,
+   larger booster tail) compare as follows. Rows whose benches hold no drawn cell (``deskew``,
+   ``offset``, ``deser``, ``logic``) are not affected.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Corner
+        - Schematic
+        - Extracted
+        - Cause
+      * - ``rin_signal_high``
+        - ss_n40C_1v71
+        - 62.36 Ω
+        - 62.77 Ω
+        - 41 fF of wiring on the booster output, with the tail raised to win most of it back
+      * - ``rgc_headroom``
+        - ss_125C_1v71
+        - 216.8 mV
+        - 210.1 mV
+        - shorter booster loads and the larger tail
+      * - ``eye_width``
+        - ss_n40C_1v71
+        - 0.966 UI
+        - 0.962 UI
+        - transimpedance at 1 GHz 4 to 8 % lower with the wiring
+      * - ``energy``, ``clock_energy``
+        - tt_025C_1v80
+        - 8.556, 13.672 pJ/bit
+        - 8.750, 13.864 pJ/bit
+        - 0.35 mA more booster tail in each ``rx_afe``
+      * - ``clock_duty``
+        - ss_125C_1v71, ss_n40C_1v71
+        - 55.0, 46.0 ps
+        - 68.1, 62.0 ps
+        - the extracted ``rx_afe`` takes mismatch draws of its own in each sample, so its offset
+          in the clock path, and the duty error with it, differ sample by sample (see Duty error
+          with an offset in the clock path); not taken apart further
+      * - ``lane_settled`` (stretch)
+        - ff_n40C_1v89
+        - 8.15 ns
+        - 37.24 ns
+        - the slicer clock's mean phase drifts by about 5 ps after 30 ns, and the figure moves in
+          whole periods with a shift of a ps or two; no error in 256 bits either way
 
 Simulation cost
 ---------------
