@@ -716,6 +716,11 @@ CI over its CPU budget (open)
       but each moved its figures beyond their tolerances, so none was taken (entries below and
       under Clock path).
 
+   The run of ccdf193, with the extracted front end, counted 204 CPU minutes and 2957 s while a
+   4-thread OpenROAD run shared the host. Its unchanged ``deskew`` table deck took 1.34 times the
+   CPU of the run of a97ad1c, so the work is about 152 minutes at that run's speed (162 to 176
+   for the run of 0928939, scaled by the lane and ``deskew`` decks).
+
    The lane (68 minutes in the run of 0928939), ``deskew`` (59), ``clock_duty`` (35) and
    ``offset`` (27) carry nine tenths of the count, and each is held by its own numerical
    accuracy rather than by its length. The host's speed moves the count by a third from run to

@@ -25,30 +25,37 @@ Icarus under cocotb, and the transistor lane then runs on the codes that the log
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from one run, the clean-clone CI run of commit 0928939 (`bash .ci/run`, `signoff run`
-on each configuration), and from the schematic, since no block is drawn yet. Training, wake and
-margin come from the link model fitted at that corner. The full table by corner is in
-[doc/datasheet.md](doc/datasheet.md), and what is not met or not built stands in
-[signoff/pending](signoff/pending).
+below comes from one run, the clean-clone CI run of commit ccdf193 (`bash .ci/run`, `signoff run`
+on each configuration). The receive front end `rx_afe` is drawn, and every bench that holds it
+simulates its extracted layout; the other blocks are simulated from their schematics. Training,
+wake and margin come from the link model fitted at that corner to those block runs. The full
+table by corner is in [doc/datasheet.md](doc/datasheet.md), and what is not met or not built
+stands in [signoff/pending](signoff/pending).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | schematic |
-| Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.966 UI | | schematic |
-| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1083 mV | 628 mV | | schematic |
-| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.49 % | 0.36 % | 1.55 % | 2.87 % | model, schematic |
-| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.7 to 46.4 Ω | 54.2 to 57.8 Ω | 49.8 to 52.4 Ω | 38.0 to 39.1 Ω | schematic |
-| Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 44.0 to 48.7 Ω | 54.1 to 60.6 Ω | 48.4 to 62.4 Ω | 37.4 to 40.9 Ω | schematic |
+| PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | extracted layout |
+| Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.962 UI | | extracted layout |
+| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1079 mV | 632 mV | | extracted layout |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.49 % | 1.49 % | 2.67 % | model, extracted layout |
+| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.5 Ω | 54.1 to 57.9 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
+| Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 49.0 Ω | 53.9 to 60.9 Ω | 48.2 to 62.8 Ω | 37.2 to 40.9 Ω | extracted layout |
 | Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 12.4 ps | 14.5 ps | 19.0 ps | 11.7 ps | schematic |
 | Delay range at 2 Gb/s (`deskew_range`) | ≥ 500 ps | 1197 ps | 1493 ps | 1586 ps | 948 ps | schematic |
 | Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3 mV | 3 mV | 3 mV | 3 mV | schematic |
 | Training failures of 16 lanes, both rates (`training`) | 0 | 0 | 0 | 0 | 0 | model |
 | Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 3, 3 | 3, 3 | 3, 3 | 3, 3 | model |
-| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.840 UI | 0.828 UI | 0.818 UI | 0.848 UI | model |
-| Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.56 pJ/bit | | | | schematic |
-| Forwarded-clock path energy (`clock_energy`) | reported | 13.67 pJ/bit | | | | schematic |
-| Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 55.0 ps | 46.0 ps | | schematic |
+| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.838 UI | 0.826 UI | 0.818 UI | 0.848 UI | model |
+| Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.75 pJ/bit | | | | extracted layout |
+| Forwarded-clock path energy (`clock_energy`) | reported | 13.86 pJ/bit | | | | extracted layout |
+| Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
+
+`rx_afe` ([layout](doc/rx_afe_layout.png)) is 139.2 by 98.4 µm (13 687 µm²) with 1080 fF of
+extracted wiring. In the same run `signoff run signoff/rx_afe.toml` gave SIGNOFF PASS: no DRC error
+in the kit's KLayout deck or Magic's full rules, an LVS match of all four cells, and the real part
+of its input resistance within 2.4 to 12.1 Ω of 50 Ω from DC to 1 GHz at the four corners (row
+`afe_rin`, at most 15 Ω, extracted layout).
 
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
 The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
@@ -56,9 +63,9 @@ The margin is a model estimate from a statistical bathtub that assumes 5 ps rms 
 own PRBS7. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
-die A's current at the two crossed corners where the earlier RGC missed. The rows still open are
-the OpenROAD flow (not built) and the duty cycle of the slicer clocks under mismatch, which misses
-its 25 ps budget by about two times after three attempts, because the delay line's own random rise
+die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
+The rows still open are the OpenROAD flow (not built) and the duty cycle of the slicer clocks under
+mismatch, which misses its 25 ps budget by up to 2.7 times after three attempts, because the delay line's own random rise
 and fall imbalance needs the duty correction that the specification leaves to a later release.
 
 Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
@@ -69,18 +76,17 @@ crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 818 to 1177 CPU s a corner in the clean-clone CI run of commit 0928939, model
-part included, against 3293 to 3846 s for the first lane. ngspice spends 2.2 to 3.2 CPU s a
-simulated bit (8.4 before), by its own accounting (`.options acct`), on a machine running eight
-benches at once. The gains come from comparing bits at the slicer outputs, with `rx_deser` proven
-on a bench of its own, from starting the clock path's AC couplings at their settled levels, from
-`method=trap`, KLU and merged bench devices. That CI run took 2017 s of wall time on 8 cores and
-220 CPU minutes by `.ci/run`'s own count (`lane` 68, `deskew` 59, `clock_duty` 35 and `offset` 27
-CPU minutes by the run folders' times). The host ran the unchanged lane deck 1.34 to 1.38 times
-slower than in the run of a97ad1c, which counted 208 minutes, with the same iteration counts, so at
-that run's speed the work is about 165 minutes. The count moves by a third with the host's speed,
-so the budget of about 180 minutes that a 2-core machine finishes within 120 minutes stands in
-`signoff/pending`. `.ci/run` prints its wall time and its children's CPU time.
+The lane bench costs 768 to 1014 CPU s a corner in the clean-clone CI run of commit ccdf193, model
+part included, against 3293 to 3846 s for the first lane. The gains come from comparing bits at
+the slicer outputs, with `rx_deser` proven on a bench of its own, from starting the clock path's AC
+couplings at their settled levels, from `method=trap`, KLU, merged bench devices and decks that
+save only what they read. That CI run took 2957 s of wall time on 8 cores and 204 CPU minutes by
+`.ci/run`'s own count, while a 4-thread OpenROAD run shared the host. The run of 0928939 before it
+took 2017 s and 220 minutes. The same unchanged decks ran 1.25 to 1.38 times slower in those two
+runs than in the run of a97ad1c (208 minutes), so the work is about 152 to 176 minutes at that
+run's speed. The count moves by a third with the host's load and speed, so the budget of about 180
+minutes that a 2-core machine finishes within 120 minutes stands in `signoff/pending`. `.ci/run`
+prints its wall time and its children's CPU time.
 
 ## Running it
 
