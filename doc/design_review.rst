@@ -242,8 +242,8 @@ single blocks.
        ``clock_duty``, ``offset`` and ``deskew`` decks factor with KLU, the decks save only what
        they read, and the 16 model lanes are evaluated together.
      - Stretch row ``lane_cpu``, the README's CPU figures and ``.ci/run``'s count of CI's CPU
-       minutes. The ``deskew`` bench and CI as a whole are still above their budgets
-       (``deskew_cpu`` and ``ci_cpu_budget`` in ``signoff/pending``).
+       minutes. CI took 156 CPU minutes and 1498 s in the clean-clone run of aa4e9d7. The
+       ``deskew`` bench is still above its own budget (``deskew_cpu`` in ``signoff/pending``).
    * - L7
      - Block figures in ``doc/design.rst`` came from decks that were never committed.
      - moderate

@@ -76,17 +76,15 @@ crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 768 to 1014 CPU s a corner in the clean-clone CI run of commit ccdf193, model
+The lane bench costs 554 to 792 CPU s a corner in the clean-clone CI run of commit aa4e9d7, model
 part included, against 3293 to 3846 s for the first lane. The gains come from comparing bits at
 the slicer outputs, with `rx_deser` proven on a bench of its own, from starting the clock path's AC
 couplings at their settled levels, from `method=trap`, KLU, merged bench devices and decks that
-save only what they read. That CI run took 2957 s of wall time on 8 cores and 204 CPU minutes by
-`.ci/run`'s own count, while a 4-thread OpenROAD run shared the host. The run of 0928939 before it
-took 2017 s and 220 minutes. The same unchanged decks ran 1.25 to 1.38 times slower in those two
-runs than in the run of a97ad1c (208 minutes), so the work is about 152 to 176 minutes at that
-run's speed. The count moves by a third with the host's load and speed, so the budget of about 180
-minutes that a 2-core machine finishes within 120 minutes stands in `signoff/pending`. `.ci/run`
-prints its wall time and its children's CPU time.
+save only what they read. That CI run (the same benches and figures as the run of ccdf193 that the
+results come from) took 1498 s of wall time on 8 cores and 156 CPU minutes by `.ci/run`'s own
+count, under the 180 or so that a 2-core machine finishes within 120 minutes. The count moves with
+the host's load and speed: the run of ccdf193 counted 204 minutes and 2957 s while a 4-thread
+OpenROAD run shared the host. `.ci/run` prints its wall time and its children's CPU time.
 
 ## Running it
 

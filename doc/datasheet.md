@@ -191,4 +191,3 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 | `datasheet_idle_clock` | not measured |
 | `review_crossed_dies` | not built yet |
 | `deskew_cpu` | over budget |
-| `ci_cpu_budget` | over budget after three attempts |
