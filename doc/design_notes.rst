@@ -645,6 +645,19 @@ Bias start-up load out of date
    divided by the old count and read 35.3 µA at tt in the CI run of 8940059. It divides by the
    new count and reads 26.57 µA, as before the change, and start-up is 10.165 µs as before.
 
+Booster fault no longer reached the simulated netlist
+   The planted short across the booster load patched ``circuits/rx_rgc.spice``. Once the lane
+   simulated the extraction, the patch neither applied to the new schematic nor would have
+   reached the netlist that ``rin`` runs (CI run of 8940059, faults 2 of 3). The fault now hangs a
+   1 mm met3 wire on the booster output in ``layout/rx_afe.tcl`` and rebuilds with ``make
+   layout``. LVS still matches, the extraction carries about 87 fF more on ``gate``, and
+   ``rin_signal_high`` reads 68.1 Ω at ss_n40C_1v71 against 65, so the fault is caught.
+
+Deskew bench timed out on a loaded host
+   In the CI run of 8940059 a 4-thread OpenROAD run shared the host, and the ``deskew`` bench passed
+   its 20-minute limit at three corners, so its six rows had no value. It takes 7 to 10 minutes on
+   a quiet host. The limit is now 40 minutes, as for the lane.
+
 Rows on the extracted front end
    The clean-clone CI runs of 0928939 (schematic front end) and 8940059 (extracted ``rx_afe``,
    larger booster tail) compare as follows. Rows whose benches hold no drawn cell (``deskew``,
