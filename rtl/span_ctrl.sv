@@ -163,36 +163,20 @@ module span_ctrl #(
 
   // lanes
   for (genvar lane = 0; lane < LANES; lane++) begin : gen_lane
-    logic       req;
-    logic       ack;
-    logic [6:0] count_a;
-    logic [6:0] count_b;
-
-    span_rx_lane u_rx (
-      .rx_clk  (rx_clk[lane]),
-      .rst_n   (rst_n),
-      .hold    (hold),
-      .rx_data (rx_data[16*lane +: 16]),
-      .active  (active),
-      .mode    (mode),
-      .req     (req),
-      .ack     (ack),
-      .count_a (count_a),
-      .count_b (count_b),
-      .rx_word (rx_word[16*lane +: 16])
-    );
-
-    span_lane #(
-      .DLY_BITS   (DLY_BITS),
-      .TRIM_BITS  (TRIM_BITS)
-    ) u_lane (
+    span_lane_unit #(
+      .DLY_BITS  (DLY_BITS),
+      .TRIM_BITS (TRIM_BITS)
+    ) u_unit (
       .clk           (clk),
       .rst_n         (rst_n),
+      .rx_clk        (rx_clk[lane]),
       .half_rate     (half_rate),
       .rate_move     (rate_move),
       .hold          (hold),
       .freeze        (freeze),
       .force_load    (force_load),
+      .active        (active),
+      .mode          (mode),
       .request       (request),
       .selected      (selected[lane]),
       .cal_init      (cal_init),
@@ -208,15 +192,13 @@ module span_ctrl #(
       .wake_timer    (wake_timer),
       .timeout_cal   (timeout_cal),
       .timeout_train (timeout_train),
-      .req           (req),
-      .ack           (ack),
-      .count_a       (count_a),
-      .count_b       (count_b),
       .write_trim    (write_trim[lane]),
       .write_full    (write_full[lane]),
       .write_half    (write_half[lane]),
       .write_gain    (write_gain[lane]),
       .write_data    (reg_wdata),
+      .rx_data       (rx_data[16*lane +: 16]),
+      .rx_word       (rx_word[16*lane +: 16]),
       .done          (lane_done[lane]),
       .at_target     (lane_at_target[lane]),
       .code_bad      (code_bad[lane]),

@@ -269,7 +269,7 @@ class SpanHarness:
         raise AssertionError("the applied codes did not settle")
 
     def trained_code(self, lane):
-        lane_block = getattr(self.dut.u_dut.gen_lane[lane], "u_lane")
+        lane_block = self.dut.u_dut.gen_lane[lane].u_unit.u_lane
         signal = lane_block.code_half if self.half_rate else lane_block.code_full
         return int(signal.value)
 
@@ -330,7 +330,7 @@ class SpanHarness:
         if int(top.sweep_result.value):
             sweep_code = int(top.sweep_code.value)
             self.sweeps.append((half_rate, sweep_code, int(top.code_bad.value)))
-            first = top.gen_lane[0]
+            first = top.gen_lane[0].u_unit
             self.trace.append((half_rate, sweep_code, int(first.count_a.value) + int(first.count_b.value)))
 
         # Delay code steps and strobes. Nothing can happen while the codes hold and no lane
