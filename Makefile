@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 RUN := build/signoff/lane.sim
 RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv layout test signoff check lane model logic deskew offset rin plots datasheet clean
+.PHONY: all venv layout test signoff check lane model logic flow deskew offset rin plots datasheet clean
 
 all: check
 
@@ -51,6 +51,10 @@ model: venv layout
 
 logic: venv
 	signoff sim signoff/lane.toml logic --corner tt_025C_1v80
+
+# span_ctrl through the stock OpenROAD flow, lanes hardened as one block
+flow: venv
+	signoff sim signoff/lane.toml flow --corner tt_025C_1v80
 
 deskew: venv layout
 	signoff sim signoff/lane.toml deskew --corner $(CORNER)

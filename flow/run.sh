@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# span_ctrl through the stock ORFS flow: span_lane_unit as a block, then the top with 16 of them
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+cores=${NUM_CORES:-$(nproc)}
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+orfs() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        NUM_CORES="$cores" "$@"
+}
+
+# block
+orfs build_macros
+
+# The abstract's pins carry no antenna values, so the top's antenna repair
+# would not see the gates behind them. Each input gets one gate's worth.
+for lef in "$work"/results/sky130hd/span_ctrl_*/base/*.lef; do
+    python3 "$root/flow/pin_antenna.py" "$lef"
+done
+
+# top
+orfs finish

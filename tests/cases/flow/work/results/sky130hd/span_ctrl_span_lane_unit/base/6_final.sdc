@@ -1,0 +1,3 @@
+create_clock -name clk -period 8.0000 [get_ports {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

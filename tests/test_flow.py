@@ -1,0 +1,140 @@
+"""Readers of the flow bench on hand-written reports, metrics and SDCs."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+flow = load_bench()
+
+
+# whole work folder
+
+def test_figures_of_a_work_folder():
+    figures = flow.figures(CASES / "work")
+    assert figures["route_violations"] == 7
+    assert figures["block_cells"] == 1954
+    assert figures["top_cells"] == 3286
+    assert figures["block_area_um2"] == pytest.approx(34326.8)
+    assert figures["top_area_um2"] == pytest.approx(960400.0)
+
+
+def test_setup_worst_in_the_block():
+    assert flow.figures(CASES / "work")["setup_slack_ns"] == pytest.approx(-0.35)
+
+
+def test_hold_worst_in_the_top_and_typ_left_out():
+    # the block's typical corner holds -0.9 ns, which is no corner of the row
+    assert flow.figures(CASES / "work")["hold_slack_ns"] == pytest.approx(-0.04)
+
+
+def test_derate_worst_in_the_top():
+    assert flow.figures(CASES / "work")["derate_pct"] == pytest.approx(4.5)
+
+
+def test_worst_paths_need_the_final_report():
+    with pytest.raises(flow.FlowError):
+        flow.worst_paths(CASES / "work")
+
+
+# slack at each corner
+
+def test_slow_corner_worse():
+    slack = flow.read_corner_slack(CASES / "slack_slow_worse.rpt")
+    assert flow.worst_slack(slack, "setup") == pytest.approx(-1.25)
+    assert flow.worst_slack(slack, "hold") == pytest.approx(0.06)
+
+
+def test_fast_corner_worse():
+    slack = flow.read_corner_slack(CASES / "slack_fast_worse.rpt")
+    assert flow.worst_slack(slack, "setup") == pytest.approx(-0.2)
+    assert flow.worst_slack(slack, "hold") == pytest.approx(-0.03)
+
+
+def test_missing_corner_raises():
+    slack = flow.read_corner_slack(CASES / "slack_no_fast.rpt")
+    with pytest.raises(flow.FlowError):
+        flow.worst_slack(slack, "setup")
+
+
+def test_garbled_slack_raises():
+    with pytest.raises(flow.FlowError):
+        flow.read_corner_slack(CASES / "slack_garbled.rpt")
+
+
+def test_missing_slack_report_raises():
+    with pytest.raises(flow.FlowError):
+        flow.read_corner_slack(CASES / "absent.rpt")
+
+
+# metrics
+
+def test_route_violations():
+    metrics = flow.read_metrics(CASES / "work/logs/sky130hd/span_ctrl/base/5_2_route.json")
+    assert flow.route_violations(metrics) == 4
+
+
+def test_missing_metrics_file_raises():
+    with pytest.raises(flow.FlowError):
+        flow.read_metrics(CASES / "absent.json")
+
+
+def test_metrics_file_not_json_raises():
+    with pytest.raises(flow.FlowError):
+        flow.read_metrics(CASES / "metrics_not_json.json")
+
+
+def test_missing_metric_raises():
+    metrics = flow.read_metrics(CASES / "work/logs/sky130hd/span_ctrl/base/6_report.json")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics)
+
+
+def test_garbled_metrics_raise():
+    metrics = flow.read_metrics(CASES / "metrics_garbled.json")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics)
+    with pytest.raises(flow.FlowError):
+        flow.metric(metrics, "finish__design__die__area")
+
+
+def test_missing_work_folder_raises():
+    with pytest.raises(flow.FlowError):
+        flow.figures(CASES / "absent")
+
+
+# derate
+
+def test_derate_of_cells_and_nets_together():
+    sdc = (CASES / "work/results/sky130hd/span_ctrl_span_lane_unit/base/6_final.sdc").read_text()
+    assert flow.derate_pct(sdc) == pytest.approx(5.0)
+
+
+def test_derate_early_smaller():
+    assert flow.derate_pct((CASES / "derate_early_low.sdc").read_text()) == pytest.approx(3.0)
+
+
+def test_derate_on_cells_only_raises():
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct((CASES / "derate_cells_only.sdc").read_text())
+
+
+def test_garbled_derate_raises():
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct((CASES / "derate_garbled.sdc").read_text())
+
+
+def test_no_derate_raises():
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct((CASES / "derate_none.sdc").read_text())
