@@ -501,6 +501,67 @@ A clean code inside a noisy crossing won the search
    run of all. A whole eye is never shorter than a half eye at an end of the range, so the split
    eye of review R5 is still centred on its whole eye.
 
+Controller missed timing at ss_100C_1v60
+   A flat OpenROAD run of the controller (sky130hd, 8 ns ``clk``, 5 % derate) missed before
+   placement by 3.6 ns from ``sweep_code`` into each lane's run-length registers, by 2.8 ns into
+   ``dly_code`` and by 1.1 to 1.5 ns into the checker's counts. After global route the delay
+   stepping, the sweep tracker, the checker's popcount and add, the sequencer's 16-lane reductions
+   and the gearbox's ``clk`` to ``clk2x`` transfer were still short, the last by 0.6 ns because the
+   ``clk`` tree arrived up to 0.9 ns after ``clk2x``. We pipelined each of them:
+
+   - Each lane registers the sweep code and strobes, the rate-move flag, ``force_load`` and the
+     time-outs, then registers its target and the target compare. Runs are counted code by code,
+     and each run keeps its own centre, which moves up on every other clean code, so no adder sits
+     between a length and a centre. The length compares are registered too, since results come
+     at least ten words apart.
+   - ``span_rx_lane`` registers the PRBS checks and the popcounts a word before they are counted,
+     and ``req`` takes a third synchroniser stage, so a job counts the same 8 words (or 64 clean
+     words) and ends a word later. ``WakeOffset`` went from 67 to 68.
+   - ``span_seq`` registers the ``done`` and ``at_target`` reductions and the last-code compare,
+     and decodes ``cal_init``, ``cal_try`` and ``cal_decide`` from the next state into flops, so
+     they rise in the same word as before. A request clears the ``done`` reduction, because the
+     lanes' ``done`` only falls a word later. ``StepMove`` ignores the ``at_target`` reduction for
+     its first 3 words, and the pause between a load and the request became one word, so a sweep
+     keeps the same distance from ``dly_load`` to the count.
+   - The gearbox registers the word on ``clk`` and picks bytes with a ``clk2x`` phase flop per
+     lane, started by a ``clk`` flop after reset. Every ``clk2x`` flop then takes its data from a
+     ``clk`` flop launched 4 ns earlier through one multiplexer. Bytes still leave low first, one
+     word later than before.
+
+   The pre-placement check was Yosys (``abc -D 8000``) and OpenSTA at ss_100C_1v60 with a 5 %
+   derate and ideal clocks, with ``span_lane_unit`` on its own and with ``span_ctrl`` holding the
+   16 lanes as black boxes. The mapped netlists drive nets of up to 288 loads with single cells,
+   so we also ran OpenROAD's ``repair_design`` (fanout 16, no placement) before the same report.
+   Port delays were 0.
+
+   ====================================  ===================  ===================
+   Block                                 Worst slack, mapped  After repair_design
+   ====================================  ===================  ===================
+   ``span_lane_unit``                    0.97 ns              2.66 ns
+   ``span_ctrl``, lanes black-boxed      -6.35 ns             1.54 ns
+   ====================================  ===================  ===================
+
+   Both mapped figures come from fanout alone (34 loads on a single enable in the lane, and the
+   ``reg_addr`` port and ``active`` on every read and word multiplexer at the top). With 2.4 ns of
+   input and output delay on every port, the repaired lane keeps 2.15 ns, while ``reg_addr`` to
+   ``reg_rdata`` in ``span_regs`` ends at -0.44 ns, so that port needs a budget of at most about
+   2 ns or a registered address.
+
+   The model bench trained with no failures and woke in 3 word clocks at both rates, before
+   (2725604) and after, at tt_025C_1v80 and ss_n40C_1v71. Lane 0 trained to these codes:
+
+   ==============  ==================  ==================
+   Corner          Before              After
+   ==============  ==================  ==================
+   tt_025C_1v80    75 full, 75 half    76 full, 75 half
+   ss_n40C_1v71    30 full, 110 half   70 full, 189 half
+   ==============  ==================  ==================
+
+   At ss_n40C_1v71 lane 0 took the eye one UI higher at both rates, and at tt_025C_1v80 one code
+   higher at full rate. Two whole eyes fit in the range, and the noise at their edges picks one,
+   as the logic bench also allows. The trims were unchanged at ss_n40C_1v71 and moved by at most
+   one step at tt_025C_1v80.
+
 Link model
 ----------
 

@@ -3,6 +3,9 @@
 // delay codes. The applied delay code walks one step at a time toward its target.
 // Each step is followed by a one-word load strobe and a quiet word, so the line
 // never sees a jump, and the code is steady a word either side of the strobe.
+// The sweep strobes and code, the rate-move flag and the time-outs are
+// registered on entry and the target is registered again, so at_target follows
+// a new sweep code two words after the sequencer's own register.
 module span_lane #(
   parameter int DLY_BITS   = 8,
   parameter int TRIM_BITS  = 6
@@ -69,6 +72,41 @@ module span_lane #(
   localparam int Samples  = 64;
 
   logic sweeping;
+
+  // sequencer inputs, one register from the sequencer
+  logic                sweep_init_q;
+  logic                sweep_result_q;
+  logic                sweep_finish_q;
+  logic                sweep_last_q;
+  logic [DLY_BITS-1:0] sweep_code_q;
+  logic                rate_move_q;
+  logic                force_load_q;
+  logic                timeout_cal_q;
+  logic                timeout_train_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sweep_init_q    <= 1'b0;
+      sweep_result_q  <= 1'b0;
+      sweep_finish_q  <= 1'b0;
+      sweep_last_q    <= 1'b0;
+      sweep_code_q    <= '0;
+      rate_move_q     <= 1'b0;
+      force_load_q    <= 1'b0;
+      timeout_cal_q   <= 1'b0;
+      timeout_train_q <= 1'b0;
+    end else begin
+      sweep_init_q    <= sweep_init;
+      sweep_result_q  <= sweep_result;
+      sweep_finish_q  <= sweep_finish;
+      sweep_last_q    <= sweep_last;
+      sweep_code_q    <= sweep_code;
+      rate_move_q     <= rate_move;
+      force_load_q    <= force_load;
+      timeout_cal_q   <= timeout_cal;
+      timeout_train_q <= timeout_train;
+    end
+  end
 
   // handshake
   logic [1:0] ack_sync_q;
@@ -154,7 +192,7 @@ module span_lane #(
         fail_b_q <= (more_ones_b && biased_b_q == '1 && count_b == 7'(Samples)) ||
                     (!more_ones_b && biased_b_q == TRIM_BITS'(1) && count_b == '0);
       end
-    end else if (timeout_cal && selected && !done) begin
+    end else if (timeout_cal_q && selected && !done) begin
       fail_a_q <= 1'b1;
       fail_b_q <= 1'b1;
     end else if (write_trim && !freeze) begin
@@ -165,20 +203,30 @@ module span_lane #(
 
   // delay search tracker
   logic                in_run_q;
-  logic [DLY_BITS-1:0] run_start_q;
-  logic [DLY_BITS-1:0] bounded_start_q;
+  logic                run_from_zero_q;
+  logic [LenBits-1:0]  run_length_q;
+  logic [DLY_BITS-1:0] run_centre_q;
+  logic [DLY_BITS-1:0] run_centre_d;
   logic [LenBits-1:0]  bounded_length_q;
-  logic [DLY_BITS-1:0] any_start_q;
+  logic [DLY_BITS-1:0] bounded_centre_q;
   logic [LenBits-1:0]  any_length_q;
-  logic [DLY_BITS-1:0] open_start;
-  logic [LenBits-1:0]  open_length;
-  logic [LenBits-1:0]  closed_length;
+  logic [DLY_BITS-1:0] any_centre_q;
   logic [DLY_BITS-1:0] centre;
   logic                found;
 
-  assign open_start    = in_run_q ? run_start_q : sweep_code;
-  assign open_length   = LenBits'(sweep_code) - LenBits'(open_start) + LenBits'(1);
-  assign closed_length = LenBits'(sweep_code) - LenBits'(run_start_q);
+  // run_length_q counts the clean codes of the run so far and is 0 outside a
+  // run. A clean last code closes a run of run_length_q + 1 codes. The centre
+  // of a run of n codes is its start plus (n - 1) / 2, so run_centre_q moves up
+  // on every other clean code and no adder sits between a length and a centre.
+  always_comb begin
+    if (!in_run_q) begin
+      run_centre_d = sweep_code_q;
+    end else if (!run_length_q[0]) begin
+      run_centre_d = run_centre_q + DLY_BITS'(1);
+    end else begin
+      run_centre_d = run_centre_q;
+    end
+  end
 
   // The longest run with errors on both sides wins, but only if it is at least
   // half as long as the longest run of all. A clean code or two inside a noisy
@@ -188,16 +236,24 @@ module span_lane #(
 
   assign use_bounded = (bounded_length_q != '0) &&
                        ({bounded_length_q, 1'b0} >= {1'b0, any_length_q});
+  assign found       = use_bounded || (any_length_q != '0);
+  assign centre      = use_bounded ? bounded_centre_q : any_centre_q;
 
-  always_comb begin
-    found  = 1'b1;
-    centre = '0;
-    if (use_bounded) begin
-      centre = bounded_start_q + DLY_BITS'((bounded_length_q - LenBits'(1)) >> 1);
-    end else if (any_length_q != '0) begin
-      centre = any_start_q + DLY_BITS'((any_length_q - LenBits'(1)) >> 1);
+  // The length compares are registered. Results come at least ten words apart,
+  // so each compare has settled by the time the next result uses it.
+  logic run_ge_any_q;
+  logic run_gt_any_q;
+  logic run_gt_bounded_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_ge_any_q     <= 1'b0;
+      run_gt_any_q     <= 1'b0;
+      run_gt_bounded_q <= 1'b0;
     end else begin
-      found = 1'b0;
+      run_ge_any_q     <= run_length_q >= any_length_q;
+      run_gt_any_q     <= run_length_q > any_length_q;
+      run_gt_bounded_q <= run_length_q > bounded_length_q;
     end
   end
 
@@ -205,41 +261,48 @@ module span_lane #(
     if (!rst_n) begin
       sweeping         <= 1'b0;
       in_run_q         <= 1'b0;
-      run_start_q      <= '0;
-      bounded_start_q  <= '0;
+      run_from_zero_q  <= 1'b0;
+      run_length_q     <= '0;
+      run_centre_q     <= '0;
       bounded_length_q <= '0;
-      any_start_q      <= '0;
+      bounded_centre_q <= '0;
       any_length_q     <= '0;
-    end else if (sweep_init) begin
+      any_centre_q     <= '0;
+    end else if (sweep_init_q) begin
       sweeping         <= selected;
       in_run_q         <= 1'b0;
-      run_start_q      <= '0;
-      bounded_start_q  <= '0;
+      run_from_zero_q  <= 1'b0;
+      run_length_q     <= '0;
+      run_centre_q     <= '0;
       bounded_length_q <= '0;
-      any_start_q      <= '0;
+      bounded_centre_q <= '0;
       any_length_q     <= '0;
-    end else if (sweep_result && sweeping) begin
+      any_centre_q     <= '0;
+    end else if (sweep_result_q && sweeping) begin
       if (!code_bad) begin
+        in_run_q     <= 1'b1;
+        run_length_q <= run_length_q + LenBits'(1);
+        run_centre_q <= run_centre_d;
         if (!in_run_q) begin
-          in_run_q    <= 1'b1;
-          run_start_q <= sweep_code;
+          run_from_zero_q <= sweep_code_q == '0;
         end
-        if (sweep_last && open_length > any_length_q) begin
-          any_start_q  <= open_start;
-          any_length_q <= open_length;
+        if (sweep_last_q && run_ge_any_q) begin
+          any_length_q <= run_length_q + LenBits'(1);
+          any_centre_q <= run_centre_d;
         end
       end else if (in_run_q) begin
-        in_run_q <= 1'b0;
-        if (run_start_q != '0 && closed_length > bounded_length_q) begin
-          bounded_start_q  <= run_start_q;
-          bounded_length_q <= closed_length;
+        in_run_q     <= 1'b0;
+        run_length_q <= '0;
+        if (!run_from_zero_q && run_gt_bounded_q) begin
+          bounded_length_q <= run_length_q;
+          bounded_centre_q <= run_centre_q;
         end
-        if (closed_length > any_length_q) begin
-          any_start_q  <= run_start_q;
-          any_length_q <= closed_length;
+        if (run_gt_any_q) begin
+          any_length_q <= run_length_q;
+          any_centre_q <= run_centre_q;
         end
       end
-    end else if (sweep_finish) begin
+    end else if (sweep_finish_q) begin
       sweeping <= 1'b0;
     end
   end
@@ -256,7 +319,7 @@ module span_lane #(
       valid_full <= 1'b0;
       valid_half <= 1'b0;
       train_fail <= 1'b0;
-    end else if (sweep_finish && sweeping) begin
+    end else if (sweep_finish_q && sweeping) begin
       if (!found) begin
         train_fail <= 1'b1;
       end
@@ -267,7 +330,7 @@ module span_lane #(
         code_full  <= centre;
         valid_full <= 1'b1;
       end
-    end else if (timeout_train && selected && !done) begin
+    end else if (timeout_train_q && selected && !done) begin
       train_fail <= 1'b1;
     end else if (!freeze) begin
       if (write_full) begin
@@ -290,7 +353,8 @@ module span_lane #(
   end
 
   // applied code, one step every three words
-  logic [DLY_BITS-1:0] target;
+  logic [DLY_BITS-1:0] target_d;
+  logic [DLY_BITS-1:0] target_q;
   logic                step_pending_q;
 
   // On the way to full rate the code walks to its full-rate value (or to 0 if
@@ -298,44 +362,62 @@ module span_lane #(
   // above its range. On the way to half rate it walks after the change.
   always_comb begin
     if (sweeping) begin
-      target = sweep_code;
-    end else if (rate_move) begin
-      target = valid_full ? code_full : '0;
+      target_d = sweep_code_q;
+    end else if (rate_move_q) begin
+      target_d = valid_full ? code_full : '0;
     end else if (half_rate) begin
-      target = code_half;
+      target_d = code_half;
     end else begin
-      target = code_full;
+      target_d = code_full;
     end
   end
 
-  assign at_target = (dly_code == target) && !step_pending_q;
+  assign at_target = (dly_code == target_q) && !step_pending_q;
+
+  // The compare is registered too. A code steps at most every third word, so
+  // below_q and above_q always see the code it holds, and a new target only
+  // starts its walk a word later.
+  logic below_q;
+  logic above_q;
+
+  // One incrementer serves both directions, because x - 1 = ~(~x + 1). A
+  // shared adder with a B of +1 or -1 maps to a slower carry chain.
+  logic [DLY_BITS-1:0] step_flipped;
+  logic [DLY_BITS-1:0] step_code;
+
+  assign step_flipped = dly_code ^ {DLY_BITS{above_q}};
+  assign step_code    = (step_flipped + DLY_BITS'(1)) ^ {DLY_BITS{above_q}};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      target_q       <= '0;
+      below_q        <= 1'b0;
+      above_q        <= 1'b0;
       dly_code       <= '0;
       dly_load       <= 1'b0;
       step_pending_q <= 1'b0;
     end else begin
+      target_q       <= target_d;
+      below_q        <= dly_code < target_q;
+      above_q        <= dly_code > target_q;
       dly_load       <= step_pending_q;
       step_pending_q <= 1'b0;
       if (!step_pending_q && !dly_load && !freeze) begin
-        if (dly_code < target) begin
-          dly_code       <= dly_code + DLY_BITS'(1);
+        if (below_q || above_q) begin
+          dly_code       <= step_code;
           step_pending_q <= 1'b1;
-        end else if (dly_code > target) begin
-          dly_code       <= dly_code - DLY_BITS'(1);
-          step_pending_q <= 1'b1;
-        end else if (force_load) begin
+        end else if (force_load_q) begin
           step_pending_q <= 1'b1;
         end
       end
     end
   end
 
-  // Wake time, taken when the 64-word window closes. We also take off the three
-  // words that the receive data register and the acknowledge synchroniser add at
-  // least, so the figure still errs high, by one or two words.
-  localparam logic [9:0] WakeOffset = 10'd67;
+  // Wake time, taken when the 64-word window closes. We also take off the four
+  // words that the receive data register, the registered checks and the
+  // acknowledge synchroniser add at least, so the figure still errs high, by one
+  // or two words.
+  localparam logic [9:0] WakeOffset = 10'd68;
 
   logic wake_pending_q;
 

@@ -2,7 +2,8 @@
 // byte as its own PRBS7 stream and, on a toggle of req, runs one job: count
 // ones or errored bytes over 8 words, or wait for 64 error-free words in a row.
 // ack is set equal to req when the job is done, and the counts then hold still
-// until the next toggle, so the clk side can read them without a copy.
+// until the next toggle, so the clk side can read them without a copy. The
+// checks and the popcounts are registered a word before they are counted.
 module span_rx_lane (
   input  logic        rx_clk,
   input  logic        rst_n,
@@ -40,7 +41,9 @@ module span_rx_lane (
   end
 
   // control from clk
-  logic [1:0] req_sync_q;
+  // req takes a third stage, so a job starts one word later and counts the same
+  // words through the registered checks as it would without them.
+  logic [2:0] req_sync_q;
   logic [1:0] active_sync_q;
 
   always_ff @(posedge rx_clk or negedge lane_rst_n) begin
@@ -48,7 +51,7 @@ module span_rx_lane (
       req_sync_q    <= '0;
       active_sync_q <= '0;
     end else begin
-      req_sync_q    <= {req_sync_q[0], req};
+      req_sync_q    <= {req_sync_q[1:0], req};
       active_sync_q <= {active_sync_q[0], active};
     end
   end
@@ -74,18 +77,14 @@ module span_rx_lane (
 
   assign rx_word = active_sync_q[1] ? data_q : '0;
 
-  // jobs
-  logic       busy_q;
-  logic [1:0] job_mode_q;
-  logic [6:0] words_q;
+  // registered checks and popcounts
   logic [3:0] ones_a;
   logic [3:0] ones_b;
-  logic       job_start;
-  logic       job_end;
-
-  // mode comes from clk without a synchroniser. It changes at least a word
-  // before req toggles and holds until ack, so it is steady when a job starts.
-  assign job_start = !busy_q && (req_sync_q[1] != ack);
+  logic [3:0] ones_a_q;
+  logic [3:0] ones_b_q;
+  logic       error_a_q;
+  logic       error_b_q;
+  logic       clean_q;
 
   always_comb begin
     ones_a = '0;
@@ -96,9 +95,36 @@ module span_rx_lane (
     end
   end
 
+  always_ff @(posedge rx_clk or negedge lane_rst_n) begin
+    if (!lane_rst_n) begin
+      ones_a_q  <= '0;
+      ones_b_q  <= '0;
+      error_a_q <= 1'b0;
+      error_b_q <= 1'b0;
+      clean_q   <= 1'b0;
+    end else begin
+      ones_a_q  <= ones_a;
+      ones_b_q  <= ones_b;
+      error_a_q <= error_a;
+      error_b_q <= error_b;
+      clean_q   <= !(error_a || error_b);
+    end
+  end
+
+  // jobs
+  logic       busy_q;
+  logic [1:0] job_mode_q;
+  logic [6:0] words_q;
+  logic       job_start;
+  logic       job_end;
+
+  // mode comes from clk without a synchroniser. It changes at least a word
+  // before req toggles and holds until ack, so it is steady when a job starts.
+  assign job_start = !busy_q && (req_sync_q[2] != ack);
+
   always_comb begin
     if (job_mode_q == ModeWake) begin
-      job_end = !(error_a || error_b) && (words_q == 7'(CleanWords - 1));
+      job_end = clean_q && (words_q == 7'(CleanWords - 1));
     end else begin
       job_end = words_q == 7'(WindowWords - 1);
     end
@@ -125,18 +151,18 @@ module span_rx_lane (
       end else if (busy_q) begin
         case (job_mode_q)
           ModeOnes: begin
-            count_a <= count_a + 7'(ones_a);
-            count_b <= count_b + 7'(ones_b);
+            count_a <= count_a + 7'(ones_a_q);
+            count_b <= count_b + 7'(ones_b_q);
           end
           ModeWake: ;
           default: begin
-            count_a <= count_a + 7'(error_a);
-            count_b <= count_b + 7'(error_b);
+            count_a <= count_a + 7'(error_a_q);
+            count_b <= count_b + 7'(error_b_q);
           end
         endcase
 
         // in wake mode words_q counts error-free words in a row
-        if (job_mode_q == ModeWake && (error_a || error_b)) begin
+        if (job_mode_q == ModeWake && !clean_q) begin
           words_q <= '0;
         end else begin
           words_q <= words_q + 7'd1;
@@ -144,7 +170,7 @@ module span_rx_lane (
 
         if (job_end) begin
           busy_q <= 1'b0;
-          ack    <= req_sync_q[1];
+          ack    <= req_sync_q[2];
         end
       end
     end

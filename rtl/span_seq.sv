@@ -2,7 +2,9 @@
 // offsets, sweeps the delay code of the current rate, and then holds ACTIVE,
 // from where it leaves for idle, a rate change or a retrain. Every lane steps
 // through calibration and the sweep in lockstep, and a count handshake that
-// does not come back within its time-out sends the link to FAIL.
+// does not come back within its time-out sends the link to FAIL. The 16-lane
+// done and at-target reductions are registered, and StepMove ignores the
+// at-target reduction until a new target has had time to reach it.
 module span_seq #(
   parameter int LANES      = 16,
   parameter int DLY_BITS   = 8,
@@ -88,6 +90,13 @@ module span_seq #(
   localparam int CountLimit  = 64;
   localparam int WakeLimit   = 512;
 
+  // A new sweep code or rate move passes two lane registers before at_target
+  // follows it, and all_at_target_q adds a third word. The reduction register
+  // also takes one word of the two-word pause between a load and the request,
+  // so the sweep keeps the same distance from dly_load to the count.
+  localparam int TargetWords    = 3;
+  localparam int LoadPauseWords = PauseWords - 1;
+
   state_e                 state_q, state_d;
   step_e                  step_q, step_d;
   logic [TimerBits-1:0]   timer_q, timer_d;
@@ -99,19 +108,44 @@ module span_seq #(
   logic [1:0]             mode_q, mode_d;
   logic [9:0]             wake_timer_q;
 
-  logic                   all_done;
-  logic                   all_at_target;
+  logic                   all_done_q;
+  logic                   all_at_target_q;
   logic [DLY_BITS-1:0]    last_code;
+  logic                   code_last_q;
   logic [LANES-1:0]       valid_next_rate;
 
-  assign all_done        = &(lane_done | ~selected_q);
-  assign all_at_target   = &(lane_at_target | ~selected_q);
   assign last_code       = half_rate_q ? DLY_BITS'(SWEEP_HALF - 1) : DLY_BITS'(SWEEP_FULL - 1);
   assign valid_next_rate = rate_request ? lane_valid_half : lane_valid_full;
+
+  // Lane reductions, a word late. A request clears all_done_q, because the
+  // lanes' done only falls in the word after it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      all_done_q      <= 1'b0;
+      all_at_target_q <= 1'b0;
+    end else begin
+      all_done_q      <= !request && &(lane_done | ~selected_q);
+      all_at_target_q <= &(lane_at_target | ~selected_q);
+    end
+  end
+
+  // The last-code compare is registered. The code changes only at a result
+  // and the next result comes at least ten words later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_last_q <= 1'b0;
+    end else begin
+      code_last_q <= code_q == last_code;
+    end
+  end
 
   // timer_q counts words within a step
   function automatic logic reached(input logic [TimerBits-1:0] timer, input int words);
     return timer == TimerBits'(words - 1);
+  endfunction
+
+  function automatic logic passed(input logic [TimerBits-1:0] timer, input int words);
+    return timer >= TimerBits'(words);
   endfunction
 
   always_comb begin
@@ -128,9 +162,6 @@ module span_seq #(
     hold          = 1'b0;
     force_load    = 1'b0;
     request       = 1'b0;
-    cal_init      = 1'b0;
-    cal_try       = 1'b0;
-    cal_decide    = 1'b0;
     sweep_init    = 1'b0;
     sweep_result  = 1'b0;
     sweep_finish  = 1'b0;
@@ -151,7 +182,6 @@ module span_seq #(
         case (step_q)
           StepHold: begin
             hold       = 1'b1;
-            cal_init   = 1'b1;
             selected_d = '1;
             mode_d     = ModeOnes;
             if (reached(timer_q, HoldWords)) begin
@@ -168,7 +198,6 @@ module span_seq #(
             end
           end
           StepStart: begin
-            cal_try = 1'b1;
             step_d  = StepPause;
             timer_d = '0;
           end
@@ -183,7 +212,7 @@ module span_seq #(
             timer_d = '0;
           end
           StepAck: begin
-            if (all_done) begin
+            if (all_done_q) begin
               step_d = StepResult;
             end else if (reached(timer_q, CountLimit)) begin
               timeout_cal = 1'b1;
@@ -191,7 +220,6 @@ module span_seq #(
             end
           end
           StepResult: begin
-            cal_decide = 1'b1;
             if (bit_q == '0) begin
               state_d = StDelayTrain;
               step_d  = StepSettle;
@@ -217,15 +245,16 @@ module span_seq #(
             sweep_init = 1'b1;
             code_d     = '0;
             step_d     = StepMove;
+            timer_d    = '0;
           end
           StepMove: begin
-            if (all_at_target) begin
+            if (passed(timer_q, TargetWords) && all_at_target_q) begin
               step_d  = StepPause;
               timer_d = '0;
             end
           end
           StepPause: begin
-            if (reached(timer_q, PauseWords)) begin
+            if (reached(timer_q, LoadPauseWords)) begin
               step_d = StepRequest;
             end
           end
@@ -235,7 +264,7 @@ module span_seq #(
             timer_d = '0;
           end
           StepAck: begin
-            if (all_done) begin
+            if (all_done_q) begin
               step_d = StepResult;
             end else if (reached(timer_q, CountLimit)) begin
               timeout_train = 1'b1;
@@ -244,11 +273,12 @@ module span_seq #(
           end
           StepResult: begin
             sweep_result = 1'b1;
-            if (code_q == last_code) begin
+            if (code_last_q) begin
               step_d = StepHold;
             end else begin
-              code_d = code_q + DLY_BITS'(1);
-              step_d = StepMove;
+              code_d  = code_q + DLY_BITS'(1);
+              step_d  = StepMove;
+              timer_d = '0;
             end
           end
           StepHold: begin
@@ -273,6 +303,7 @@ module span_seq #(
         end else if (!rate_request && half_rate_q) begin
           state_d    = StRate;
           step_d     = StepMove;
+          timer_d    = '0;
           selected_d = '1;
         end else if (idle_request) begin
           state_d = StIdle;
@@ -282,7 +313,7 @@ module span_seq #(
       StRate: begin
         case (step_q)
           StepMove: begin
-            if (all_at_target) begin
+            if (passed(timer_q, TargetWords) && all_at_target_q) begin
               step_d      = StepHold;
               timer_d     = '0;
               half_rate_d = rate_request;
@@ -327,7 +358,7 @@ module span_seq #(
             timer_d = '0;
           end
           default: begin
-            if (all_done) begin
+            if (all_done_q) begin
               state_d = StActive;
             end else if (reached(timer_q, WakeLimit)) begin
               timeout_train = 1'b1;
@@ -384,20 +415,28 @@ module span_seq #(
     end
   end
 
-  // registered pins
+  // Registered pins. The calibration strobes are decoded from the next state,
+  // so they rise in the same word as a decode of state_q would, but reach the
+  // lanes straight from a flop.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tx_enable <= 1'b0;
-      rx_enable <= 1'b0;
-      cal       <= 1'b0;
-      active    <= 1'b0;
-      freeze    <= 1'b0;
+      tx_enable  <= 1'b0;
+      rx_enable  <= 1'b0;
+      cal        <= 1'b0;
+      active     <= 1'b0;
+      freeze     <= 1'b0;
+      cal_init   <= 1'b0;
+      cal_try    <= 1'b0;
+      cal_decide <= 1'b0;
     end else begin
-      tx_enable <= (state_d != StReset) && (state_d != StIdle);
-      rx_enable <= (state_d != StReset) && (state_d != StIdle);
-      cal       <= state_d == StOffsetCal;
-      active    <= state_d == StActive;
-      freeze    <= state_d == StIdle;
+      tx_enable  <= (state_d != StReset) && (state_d != StIdle);
+      rx_enable  <= (state_d != StReset) && (state_d != StIdle);
+      cal        <= state_d == StOffsetCal;
+      active     <= state_d == StActive;
+      freeze     <= state_d == StIdle;
+      cal_init   <= (state_d == StOffsetCal) && (step_d == StepHold);
+      cal_try    <= (state_d == StOffsetCal) && (step_d == StepStart);
+      cal_decide <= (state_d == StOffsetCal) && (step_d == StepResult);
     end
   end
 
@@ -409,7 +448,7 @@ module span_seq #(
   assign selected     = selected_q;
   assign cal_bit      = bit_q;
   assign sweep_code   = code_q;
-  assign sweep_last   = code_q == last_code;
+  assign sweep_last   = code_last_q;
   assign wake_wait    = state_q == StWake;
   assign wake_timer   = wake_timer_q;
 

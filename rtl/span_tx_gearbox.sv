@@ -1,46 +1,64 @@
-// 16:8 transmit gearbox on clk2x, low byte first
+// 16:8 transmit gearbox, low byte first. The word is registered on clk and the
+// bytes are picked on clk2x by clk2x phase flops alone, so every clk2x flop takes
+// its data from a clk flop launched a whole clk2x period earlier and nothing
+// depends on the two clock trees' latencies matching. The low byte of a word
+// leaves on the clk2x edge in the middle of the word after it is registered.
 module span_tx_gearbox #(
-  parameter int LANES = 16
+  parameter int LANES       = 16,
+  parameter int GROUP_LANES = 1
 ) (
-  input  logic               clk,
-  input  logic               clk2x,
-  input  logic               rst_n,
+  input  logic                clk,
+  input  logic                clk2x,
+  input  logic                rst_n,
   input  logic [16*LANES-1:0] word,
   output logic [8*LANES-1:0]  tx_byte
 );
 
-  logic                word_toggle_q;
-  logic                toggle_seen_q;
-  logic [8*LANES-1:0]  high_q;
-  logic                first_half;
+  localparam int Groups = (LANES + GROUP_LANES - 1) / GROUP_LANES;
+
+  // word and start on clk
+  logic [16*LANES-1:0] word_q;
+  logic                run_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      word_toggle_q <= 1'b0;
+      word_q <= '0;
+      run_q  <= 1'b0;
     end else begin
-      word_toggle_q <= ~word_toggle_q;
+      word_q <= word;
+      run_q  <= 1'b1;
     end
   end
 
-  // clk and clk2x rise together, so the clk2x edge in the middle of a word is
-  // the first to see it. The word is taken there, which leaves half a word
-  // from clk for the input and for word_toggle_q.
-  assign first_half = word_toggle_q != toggle_seen_q;
+  // Byte phase, one flop for each group of lanes to keep the fanout low. run_q
+  // rises on a clk edge, so the first clk2x edge to see it is the one in the
+  // middle of a word, and every phase flop starts there with the low byte.
+  // Until then the bytes take word_q, which still holds its reset value.
+  logic [Groups-1:0]  high_phase_q;
+  logic [8*LANES-1:0] high_q;
 
   always_ff @(posedge clk2x or negedge rst_n) begin
     if (!rst_n) begin
-      toggle_seen_q <= 1'b0;
-      tx_byte       <= '0;
-      high_q        <= '0;
+      high_phase_q <= '0;
     end else begin
-      toggle_seen_q <= word_toggle_q;
-      if (first_half) begin
-        for (int lane = 0; lane < LANES; lane++) begin
-          tx_byte[8*lane +: 8] <= word[16*lane +: 8];
-          high_q[8*lane +: 8]  <= word[16*lane + 8 +: 8];
+      for (int group = 0; group < Groups; group++) begin
+        high_phase_q[group] <= run_q && !high_phase_q[group];
+      end
+    end
+  end
+
+  always_ff @(posedge clk2x or negedge rst_n) begin
+    if (!rst_n) begin
+      tx_byte <= '0;
+      high_q  <= '0;
+    end else begin
+      for (int lane = 0; lane < LANES; lane++) begin
+        if (high_phase_q[lane / GROUP_LANES]) begin
+          tx_byte[8*lane +: 8] <= high_q[8*lane +: 8];
+        end else begin
+          tx_byte[8*lane +: 8] <= word_q[16*lane +: 8];
+          high_q[8*lane +: 8]  <= word_q[16*lane + 8 +: 8];
         end
-      end else begin
-        tx_byte <= high_q;
       end
     end
   end

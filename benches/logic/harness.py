@@ -326,11 +326,12 @@ class SpanHarness:
         if int(top.hold.value):
             self.hold_seen = True
 
-        # sweep results as the lanes take them on this edge
-        if int(top.sweep_result.value):
-            sweep_code = int(top.sweep_code.value)
+        # Sweep results as the lanes take them on this edge, from their registered copies of
+        # the sequencer's strobe and code, a word after the sequencer gives them.
+        first = top.gen_lane[0].u_unit
+        if int(first.u_lane.sweep_result_q.value):
+            sweep_code = int(first.u_lane.sweep_code_q.value)
             self.sweeps.append((half_rate, sweep_code, int(top.code_bad.value)))
-            first = top.gen_lane[0].u_unit
             self.trace.append((half_rate, sweep_code, int(first.count_a.value) + int(first.count_b.value)))
 
         # Delay code steps and strobes. Nothing can happen while the codes hold and no lane
