@@ -27,11 +27,16 @@ export SLOW_LIB_FILES = $(STD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDIT
 export FAST_LIB_FILES = $(STD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
-export DIE_AREA            = 0 0 980 980
-export CORE_AREA           = 10 10 970 970
+export DIE_AREA            = 0 0 780 1760
+export CORE_AREA           = 10 10 770 1750
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
+export IO_CONSTRAINTS      = $(FLOW_DIR)/pins.tcl
 export MACRO_PLACE_HALO    = 10 10
 export PLACE_DENSITY       = 0.55
+# The macros block met1 to met4, so the placer's congestion estimate counts
+# every net that spans a lane as overflow. Its inflation made global placement
+# diverge (GPL-0305), and routing is left to the global router.
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # timing repair
 export HOLD_SLACK_MARGIN      = 0.05

@@ -1,7 +1,12 @@
-# The 16 lanes in a 4 by 4 array, centred in the core, lane 0 at the lower left
+# The 16 lanes in two columns of 8, lanes 0 to 7 on the left from the bottom
+# and 8 to 15 on the right. The right column is mirrored, so every lane's
+# receive pins face the die edge and its controller pins the top's logic
+# in the middle column.
 
-set columns 4
-set channel 30.0
+set per_column 8
+set border 20.0
+set gap 10.0
+set middle_least 250.0
 
 set block [ord::get_db_block]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
@@ -15,41 +20,48 @@ foreach inst [$block getInsts] {
         lappend lanes [list $lane $inst]
     }
 }
-if {[llength $lanes] != 16} {
-    error "expected 16 lane macros, found [llength $lanes]"
+if {[llength $lanes] != 2 * $per_column} {
+    error "expected [expr {2 * $per_column}] lane macros, found [llength $lanes]"
 }
 set lanes [lsort -integer -index 0 $lanes]
 
 set master [[lindex $lanes 0 1] getMaster]
 set width  [expr {[$master getWidth] / double($dbu)}]
 set height [expr {[$master getHeight] / double($dbu)}]
-set rows   [expr {[llength $lanes] / $columns}]
 
 set core [$block getCoreArea]
 set core_x [expr {[$core xMin] / double($dbu)}]
 set core_y [expr {[$core yMin] / double($dbu)}]
 set core_width  [expr {[$core dx] / double($dbu)}]
 set core_height [expr {[$core dy] / double($dbu)}]
-set array_width  [expr {$columns * $width + ($columns - 1) * $channel}]
-set array_height [expr {$rows * $height + ($rows - 1) * $channel}]
-if {$array_width > $core_width || $array_height > $core_height} {
-    error "a $array_width by $array_height um array does not fit the core"
+
+set middle [expr {$core_width - 2 * ($border + $width)}]
+set column_height [expr {$per_column * $height + ($per_column - 1) * $gap}]
+if {$middle < $middle_least || $column_height > $core_height} {
+    error "lanes of $width by $height um leave a middle of $middle um and a column of $column_height um in the core"
 }
 
 # origins on the site and row grid
 set site_width 0.46
 set row_height 2.72
-set left   [expr {$core_x + floor(($core_width - $array_width) / 2 / $site_width) * $site_width}]
-set bottom [expr {$core_y + floor(($core_height - $array_height) / 2 / $row_height) * $row_height}]
-set step_x [expr {ceil(($width + $channel) / $site_width) * $site_width}]
-set step_y [expr {ceil(($height + $channel) / $row_height) * $row_height}]
+set step_y [expr {ceil(($height + $gap) / $row_height) * $row_height}]
+set bottom [expr {$core_y + floor(($core_height - $column_height) / 2 / $row_height) * $row_height}]
+set left_x [expr {$core_x + ceil($border / $site_width) * $site_width}]
+set right_x [expr {$core_x + floor(($core_width - $border - $width) / $site_width) * $site_width}]
 
 foreach entry $lanes {
     lassign $entry lane inst
-    set x [expr {$left + ($lane % $columns) * $step_x}]
-    set y [expr {$bottom + ($lane / $columns) * $step_y}]
-    $inst setOrient R0
-    $inst setOrigin [expr {round($x * $dbu)}] [expr {round($y * $dbu)}]
+    set row [expr {$lane % $per_column}]
+    set y [expr {$bottom + $row * $step_y}]
+    if {$lane < $per_column} {
+        set x $left_x
+        $inst setOrient R0
+    } else {
+        set x $right_x
+        $inst setOrient MY
+    }
+    # the origin is the lower left corner of the placed outline in either orientation
+    $inst setLocation [expr {round($x * $dbu)}] [expr {round($y * $dbu)}]
     $inst setPlacementStatus FIRM
-    puts "lane $lane at ([format %.2f $x], [format %.2f $y])"
+    puts "lane $lane at ([format %.2f $x], [format %.2f $y]) [$inst getOrient]"
 }

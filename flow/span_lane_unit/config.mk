@@ -32,6 +32,7 @@ export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.55
 export MAX_ROUTING_LAYER = met4
 export PDN_TCL           = $(BLOCK_DIR)/pdn.tcl
+export IO_CONSTRAINTS    = $(BLOCK_DIR)/pins.tcl
 
 # timing repair
 export HOLD_SLACK_MARGIN      = 0.05

@@ -1,0 +1,15 @@
+# Receive pins on the left edge, which faces the die edge in the top, and the
+# controller's pins on the right edge, which faces the top's logic
+set receive {}
+set controller {}
+foreach bterm [[ord::get_db_block] getBTerms] {
+    if {[$bterm getSigType] in {POWER GROUND}} continue
+    set name [$bterm getName]
+    if {[regexp {^(rx_clk|rx_data|rx_word)} $name]} {
+        lappend receive $name
+    } else {
+        lappend controller $name
+    }
+}
+set_io_pin_constraint -pin_names $receive -region left:*
+set_io_pin_constraint -pin_names $controller -region right:*
