@@ -41,6 +41,16 @@ module span_ctrl #(
   output logic [15:0]                reg_rdata
 );
 
+  // The pin's release reaches every register, the gearbox's clk2x half too,
+  // from a clk flop, so no port delay eats into the 4 ns clk2x recovery window.
+  logic rst_sync_n;
+
+  span_reset_sync u_reset (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
   // sequencer
   logic [2:0]          state_code;
   logic                rate_move;
@@ -94,7 +104,7 @@ module span_ctrl #(
     .SWEEP_HALF (SWEEP_HALF)
   ) u_seq (
     .clk             (clk),
-    .rst_n           (rst_n),
+    .rst_n           (rst_sync_n),
     .rate_request    (rate_request),
     .idle_request    (idle_request),
     .retrain         (retrain),
@@ -145,7 +155,7 @@ module span_ctrl #(
     .WIDTH (16)
   ) u_prbs (
     .clk   (clk),
-    .rst_n (rst_n),
+    .rst_n (rst_sync_n),
     .word  (prbs_word)
   );
 
@@ -156,7 +166,7 @@ module span_ctrl #(
   ) u_gearbox (
     .clk     (clk),
     .clk2x   (clk2x),
-    .rst_n   (rst_n),
+    .rst_n   (rst_sync_n),
     .word    (tx_word),
     .tx_byte (tx_byte)
   );
@@ -168,7 +178,7 @@ module span_ctrl #(
       .TRIM_BITS (TRIM_BITS)
     ) u_unit (
       .clk           (clk),
-      .rst_n         (rst_n),
+      .rst_n         (rst_sync_n),
       .rx_clk        (rx_clk[lane]),
       .half_rate     (half_rate),
       .rate_move     (rate_move),
@@ -224,7 +234,7 @@ module span_ctrl #(
     .TRIM_BITS (TRIM_BITS)
   ) u_regs (
     .clk          (clk),
-    .rst_n        (rst_n),
+    .rst_n        (rst_sync_n),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
     .reg_write    (reg_write),
