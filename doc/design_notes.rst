@@ -877,3 +877,89 @@ Truncated ascii raw files went unnoticed
 Ringing counted as clock edges
    A plain mid-rail crossing counts ringing as extra edges and lets runts through. An edge is now
    the first mid-rail crossing of a full swing, and a runt raises an error.
+
+Controller flow
+---------------
+
+These entries come from runs of ``flow/run.sh``, which takes ``span_ctrl`` through the kit's stock
+OpenROAD flow (ORFS, sky130hd). The lane, ``span_lane_unit``, is hardened once as a block and placed
+16 times in the top by the flow's own ``BLOCKS`` mode. Both are timed at ss_100C_1v60 and
+ff_n40C_1v95 with a 5 % derate, ``clk`` at 8 ns, ``clk2x`` at 4 ns and each ``rx_clk`` at 8 ns.
+The block also times tt_025C_1v80, because the top reads a typical view of it. Costs were taken
+with ``NUM_CORES`` at 4.
+
+Flat run too dear for CI
+   An earlier flat run of the whole controller (about 21 000 cells, 45 % utilisation, 8 threads)
+   cost 207 to 240 CPU minutes and was stopped in detailed route with 247 violations, against a
+   flow budget of 30 CPU minutes and 15 minutes of wall time. The lane now goes through the flow
+   once, at 40 % utilisation, and the top holds only the sequencer, the registers, the PRBS
+   source, the gearbox and 16 macros.
+
+Lane parameters against the block's Liberty view
+   The top reads the lane as a black box from its Liberty view, which has no parameters, and
+   ``span_ctrl`` passes ``DLY_BITS`` and ``TRIM_BITS`` to it, so Yosys stopped at the hierarchy
+   check. The top's synthesis leaves out ``rtl/span_lane_unit.sv``, and slang is told to let the
+   two overrides go with a warning. They equal the defaults at which the block is hardened.
+
+Top routing with the lanes in a 4 by 4 array
+   With the 16 lanes in a 4 by 4 array and 30 µm channels, global route of the top still
+   overflowed in 17 700 gcells after its 30 extra iterations. The abstract of a hardened block
+   blocks every layer the block uses (met1 to met4), so the only way across a lane is met5, which
+   the power stripes mostly take. The lanes now stand in two columns of 8 with the top's logic
+   in a 300 µm column between them (die 780 by 1760 µm). Each lane has its receive pins on the
+   edge that faces the die edge and its controller pins on the edge that faces the middle, and the
+   right column is mirrored. Two more steps were needed:
+
+   - Without pin constraints in the top, the placer put control and transmit ports on the left
+     and right edges behind the lanes, and 8 000 gcells still overflowed. The receive ports now go
+     to the die edge beside their lane's column, each lane's control outputs to the bottom or top
+     edge after its row, and the transmit words to the bottom edge with the gearbox.
+   - Routability-driven global placement counts every net that spans a lane as overflow, because
+     the lanes block met1 to met4. Its cell inflation reached 347 % and the placer diverged
+     (GPL-0305), so the top is placed with timing but not routability driven. Global route then
+     converged after 4 extra iterations.
+
+Antenna repair doubled detailed routing
+   The abstract's pins have no antenna values, so each input pin of the lane's LEF is given
+   ``ANTENNAGATEAREA 0.06`` at run time and the flow repairs the long nets into the lanes with
+   diodes (about 2 300 in the top's global route on commit 95e4dc8). On commit 2725604 the top's first detailed route reached
+   0 violations, the repair after it found 105 antenna violations and routed the whole top again
+   to 0, and the next repair found 29 more. On commit 95e4dc8 the first pass took 18 minutes of
+   wall time and the repair after it found 120. These passes are most of the top's cost.
+
+Runs
+   Every run used ``NUM_CORES`` = 4, and costs are the sums over the flow's steps. Slack is the
+   worst over ss_100C_1v60 and ff_n40C_1v95.
+
+   ======== ============================ ================================= ================================
+   RTL      Top floorplan                Block                             Top
+   ======== ============================ ================================= ================================
+   2725604  4 by 4 array, 30 µm channels 2 100 cells, 180.5 µm square;     stopped in global route with
+                                         0 route violations; setup -1.90,  17 700 gcells over capacity
+                                         hold +0.105 ns; 588 CPU s, 285 s
+   2725604  two columns, ports by edge   as above, 593 CPU s, 273 s        0 violations after the first
+                                                                           detailed route, stopped in the
+                                                                           third after antenna repair;
+                                                                           setup -2.14, hold +0.058 ns
+                                                                           after global route
+   95e4dc8  two columns, ports by edge   1 779 cells, 177.4 µm square;     3 228 cells from synthesis;
+                                         0 route violations; setup         setup -1.41, hold +0.12 ns
+                                         +0.735, hold +0.103 ns;           after global route; 865 CPU s,
+                                         458 CPU s, 211 s                  407 s up to global route, then
+                                                                           18 minutes for the first
+                                                                           detailed route (0 violations)
+   ======== ============================ ================================= ================================
+
+Top paths short on 95e4dc8
+   After global route at ss_100C_1v60 the lane is clean and the top is not. The worst paths are
+   listed below, so the fix belongs in the RTL.
+
+   - ``rst_n`` into the gearbox's ``clk2x`` flops (recovery, -1.41 ns). The port has 3.2 ns after
+     ``clk`` and the release must reach the next ``clk2x`` edge, 4 ns later, while the ``clk``
+     tree arrives 0.9 ns after the ``clk2x`` tree. A reset synchroniser on ``clk2x`` would remove
+     the path.
+   - ``reg_addr`` through the 16-lane read multiplexer into ``u_regs.reg_rdata`` (-1.34 ns), with
+     3.2 ns of input delay and a mux4 and five more gates spread over the middle column.
+   - The register decode into ``write_trim``, ``write_half`` and ``write_full`` of lanes 0 and 8,
+     at the ends of the columns (-1.33 ns).
+   - ``rst_n`` into the lanes' ``rst_n`` under the ``rx_clk`` crossing bound (-0.27 ns).
