@@ -401,10 +401,11 @@ def register_table(root=ROOT, registers=REGISTERS):
 
     # what each register reads, from the read multiplexer
     read = re.search(r"read_value\s*=\s*'0;(.*?)\n\s*end\s*\n\s*always_ff", body, re.DOTALL)
-    if not read:
+    lane_read = re.search(r"lane_value\s*=\s*'0;(.*?)endcase", body, re.DOTALL)
+    if not read or not lane_read:
         raise DatasheetError(f"{path}: no read multiplexer")
     signals = set(re.findall(r"(?:input|output)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", body))
-    segments = re.split(r"\b((?:Addr|Lane)[A-Z]\w*)\s*:", read.group(1))
+    segments = re.split(r"\b((?:Addr|Lane)[A-Z]\w*)\s*:", lane_read.group(1) + read.group(1))
     for label, segment in zip(segments[1::2], segments[2::2]):
         for signal in set(re.findall(r"\b\w+\b", segment.split("default")[0])) & signals - {"reg_addr"}:
             if f"`{signal}`" not in registers[label][1]:

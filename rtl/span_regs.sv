@@ -95,32 +95,47 @@ module span_regs #(
     end
   end
 
+  // Each lane's registers are picked by offset first, beside that lane's pins,
+  // so only 16 bits a lane converge on the lane multiplexer below.
+  logic [16*LANES-1:0] lane_values;
+
+  for (genvar index = 0; index < LANES; index++) begin : gen_lane_read
+    logic [15:0] lane_value;
+
+    always_comb begin
+      lane_value = '0;
+      case (offset)
+        LaneTrim: begin
+          lane_value[TRIM_BITS-1:0]  = trim_a[TRIM_BITS*index +: TRIM_BITS];
+          lane_value[8 +: TRIM_BITS] = trim_b[TRIM_BITS*index +: TRIM_BITS];
+        end
+        LaneFull: begin
+          lane_value[DLY_BITS-1:0] = code_full[DLY_BITS*index +: DLY_BITS];
+          lane_value[15]           = valid_full[index];
+        end
+        LaneHalf: begin
+          lane_value[DLY_BITS-1:0] = code_half[DLY_BITS*index +: DLY_BITS];
+          lane_value[15]           = valid_half[index];
+        end
+        LaneGain:   lane_value[1:0] = la_gain[2*index +: 2];
+        LaneCode:   lane_value[DLY_BITS-1:0] = dly_code[DLY_BITS*index +: DLY_BITS];
+        LaneWake:   lane_value[9:0] = wake_cycles[10*index +: 10];
+        LaneStatus: lane_value[5:0] = {clk_en[index], cal[index], rx_en[index], tx_en[index],
+                                       train_fail[index], cal_fail[index]};
+        default: ;
+      endcase
+    end
+
+    assign lane_values[16*index +: 16] = lane_value;
+  end
+
   logic [15:0] read_value;
 
   always_comb begin
     read_value = '0;
     if (lane_space) begin
       if (int'(lane) < LANES) begin
-        case (offset)
-          LaneTrim: begin
-            read_value[TRIM_BITS-1:0]  = trim_a[TRIM_BITS*lane +: TRIM_BITS];
-            read_value[8 +: TRIM_BITS] = trim_b[TRIM_BITS*lane +: TRIM_BITS];
-          end
-          LaneFull: begin
-            read_value[DLY_BITS-1:0] = code_full[DLY_BITS*lane +: DLY_BITS];
-            read_value[15]           = valid_full[lane];
-          end
-          LaneHalf: begin
-            read_value[DLY_BITS-1:0] = code_half[DLY_BITS*lane +: DLY_BITS];
-            read_value[15]           = valid_half[lane];
-          end
-          LaneGain:   read_value[1:0] = la_gain[2*lane +: 2];
-          LaneCode:   read_value[DLY_BITS-1:0] = dly_code[DLY_BITS*lane +: DLY_BITS];
-          LaneWake:   read_value[9:0] = wake_cycles[10*lane +: 10];
-          LaneStatus: read_value[5:0] = {clk_en[lane], cal[lane], rx_en[lane], tx_en[lane],
-                                         train_fail[lane], cal_fail[lane]};
-          default: ;
-        endcase
+        read_value = lane_values[16*lane +: 16];
       end
     end else begin
       case (reg_addr)
