@@ -925,7 +925,11 @@ Antenna repair doubled detailed routing
    diodes (about 2 300 in the top's global route on commit 95e4dc8). On commit 2725604 the top's first detailed route reached
    0 violations, the repair after it found 105 antenna violations and routed the whole top again
    to 0, and the next repair found 29 more. On commit 95e4dc8 the first pass took 18 minutes of
-   wall time and the repair after it found 120. These passes are most of the top's cost.
+   wall time and the repair after it found 120. The second pass began at 9 422 violations and was
+   still at 968 after another 14 minutes, when the run was stopped. By then the run had cost
+   about 105 CPU minutes (83 of them in the top's detailed route) and 48 minutes of wall time,
+   against a budget of 30 and 15, so the top's die area and its antenna repair must both come
+   down before the ``flow`` bench can pass in CI.
 
 Runs
    Every run used ``NUM_CORES`` = 4, and costs are the sums over the flow's steps. Slack is the
