@@ -72,8 +72,8 @@ CONTROLLER_PORTS = {
     "train_fail": "The delay search found no error-free code on this lane.",
     "reg_addr": "Register address.",
     "reg_wdata": "Register write data.",
-    "reg_write": "Write strobe, one clk cycle.",
-    "reg_read": "Read strobe. reg_rdata holds the value from the next clk edge.",
+    "reg_write": "Write strobe, one clk cycle. The write takes effect at the next clk edge after it.",
+    "reg_read": "Read strobe, one clk cycle. reg_rdata holds the value from the second clk edge after it.",
     "reg_rdata": "Register read data.",
 }
 
@@ -385,8 +385,8 @@ def register_table(root=ROOT, registers=REGISTERS):
     """Rows (address, name, access, fields) of span_regs, addresses and access read from the RTL."""
     path = root / "rtl" / "span_regs.sv"
     body = module_text(path, "span_regs")
-    for decode in (r"assign\s+lane_space\s*=\s*reg_addr\[7\]", r"assign\s+lane\s*=\s*reg_addr\[6:3\]",
-                   r"assign\s+offset\s*=\s*reg_addr\[2:0\]"):
+    for decode in (r"assign\s+lane_space\s*=\s*address_q\[7\]", r"assign\s+lane\s*=\s*address_q\[6:3\]",
+                   r"assign\s+offset\s*=\s*address_q\[2:0\]", r"address_q\s*<=\s*reg_addr;"):
         if not re.search(decode, body):
             raise DatasheetError(f"{path}: lane registers are no longer at 0x80 + 8 * lane + offset")
     addresses = {name: int(value, 16) for name, value in

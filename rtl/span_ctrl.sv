@@ -92,6 +92,7 @@ module span_ctrl #(
   logic [LANES-1:0]    write_full;
   logic [LANES-1:0]    write_half;
   logic [LANES-1:0]    write_gain;
+  logic [15:0]         write_data;
 
   logic [DLY_BITS*LANES-1:0] code_full;
   logic [DLY_BITS*LANES-1:0] code_half;
@@ -206,7 +207,7 @@ module span_ctrl #(
       .write_full    (write_full[lane]),
       .write_half    (write_half[lane]),
       .write_gain    (write_gain[lane]),
-      .write_data    (reg_wdata),
+      .write_data    (write_data),
       .rx_data       (rx_data[16*lane +: 16]),
       .rx_word       (rx_word[16*lane +: 16]),
       .done          (lane_done[lane]),
@@ -247,6 +248,7 @@ module span_ctrl #(
     .write_full   (write_full),
     .write_half   (write_half),
     .write_gain   (write_gain),
+    .write_data   (write_data),
     .state_code   (state_code),
     .half_rate    (half_rate),
     .cal_fail     (cal_fail),

@@ -1,4 +1,6 @@
-// Register port on clk: control bits, status, and every lane's codes
+// Register port on clk: control bits, status, and every lane's codes. The port's
+// inputs are registered first, so a write takes effect and a read is taken one
+// clk edge later than the strobe's own edge.
 module span_regs #(
   parameter int LANES     = 16,
   parameter int DLY_BITS  = 8,
@@ -20,6 +22,7 @@ module span_regs #(
   output logic [LANES-1:0]          write_full,
   output logic [LANES-1:0]          write_half,
   output logic [LANES-1:0]          write_gain,
+  output logic [15:0]               write_data,
 
   input  logic [2:0]                state_code,
   input  logic                      half_rate,
@@ -55,14 +58,38 @@ module span_regs #(
   localparam logic [2:0] LaneWake   = 3'd5;
   localparam logic [2:0] LaneStatus = 3'd7;
 
+  // The port's inputs come from outside with most of the word period used, and
+  // the read multiplexer and write decode span all 16 lanes, so the port is
+  // registered before either.
+  logic [7:0]  address_q;
+  logic [15:0] wdata_q;
+  logic        write_q;
+  logic        read_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      address_q <= '0;
+      wdata_q   <= '0;
+      write_q   <= 1'b0;
+      read_q    <= 1'b0;
+    end else begin
+      address_q <= reg_addr;
+      wdata_q   <= reg_wdata;
+      write_q   <= reg_write;
+      read_q    <= reg_read;
+    end
+  end
+
+  assign write_data = wdata_q;
+
   // lane registers at 0x80 + 8 * lane + offset
   logic       lane_space;
   logic [3:0] lane;
   logic [2:0] offset;
 
-  assign lane_space = reg_addr[7];
-  assign lane       = reg_addr[6:3];
-  assign offset     = reg_addr[2:0];
+  assign lane_space = address_q[7];
+  assign lane       = address_q[6:3];
+  assign offset     = address_q[2:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -71,10 +98,10 @@ module span_regs #(
       retrain      <= 1'b0;
     end else begin
       retrain <= 1'b0;
-      if (reg_write && reg_addr == AddrControl) begin
-        rate_request <= reg_wdata[0];
-        idle_request <= reg_wdata[1];
-        retrain      <= reg_wdata[2];
+      if (write_q && address_q == AddrControl) begin
+        rate_request <= wdata_q[0];
+        idle_request <= wdata_q[1];
+        retrain      <= wdata_q[2];
       end
     end
   end
@@ -84,7 +111,7 @@ module span_regs #(
     write_full = '0;
     write_half = '0;
     write_gain = '0;
-    if (reg_write && lane_space && int'(lane) < LANES) begin
+    if (write_q && lane_space && int'(lane) < LANES) begin
       case (offset)
         LaneTrim: write_trim[lane] = 1'b1;
         LaneFull: write_full[lane] = 1'b1;
@@ -138,7 +165,7 @@ module span_regs #(
         read_value = lane_values[16*lane +: 16];
       end
     end else begin
-      case (reg_addr)
+      case (address_q)
         AddrControl:   read_value[1:0] = {idle_request, rate_request};
         AddrState:     read_value[3:0] = {half_rate, state_code};
         AddrCalFail:   read_value[LANES-1:0] = cal_fail;
@@ -153,7 +180,7 @@ module span_regs #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_rdata <= '0;
-    end else if (reg_read) begin
+    end else if (read_q) begin
       reg_rdata <= read_value;
     end
   end

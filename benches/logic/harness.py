@@ -219,6 +219,7 @@ class SpanHarness:
         await RisingEdge(dut.clk)
         dut.reg_write.value = 0
         await RisingEdge(dut.clk)
+        await RisingEdge(dut.clk)
 
     async def read(self, address):
         dut = self.dut
@@ -226,6 +227,7 @@ class SpanHarness:
         dut.reg_read.value = 1
         await RisingEdge(dut.clk)
         dut.reg_read.value = 0
+        await RisingEdge(dut.clk)
         await RisingEdge(dut.clk)
         return int(dut.reg_rdata.value)
 
