@@ -399,17 +399,27 @@ def register_table(root=ROOT, registers=REGISTERS):
     for name in sorted(set(names) ^ set(registers)):
         raise DatasheetError(f"register {name} is " + ("not described" if name in names else "not in span_regs"))
 
-    # what each register reads, from the read multiplexer
+    # what each register reads, from span_regs's read multiplexer and the lane's own
+    lane_path = root / "rtl" / "span_lane_unit.sv"
+    lane_body = module_text(lane_path, "span_lane_unit")
+    lane_offsets = {name: int(value) for name, value in
+                    re.findall(r"localparam\s+logic\s*\[2:0\]\s*(Lane\w+)\s*=\s*3'd(\d+)", lane_body)}
+    for name, offset in lane_offsets.items():
+        if offsets.get(name) != offset:
+            raise DatasheetError(f"{lane_path}: {name} is {offset}, against {offsets.get(name)} in span_regs")
     read = re.search(r"read_value\s*=\s*'0;(.*?)\n\s*end\s*\n\s*always_ff", body, re.DOTALL)
-    lane_read = re.search(r"lane_value\s*=\s*'0;(.*?)endcase", body, re.DOTALL)
-    if not read or not lane_read:
+    lane_read = re.search(r"read_value\s*=\s*'0;(.*?)endcase", lane_body, re.DOTALL)
+    if not read or not lane_read or not lane_offsets:
         raise DatasheetError(f"{path}: no read multiplexer")
+    declared = r"(?:input|output)?\s*logic\s*(?:\[[^\]]*\])?\s*(\w+)\s*[,;\n)]"
     signals = set(re.findall(r"(?:input|output)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", body))
-    segments = re.split(r"\b((?:Addr|Lane)[A-Z]\w*)\s*:", lane_read.group(1) + read.group(1))
-    for label, segment in zip(segments[1::2], segments[2::2]):
-        for signal in set(re.findall(r"\b\w+\b", segment.split("default")[0])) & signals - {"reg_addr"}:
-            if f"`{signal}`" not in registers[label][1]:
-                raise DatasheetError(f"register {label} reads {signal}, which its fields leave out")
+    lane_signals = set(re.findall(declared, lane_body))
+    for text, known in ((lane_read.group(1), lane_signals), (read.group(1), signals)):
+        segments = re.split(r"\b((?:Addr|Lane)[A-Z]\w*)\s*:", text)
+        for label, segment in zip(segments[1::2], segments[2::2]):
+            for signal in set(re.findall(r"\b\w+\b", segment.split("default")[0])) & known - {"reg_addr", "read_value"}:
+                if f"`{signal}`" not in registers[label][1]:
+                    raise DatasheetError(f"register {label} reads {signal}, which its fields leave out")
     writable = {name for name in names if re.search(rf"write[^\n]*\b{name}\b|\b{name}\b[^\n]*write", body)}
 
     rows = []

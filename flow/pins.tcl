@@ -1,6 +1,7 @@
-# Each lane's receive pins on the die edge beside its column, its control
-# outputs on the bottom edge for the lower four rows and on the top edge for
-# the upper four, and the transmit words on the bottom edge with the gearbox
+# Each lane's receive pins and analog codes on the die edge beside its column,
+# its other outputs on the bottom edge for the lower four rows and on the top
+# edge for the upper four, and the transmit words on the bottom edge with the
+# gearbox
 
 set per_column 8
 set widths {dly_code 8 trim_a 6 trim_b 6 la_gain 2}
@@ -18,7 +19,7 @@ foreach bterm [[ord::get_db_block] getBTerms] {
     if {[$bterm getSigType] in {POWER GROUND}} continue
     set name [$bterm getName]
     set lane [lane_of $name $widths]
-    if {[regexp {^(rx_clk|rx_data|rx_word)\[} $name]} {
+    if {[regexp {^(rx_clk|rx_data|rx_word|dly_code|dly_load|trim_a|trim_b|la_gain)\[} $name]} {
         set edge [expr {$lane < $per_column ? "left" : "right"}]
     } elseif {$lane >= 0} {
         set edge [expr {$lane % $per_column < $per_column / 2 ? "bottom" : "top"}]

@@ -94,9 +94,8 @@ module span_ctrl #(
   logic [LANES-1:0]    write_gain;
   logic [15:0]         write_data;
 
-  logic [DLY_BITS*LANES-1:0] code_full;
-  logic [DLY_BITS*LANES-1:0] code_half;
-  logic [10*LANES-1:0]       wake_cycles;
+  logic [2:0]                read_offset;
+  logic [16*LANES-1:0]       lane_values;
 
   span_seq #(
     .LANES      (LANES),
@@ -208,6 +207,8 @@ module span_ctrl #(
       .write_half    (write_half[lane]),
       .write_gain    (write_gain[lane]),
       .write_data    (write_data),
+      .read_offset   (read_offset),
+      .read_value    (lane_values[16*lane +: 16]),
       .rx_data       (rx_data[16*lane +: 16]),
       .rx_word       (rx_word[16*lane +: 16]),
       .done          (lane_done[lane]),
@@ -218,13 +219,10 @@ module span_ctrl #(
       .la_gain       (la_gain[2*lane +: 2]),
       .dly_code      (dly_code[DLY_BITS*lane +: DLY_BITS]),
       .dly_load      (dly_load[lane]),
-      .code_full     (code_full[DLY_BITS*lane +: DLY_BITS]),
-      .code_half     (code_half[DLY_BITS*lane +: DLY_BITS]),
       .valid_full    (valid_full[lane]),
       .valid_half    (valid_half[lane]),
       .cal_fail      (cal_fail[lane]),
-      .train_fail    (train_fail[lane]),
-      .wake_cycles   (wake_cycles[10*lane +: 10])
+      .train_fail    (train_fail[lane])
     );
   end
 
@@ -255,13 +253,8 @@ module span_ctrl #(
     .train_fail   (train_fail),
     .valid_full   (valid_full),
     .valid_half   (valid_half),
-    .trim_a       (trim_a),
-    .trim_b       (trim_b),
-    .code_full    (code_full),
-    .code_half    (code_half),
-    .la_gain      (la_gain),
-    .dly_code     (dly_code),
-    .wake_cycles  (wake_cycles),
+    .read_offset  (read_offset),
+    .lane_values  (lane_values),
     .tx_en        (tx_en),
     .rx_en        (rx_en),
     .cal          (cal),

@@ -1,5 +1,7 @@
 // One lane of the controller as the flow hardens it: the clk side (span_lane)
 // and the lane's own rx_clk side (span_rx_lane), joined by the count handshake.
+// The lane's own registers are read here, by the offset that span_regs sends,
+// so only 16 bits a lane travel to the register port.
 module span_lane_unit #(
   parameter int DLY_BITS   = 8,
   parameter int TRIM_BITS  = 6
@@ -38,6 +40,8 @@ module span_lane_unit #(
   input  logic                 write_half,
   input  logic                 write_gain,
   input  logic [15:0]          write_data,
+  input  logic [2:0]           read_offset,
+  output logic [15:0]          read_value,
 
   // receive words
   input  logic [15:0]          rx_data,
@@ -51,14 +55,22 @@ module span_lane_unit #(
   output logic [1:0]           la_gain,
   output logic [DLY_BITS-1:0]  dly_code,
   output logic                 dly_load,
-  output logic [DLY_BITS-1:0]  code_full,
-  output logic [DLY_BITS-1:0]  code_half,
   output logic                 valid_full,
   output logic                 valid_half,
   output logic                 cal_fail,
-  output logic                 train_fail,
-  output logic [9:0]           wake_cycles
+  output logic                 train_fail
 );
+
+  localparam logic [2:0] LaneTrim = 3'd0;
+  localparam logic [2:0] LaneFull = 3'd1;
+  localparam logic [2:0] LaneHalf = 3'd2;
+  localparam logic [2:0] LaneGain = 3'd3;
+  localparam logic [2:0] LaneCode = 3'd4;
+  localparam logic [2:0] LaneWake = 3'd5;
+
+  logic [DLY_BITS-1:0] code_full;
+  logic [DLY_BITS-1:0] code_half;
+  logic [9:0]          wake_cycles;
 
   logic       req;
   logic       ack;
@@ -130,5 +142,28 @@ module span_lane_unit #(
     .train_fail    (train_fail),
     .wake_cycles   (wake_cycles)
   );
+
+  // register read, beside the lane's own codes
+  always_comb begin
+    read_value = '0;
+    case (read_offset)
+      LaneTrim: begin
+        read_value[TRIM_BITS-1:0]  = trim_a;
+        read_value[8 +: TRIM_BITS] = trim_b;
+      end
+      LaneFull: begin
+        read_value[DLY_BITS-1:0] = code_full;
+        read_value[15]           = valid_full;
+      end
+      LaneHalf: begin
+        read_value[DLY_BITS-1:0] = code_half;
+        read_value[15]           = valid_half;
+      end
+      LaneGain: read_value[1:0]          = la_gain;
+      LaneCode: read_value[DLY_BITS-1:0] = dly_code;
+      LaneWake: read_value[9:0]          = wake_cycles;
+      default: ;
+    endcase
+  end
 
 endmodule

@@ -30,13 +30,8 @@ module span_regs #(
   input  logic [LANES-1:0]          train_fail,
   input  logic [LANES-1:0]          valid_full,
   input  logic [LANES-1:0]          valid_half,
-  input  logic [TRIM_BITS*LANES-1:0] trim_a,
-  input  logic [TRIM_BITS*LANES-1:0] trim_b,
-  input  logic [DLY_BITS*LANES-1:0] code_full,
-  input  logic [DLY_BITS*LANES-1:0] code_half,
-  input  logic [2*LANES-1:0]        la_gain,
-  input  logic [DLY_BITS*LANES-1:0] dly_code,
-  input  logic [10*LANES-1:0]       wake_cycles,
+  output logic [2:0]                read_offset,
+  input  logic [16*LANES-1:0]       lane_values,
   input  logic [LANES-1:0]          tx_en,
   input  logic [LANES-1:0]          rx_en,
   input  logic [LANES-1:0]          cal,
@@ -122,39 +117,8 @@ module span_regs #(
     end
   end
 
-  // Each lane's registers are picked by offset first, beside that lane's pins,
-  // so only 16 bits a lane converge on the lane multiplexer below.
-  logic [16*LANES-1:0] lane_values;
-
-  for (genvar index = 0; index < LANES; index++) begin : gen_lane_read
-    logic [15:0] lane_value;
-
-    always_comb begin
-      lane_value = '0;
-      case (offset)
-        LaneTrim: begin
-          lane_value[TRIM_BITS-1:0]  = trim_a[TRIM_BITS*index +: TRIM_BITS];
-          lane_value[8 +: TRIM_BITS] = trim_b[TRIM_BITS*index +: TRIM_BITS];
-        end
-        LaneFull: begin
-          lane_value[DLY_BITS-1:0] = code_full[DLY_BITS*index +: DLY_BITS];
-          lane_value[15]           = valid_full[index];
-        end
-        LaneHalf: begin
-          lane_value[DLY_BITS-1:0] = code_half[DLY_BITS*index +: DLY_BITS];
-          lane_value[15]           = valid_half[index];
-        end
-        LaneGain:   lane_value[1:0] = la_gain[2*index +: 2];
-        LaneCode:   lane_value[DLY_BITS-1:0] = dly_code[DLY_BITS*index +: DLY_BITS];
-        LaneWake:   lane_value[9:0] = wake_cycles[10*index +: 10];
-        LaneStatus: lane_value[5:0] = {clk_en[index], cal[index], rx_en[index], tx_en[index],
-                                       train_fail[index], cal_fail[index]};
-        default: ;
-      endcase
-    end
-
-    assign lane_values[16*index +: 16] = lane_value;
-  end
+  // Every lane register but the status is read inside its lane
+  assign read_offset = offset;
 
   logic [15:0] read_value;
 
@@ -162,7 +126,11 @@ module span_regs #(
     read_value = '0;
     if (lane_space) begin
       if (int'(lane) < LANES) begin
-        read_value = lane_values[16*lane +: 16];
+        case (offset)
+          LaneStatus: read_value[5:0] = {clk_en[lane], cal[lane], rx_en[lane], tx_en[lane],
+                                         train_fail[lane], cal_fail[lane]};
+          default:    read_value = lane_values[16*lane +: 16];
+        endcase
       end
     end else begin
       case (address_q)
