@@ -92,7 +92,9 @@ def count(metrics, key):
 
 
 def route_violations(metrics):
-    return count(metrics, "detailedroute__route__drc_errors")
+    """Design-rule errors and nets still breaking the antenna rule after detailed routing."""
+    return count(metrics, "detailedroute__route__drc_errors") + \
+        count(metrics, "detailedroute__antenna__violating__nets")
 
 
 # slack at each corner

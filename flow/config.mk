@@ -49,5 +49,8 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL                       = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/padding.tcl
 
+# antenna repair with margin before detailed routing
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
+
 # slack at each corner for the bench
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -23,7 +23,7 @@ flow = load_bench()
 
 def test_figures_of_a_work_folder():
     figures = flow.figures(CASES / "work")
-    assert figures["route_violations"] == 7
+    assert figures["route_violations"] == 10
     assert figures["block_cells"] == 1954
     assert figures["top_cells"] == 3286
     assert figures["block_area_um2"] == pytest.approx(34326.8)
@@ -81,8 +81,15 @@ def test_missing_slack_report_raises():
 # metrics
 
 def test_route_violations():
+    # 4 design-rule errors and 1 net over the antenna rule
     metrics = flow.read_metrics(CASES / "work/logs/sky130hd/span_ctrl/base/5_2_route.json")
-    assert flow.route_violations(metrics) == 4
+    assert flow.route_violations(metrics) == 5
+
+
+def test_antenna_count_missing_raises():
+    metrics = {"detailedroute__route__drc_errors": 0}
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics)
 
 
 def test_missing_metrics_file_raises():
