@@ -647,6 +647,18 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
                            source_of({"figure": "lane.energy_pj_per_bit"}, benches, drawn),
                            source_of({"figure": "clockidle.data_supply_idle_ma"}, benches, drawn))
 
+    controller = log_figures(run_folder / "flow" / "tt_025C_1v80" / "command.log",
+                             ["block_cells", "block_area_um2", "top_cells", "top_area_um2"])
+    controller_lines = [
+        "span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench "
+        "`flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell "
+        "counts include tap and fill cells, and each area is that of the die.", ""]
+    controller_lines += table(["Block", "Cells", "Area"],
+                              [("span_lane_unit, one lane", f"{controller['block_cells']:.0f}",
+                                f"{controller['block_area_um2']:.0f} µm²"),
+                               ("span_ctrl, 16 lanes", f"{controller['top_cells']:.0f} and 16 lanes",
+                                f"{controller['top_area_um2']:.0f} µm²")])
+
     if afe_report:
         block = block_figures(afe_report)
         lines += ["## Area", "",
@@ -658,6 +670,7 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
         lines += ["## Area", "",
                   "rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its own sign-off "
                   "(`signoff run signoff/rx_afe.toml`) was not part of this run, so no area is given here.", ""]
+    lines += controller_lines
 
     # rows by corner
     lines += ["## Results by corner", "",

@@ -213,6 +213,8 @@ def test_whole_datasheet(tmp_path):
         (run / "netlists" / f"{name}.spice").write_text("")
     text = datasheet.datasheet(run / "spec" / "values.csv", "a test run", CASES / "afe_report.json")
     assert "| rx_afe | 1234 µm² | 57 fF |" in text
+    assert "| span_lane_unit, one lane | 1812 | 31464 µm² |" in text
+    assert "| span_ctrl, 16 lanes | 15920 and 16 lanes | 1372800 µm² |" in text
     assert "| prbs_corners | ≤ 0 | bits | extracted layout | lane | 0 | 1 |  |  | 256 to 272 bits a corner |" in text
     assert "| `datasheet_modes` |" in text or "datasheet_modes" not in (ROOT / "signoff" / "pending").read_text()
     assert "The run ended in SIGNOFF FAIL." in text
@@ -223,5 +225,21 @@ def test_whole_datasheet(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.datasheet(run / "spec" / "values.csv", "a test run", CASES / "afe_report_absent.json")
     (run / "netlists" / "rx_sdc1.spice").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.datasheet(run / "spec" / "values.csv", "a test run")
+
+
+def test_controller_area_needs_the_flow_log(tmp_path):
+    run = tmp_path / "lane"
+    shutil.copytree(CASES / "run", run)
+    (run / "netlists").mkdir()
+    _, _, drawn = datasheet.rows_of_configuration()
+    for name in drawn:
+        (run / "netlists" / f"{name}.spice").write_text("")
+    log = run / "spec" / "flow" / "tt_025C_1v80" / "command.log"
+    log.write_text(log.read_text().replace("top_area_um2 = 1372800.0", "top_area_um2 = big"))
+    with pytest.raises(DatasheetError):
+        datasheet.datasheet(run / "spec" / "values.csv", "a test run")
+    log.unlink()
     with pytest.raises(DatasheetError):
         datasheet.datasheet(run / "spec" / "values.csv", "a test run")
