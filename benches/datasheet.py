@@ -73,7 +73,7 @@ CONTROLLER_PORTS = {
     "reg_addr": "Register address.",
     "reg_wdata": "Register write data.",
     "reg_write": "Write strobe, one clk cycle. The write takes effect at the next clk edge after it.",
-    "reg_read": "Read strobe, one clk cycle. reg_rdata holds the value from the second clk edge after it.",
+    "reg_read": "Read strobe, one clk cycle. reg_rdata holds the value from the third clk edge after it.",
     "reg_rdata": "Register read data.",
 }
 
@@ -408,7 +408,7 @@ def register_table(root=ROOT, registers=REGISTERS):
         if offsets.get(name) != offset:
             raise DatasheetError(f"{lane_path}: {name} is {offset}, against {offsets.get(name)} in span_regs")
     read = re.search(r"read_value\s*=\s*'0;(.*?)\n\s*end\s*\n\s*always_ff", body, re.DOTALL)
-    lane_read = re.search(r"read_value\s*=\s*'0;(.*?)endcase", lane_body, re.DOTALL)
+    lane_read = re.search(r"read_next\s*=\s*'0;(.*?)endcase", lane_body, re.DOTALL)
     if not read or not lane_read or not lane_offsets:
         raise DatasheetError(f"{path}: no read multiplexer")
     declared = r"(?:input|output)?\s*logic\s*(?:\[[^\]]*\])?\s*(\w+)\s*[,;\n)]"
@@ -417,7 +417,7 @@ def register_table(root=ROOT, registers=REGISTERS):
     for text, known in ((lane_read.group(1), lane_signals), (read.group(1), signals)):
         segments = re.split(r"\b((?:Addr|Lane)[A-Z]\w*)\s*:", text)
         for label, segment in zip(segments[1::2], segments[2::2]):
-            for signal in set(re.findall(r"\b\w+\b", segment.split("default")[0])) & known - {"reg_addr", "read_value"}:
+            for signal in set(re.findall(r"\b\w+\b", segment.split("default")[0])) & known - {"reg_addr", "read_next", "read_lane"}:
                 if f"`{signal}`" not in registers[label][1]:
                     raise DatasheetError(f"register {label} reads {signal}, which its fields leave out")
     writable = {name for name in names if re.search(rf"write[^\n]*\b{name}\b|\b{name}\b[^\n]*write", body)}

@@ -36,14 +36,12 @@ proc ports_except {ports pattern} {
     return $kept
 }
 
-set rx_inputs    [get_ports {rx_data[*]}]
-set rx_outputs   [get_ports {rx_word[*]}]
-set read_inputs  [get_ports {read_offset[*]}]
-set read_outputs [get_ports {read_value[*]}]
-set clk_inputs   [ports_except [ports_except [all_inputs -no_clocks] {rx_data*}] {read_offset*}]
-set clk_outputs  [ports_except [ports_except [all_outputs] {rx_word*}] {read_value*}]
+set rx_inputs   [get_ports {rx_data[*]}]
+set rx_outputs  [get_ports {rx_word[*]}]
+set clk_inputs  [ports_except [all_inputs -no_clocks] {rx_data*}]
+set clk_outputs [ports_except [all_outputs] {rx_word*}]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $clk_inputs $rx_inputs $read_inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $clk_inputs $rx_inputs]
 set_load 0.005 [all_outputs]
 
 set clk_outside [at_mean_arrival clk]
@@ -56,12 +54,3 @@ set_output_delay {*}$clk_outside -max [expr {$port_share * $clk_period}] $clk_ou
 set_output_delay {*}$clk_outside -min 0.0 $clk_outputs
 set_output_delay {*}$rx_outside  -max [expr {$port_share * $rx_period}] $rx_outputs
 set_output_delay {*}$rx_outside  -min 0.0 $rx_outputs
-
-# The register read passes through the lane without a register, from the
-# address register in span_regs to its read data register, so the two ends
-# share the word with the lane's multiplexer. The top times the whole path.
-set read_share 0.25
-set_input_delay  {*}$clk_outside -max [expr {$read_share * $clk_period}] $read_inputs
-set_input_delay  {*}$clk_outside -min 0.0 $read_inputs
-set_output_delay {*}$clk_outside -max [expr {$read_share * $clk_period}] $read_outputs
-set_output_delay {*}$clk_outside -min 0.0 $read_outputs

@@ -1,7 +1,7 @@
 // One lane of the controller as the flow hardens it: the clk side (span_lane)
 // and the lane's own rx_clk side (span_rx_lane), joined by the count handshake.
 // The lane's own registers are read here, by the offset that span_regs sends,
-// so only 16 bits a lane travel to the register port.
+// and registered, so only 16 bits a lane travel to the register port.
 module span_lane_unit #(
   parameter int DLY_BITS   = 8,
   parameter int TRIM_BITS  = 6
@@ -143,27 +143,37 @@ module span_lane_unit #(
     .wake_cycles   (wake_cycles)
   );
 
-  // register read, beside the lane's own codes
+  // register read, beside the lane's own codes, registered before it travels
+  logic [15:0] read_next;
+
   always_comb begin
-    read_value = '0;
+    read_next = '0;
     case (read_offset)
       LaneTrim: begin
-        read_value[TRIM_BITS-1:0]  = trim_a;
-        read_value[8 +: TRIM_BITS] = trim_b;
+        read_next[TRIM_BITS-1:0]  = trim_a;
+        read_next[8 +: TRIM_BITS] = trim_b;
       end
       LaneFull: begin
-        read_value[DLY_BITS-1:0] = code_full;
-        read_value[15]           = valid_full;
+        read_next[DLY_BITS-1:0] = code_full;
+        read_next[15]           = valid_full;
       end
       LaneHalf: begin
-        read_value[DLY_BITS-1:0] = code_half;
-        read_value[15]           = valid_half;
+        read_next[DLY_BITS-1:0] = code_half;
+        read_next[15]           = valid_half;
       end
-      LaneGain: read_value[1:0]          = la_gain;
-      LaneCode: read_value[DLY_BITS-1:0] = dly_code;
-      LaneWake: read_value[9:0]          = wake_cycles;
+      LaneGain: read_next[1:0]          = la_gain;
+      LaneCode: read_next[DLY_BITS-1:0] = dly_code;
+      LaneWake: read_next[9:0]          = wake_cycles;
       default: ;
     endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_value <= '0;
+    end else begin
+      read_value <= read_next;
+    end
   end
 
 endmodule

@@ -1,6 +1,7 @@
 // Register port on clk: control bits, status, and every lane's codes. The port's
-// inputs are registered first, so a write takes effect and a read is taken one
-// clk edge later than the strobe's own edge.
+// inputs are registered first, so a write takes effect one clk edge later than
+// the strobe's own edge. Each lane registers its own read data, so reg_rdata
+// follows the read strobe by three edges.
 module span_regs #(
   parameter int LANES     = 16,
   parameter int DLY_BITS  = 8,
@@ -120,20 +121,39 @@ module span_regs #(
   // Every lane register but the status is read inside its lane
   assign read_offset = offset;
 
+  // address of the read, a word later, beside the lanes' registered read data
+  logic       read_pending_q;
+  logic [7:0] read_address_q;
+  logic       read_lane_space;
+  logic [3:0] read_lane;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_pending_q <= 1'b0;
+      read_address_q <= '0;
+    end else begin
+      read_pending_q <= read_q;
+      read_address_q <= address_q;
+    end
+  end
+
+  assign read_lane_space = read_address_q[7];
+  assign read_lane       = read_address_q[6:3];
+
   logic [15:0] read_value;
 
   always_comb begin
     read_value = '0;
-    if (lane_space) begin
-      if (int'(lane) < LANES) begin
-        case (offset)
-          LaneStatus: read_value[5:0] = {clk_en[lane], cal[lane], rx_en[lane], tx_en[lane],
-                                         train_fail[lane], cal_fail[lane]};
-          default:    read_value = lane_values[16*lane +: 16];
+    if (read_lane_space) begin
+      if (int'(read_lane) < LANES) begin
+        case (read_address_q[2:0])
+          LaneStatus: read_value[5:0] = {clk_en[read_lane], cal[read_lane], rx_en[read_lane],
+                                         tx_en[read_lane], train_fail[read_lane], cal_fail[read_lane]};
+          default:    read_value = lane_values[16*read_lane +: 16];
         endcase
       end
     end else begin
-      case (address_q)
+      case (read_address_q)
         AddrControl:   read_value[1:0] = {idle_request, rate_request};
         AddrState:     read_value[3:0] = {half_rate, state_code};
         AddrCalFail:   read_value[LANES-1:0] = cal_fail;
@@ -148,7 +168,7 @@ module span_regs #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_rdata <= '0;
-    end else if (read_q) begin
+    end else if (read_pending_q) begin
       reg_rdata <= read_value;
     end
   end

@@ -227,8 +227,8 @@ class SpanHarness:
         dut.reg_read.value = 1
         await RisingEdge(dut.clk)
         dut.reg_read.value = 0
-        await RisingEdge(dut.clk)
-        await RisingEdge(dut.clk)
+        for _ in range(3):
+            await RisingEdge(dut.clk)
         return int(dut.reg_rdata.value)
 
     # state
