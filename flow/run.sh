@@ -16,9 +16,11 @@ orfs() {
 orfs build_macros
 
 # The abstract's pins carry no antenna values, so the top's antenna repair
-# would not see the gates behind them. Each input gets one gate's worth.
+# would not see the gates behind them. Each input gets the gate area that it
+# drives in the block's own netlist.
 for lef in "$work"/results/sky130hd/span_ctrl_*/base/*.lef; do
-    python3 "$root/flow/pin_antenna.py" "$lef"
+    python3 "$root/flow/pin_antenna.py" "$lef" "$(dirname "$lef")/6_final.v" \
+        "$FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"
 done
 
 # top
