@@ -145,3 +145,60 @@ def test_garbled_derate_raises():
 def test_no_derate_raises():
     with pytest.raises(flow.FlowError):
         flow.derate_pct((CASES / "derate_none.sdc").read_text())
+
+
+# gate area of the lane's input pins
+
+def load_pin_antenna():
+    spec = importlib.util.spec_from_file_location("pin_antenna", ROOT / "flow" / "pin_antenna.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pin_antenna = load_pin_antenna()
+ANTENNA = CASES / "antenna"
+
+
+def annotated(netlist):
+    areas = pin_antenna.gate_areas((ANTENNA / "cells.lef").read_text())
+    return pin_antenna.annotate((ANTENNA / "abstract.lef").read_text(), pin_antenna.net_loads(netlist),
+                                areas, pin_antenna.input_ports(netlist))
+
+
+def pin_block(text, pin):
+    return text.split(f"PIN {pin}\n")[1].split(f"END {pin}\n")[0]
+
+
+def test_gate_area_of_each_input():
+    text = annotated((ANTENNA / "block.v").read_text())
+    assert "ANTENNAGATEAREA 0.1260 ;" in pin_block(text, "mode[0]")
+    # both inputs of the nand on one net add up
+    assert "ANTENNAGATEAREA 0.4950 ;" in pin_block(text, "mode[1]")
+
+
+def test_unused_input_and_output_get_none():
+    text = annotated((ANTENNA / "block.v").read_text())
+    assert "ANTENNAGATEAREA" not in pin_block(text, "spare")
+    assert "ANTENNAGATEAREA" not in pin_block(text, "ready")
+
+
+def test_pin_missing_from_the_netlist_raises():
+    netlist = (ANTENNA / "block.v").read_text().replace(" input spare;\n", "")
+    with pytest.raises(ValueError):
+        annotated(netlist)
+
+
+def test_input_on_cells_without_gate_area_raises():
+    netlist = (ANTENNA / "block.v").read_text().replace("sky130_fd_sc_hd__buf_1 input1",
+                                                        "sky130_fd_sc_hd__tapvpwrvgnd_1 input1")
+    with pytest.raises(ValueError):
+        annotated(netlist)
+
+
+def test_annotation_once():
+    netlist = (ANTENNA / "block.v").read_text()
+    areas = pin_antenna.gate_areas((ANTENNA / "cells.lef").read_text())
+    once = annotated(netlist)
+    twice = pin_antenna.annotate(once, pin_antenna.net_loads(netlist), areas, pin_antenna.input_ports(netlist))
+    assert twice == once
