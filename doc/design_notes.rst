@@ -967,3 +967,32 @@ Top paths short on 95e4dc8
    - The register decode into ``write_trim``, ``write_half`` and ``write_full`` of lanes 0 and 8,
      at the ends of the columns (-1.33 ns).
    - ``rst_n`` into the lanes' ``rst_n`` under the ``rx_clk`` crossing bound (-0.27 ns).
+
+Reset release on the clk2x registers
+   The port's release reached the gearbox's ``clk2x`` registers straight from ``rst_n``, which
+   the constraints time 3.2 ns after ``clk``, so the recovery check had 0.8 ns left before the
+   next ``clk2x`` edge and missed by 1.41 ns. ``span_reset_sync`` now releases the reset on
+   ``clk`` two edges after the pin, and every register of the controller, the gearbox's ``clk2x``
+   half included, takes it from that flop. After global route the same check came out at
+   -0.00 ns on commit 32422b2 and +0.01 ns on 08b3ddb, against a 4 ns window that the flow's
+   repair fills with the reset's buffer tree to the 512 gearbox registers.
+
+Register port through the middle column
+   ``reg_addr`` reached ``reg_rdata`` through a multiplexer that gathered about 60 code bits from
+   every lane, and the same decode drove the write strobes of the lanes at the ends of the
+   columns (-1.34 and -1.33 ns after global route on 95e4dc8). The 960 code bits were also most of
+   the top's wire. Three changes took both out:
+
+   - The port's inputs are registered before the decode, so a write takes effect one ``clk``
+     edge later.
+   - Each lane reads its own registers inside ``span_lane_unit`` and registers the 16 bits, and
+     ``span_regs`` picks one lane's word a ``clk`` later. ``reg_rdata`` now follows the read
+     strobe by three edges, and the logic bench's register reads wait for it.
+   - The codes for the analog lane (``dly_code``, ``dly_load``, ``trim_a``, ``trim_b`` and
+     ``la_gain``) no longer go to ``span_regs``, so each lane puts them on its outer edge and the
+     top places their ports on the die edge beside the lane.
+
+   On commit 08b3ddb, with the read still combinational through the lane, the top's wire after
+   the first detailed route was 613 mm against 1 112 mm on 32422b2, detailed routing began at
+   2 771 violations against 4 731, and the worst path after global route was a lane's read data
+   into ``reg_rdata`` at -0.46 ns. Registering the read data in the lane removed that path.

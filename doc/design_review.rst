@@ -261,3 +261,141 @@ single blocks.
      - ``tests/test_channel.py``: ``test_no_low_frequency_excess`` (capacitance at 20 MHz within
        3 % and group delay at 100 MHz within 5 % of 1 GHz), ``test_loss_at_1ghz`` and
        ``test_line_constants``. Benches ``model``, ``lane`` and ``rxpath`` run on the new channel.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read again as a design, with the waveforms of a clean-clone CI run of commit
+fbe9c20, one short deck of the clock path and two runs of the stock flow on the controller as it
+stood then. Rows whose covering run is not built yet stand in ``signoff/pending`` under the key
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At the trained codes the slicer clock's mid-supply crossing sits 19, 46, 68 and 6 ps early
+       against the centre of the eye at the LA output (tt, ss_125C_1v71, ss_n40C_1v71,
+       ff_n40C_1v89), 0.136 UI at ss_n40C_1v71 against the 0.05 UI that the budget gives the trained
+       code's error. The only row of model against transistors compares eye widths, which the
+       limiting amplifier holds near 0.96 UI whatever the phase.
+     - serious
+     - A slicer bench for the effective sampling instant, each slicer's sampling instant in the
+       transistor lane held to the eye centre, and the model compared on phase.
+     - Not built yet (``review_sampling_instant``).
+   * - T2
+     - Every code of ``rx_dline`` passes about 106 inverters, so the clock reaches the slicers 4.6
+       to 6.3 ns after the pad against 0.26 to 0.38 ns for the data. 18 mV on the line's supply
+       moved the slicer clock by 67 ps at tt_025C_1v80, and the model's fits show about 200 ps of
+       clock-to-data drift over temperature.
+     - serious
+     - A line whose taps are selected and locked to the clock period, or a regulated clock supply,
+       or both.
+     - Not built yet (``review_clock_supply``).
+   * - T3
+     - Slicer B samples on the spacing from the ``clk`` rise to the ``clkb`` rise, not on a clock's
+       own high time, and the ``clock_duty`` row runs at code 64 instead of the trained codes.
+       ``rx_c2c`` alone gives up to 24 ps at ss_n40C_1v71, so no line area meets 25 ps there.
+     - serious
+     - A duty-cycle corrector after the line, trained from the separate error counts of the two
+       slicers, with the row measured as the rise-to-rise spacing.
+     - Not built yet (``review_duty_correction``). The old measure stays in ``signoff/pending``
+       as ``clock_duty``.
+   * - T4
+     - The margin estimate is the width of one sampler's bathtub over every phase and never places
+       the samplers at the trained instant. Placed there with the duty error, the shared code and
+       half a step, the early side is 0.19 UI at ss_n40C_1v71.
+     - moderate
+     - The bathtub is evaluated at each slicer's trained instant with a duty draw and half a step.
+     - Not built yet (``review_margin_at_instant``).
+   * - T5
+     - Only one planted fault lives in a circuit (``slicer_trim_sign``), where the specification
+       asks for two.
+     - moderate
+     - A second circuit fault in a block still simulated from its schematic.
+     - Not built yet (``fault_second_circuit``).
+   * - T6
+     - The flat flow run of the controller (about 21 000 cells) cost 207 to 240 CPU minutes, more
+       than the rest of CI, so CI could not finish within 120 minutes on a 2-core machine.
+     - serious
+     - The lane (``span_lane_unit``) is hardened once and placed 16 times by the flow's own
+       ``BLOCKS`` mode, in two columns with the top's logic between them. Each lane reads its own
+       registers and puts its codes on the die edge beside it, which halved the top's wire, and
+       each lane input carries the gate area that it drives, so antenna repair sees the real
+       ratio.
+     - The ``flow`` bench's ``cpu_s`` and ``wall_s``, ``.ci/run``'s count of CI's CPU minutes,
+       and the runs in ``doc/design_notes.rst`` (Controller flow). The flow is still above its
+       30 CPU minutes (``flow_cpu`` in ``signoff/pending``).
+   * - T7
+     - The controller missed setup at ss_100C_1v60 by up to 3.6 ns before placement and 1.71 ns
+       after global route, on the sweep code into each lane's search, the delay stepping, the
+       checker's counts, the sequencer's 16-lane reductions and the gearbox's clk to clk2x
+       transfer, which lost up to 0.9 ns to the difference between the two clock trees.
+     - serious
+     - Each lane registers the sweep code and its strobes, its target and the compare, and counts
+       runs code by code. The checker registers its checks a word before counting. The
+       sequencer registers its 16-lane reductions. The gearbox registers the word on ``clk`` and
+       picks bytes with ``clk2x`` flops alone. The reset is released through a ``clk``
+       synchroniser, the register port is registered, and each lane registers its read data.
+     - Locked rows ``flow_setup`` and ``flow_hold`` (bench ``flow``), the logic bench and the model
+       bench's training and wake rows at every corner.
+
+Review of the changed plan
+--------------------------
+
+The plan's changes for T2, T3, T4 and T7 were reviewed by reading, before any of them was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A ``range`` bit brought back with a tap line doubles every step at 1 Gb/s, about 36 ps at
+       ss_n40C_1v71.
+     - moderate
+     - One step size, codes 0 to 255 at 1 Gb/s, as built today.
+     - Project rows ``deskew_range_half`` and ``deskew_monotonic`` and the locked ``deskew_step``
+       today. The new line is not built yet (``review_clock_supply``).
+   * - C2
+     - A tap switch timed from the line's input makes a runt at one or two boundaries at every
+       corner, and the pulse deck crosses only two boundaries.
+     - moderate
+     - Switch only while both taps are low, retimed from the later tap, start in a valid tap, and
+       cross every boundary at both rates in the pulse deck.
+     - Not built yet (``review_clock_supply``).
+   * - C3
+     - Selecting taps alone leaves about 0.6 ns of fixed CMOS in the clock path and 0.55 to
+       1.9 ps/mV at tt.
+     - moderate
+     - A delay locked to the clock period or a regulated clock supply, the row stated in UI per mV
+       at both rates and checked at the top code too.
+     - Not built yet (``review_clock_supply``).
+   * - C4
+     - A hierarchical flow's rows would not see the lane block's own paths, because the abstract
+       keeps only boundary arcs. The flow's Makefile also reads a typical view that a slow-and-fast
+       block run does not write, and the block's unsynchronised crossings have no bound.
+     - serious
+     - Every flow figure is the worse of the block's run and the top's (``benches/flow.py``). The
+       block runs slow, fast and typical and writes all three views, and its crossings carry
+       ``set_max_delay -ignore_clock_latency`` with ``set_false_path -hold``
+       (``flow/span_lane_unit.sdc``).
+     - Locked rows ``flow_routing``, ``flow_setup``, ``flow_hold`` and ``flow_derate`` (bench
+       ``flow``), and ``tests/test_flow.py`` with the block worse and then the top worse.
+   * - C5
+     - The CPU plan summed to 186 minutes before the duty deck and the new rows.
+     - moderate
+     - The CPU table in the README is rebuilt from the measured runs with the flow in it. The
+       droop run and the duty deck of the later repairs are not built yet.
+     - ``.ci/run``'s count of CI's CPU minutes, recorded in the README (``ci_cpu_budget`` in
+       ``signoff/pending``).
