@@ -49,6 +49,11 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL                       = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/padding.tcl
 
+# Routing effort is bounded by count, so a top that does not close costs a known
+# amount. What is left after the last pass is counted as route violations.
+export DETAILED_ROUTE_END_ITERATION = 25
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+
 # antenna repair with margin before detailed routing
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
 
