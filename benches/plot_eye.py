@@ -32,7 +32,7 @@ def main(argv):
         axes.plot(phase, trace * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("LA output, differential (mV)")
-    axes.set_title(argv[1].rstrip("/").split("/")[-1] + f", {len(traces)} UI, schematic")
+    axes.set_title(argv[1].rstrip("/").split("/")[-1] + f", {len(traces)} UI, extracted rx_afe")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(argv[2])

@@ -50,9 +50,10 @@ export PRE_CTS_TCL                       = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/padding.tcl
 
 # Routing effort is bounded by count, so a top that does not close costs a known
-# amount. What is left after the last pass is counted as route violations.
-export DETAILED_ROUTE_END_ITERATION = 25
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+# amount. Antenna repair after detailed routing reroutes the whole top, so it is
+# left out, and what is left after the last pass is counted as route violations.
+export DETAILED_ROUTE_END_ITERATION = 15
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # antenna repair with margin before detailed routing
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl

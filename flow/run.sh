@@ -4,7 +4,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-cores=${NUM_CORES:-$(nproc)}
+# signoff gives every bench NUM_CORES=1, which would route the top on one thread
+cores=${FLOW_CORES:-$(nproc)}
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
 orfs() {
