@@ -280,12 +280,31 @@ Idle turns off ``tx_en`` and ``rx_en``, keeps ``clk_en`` on and freezes every co
 writes to codes are ignored until wake. Wake turns both enables back on and asks every lane that has
 not failed for 64 error-free words in a row. Each lane's wake time is the number of word clocks from
 the start of wake to the first word of that window. It is taken on ``clk`` when the acknowledge
-arrives, less the 64 window words and less the 3 words that the receive data register and the
-acknowledge synchroniser add at least, so it still errs high, by one or two words.
+arrives, less the 64 window words and less the 4 words that the receive data register, the
+registered checks and the acknowledge synchroniser add at least, so it still errs high, by one or
+two words.
 
 After a controller reset the delay line still holds its last code, so the sequencer strobes
 ``dly_load`` once at the end of the settling wait, when the forwarded clock runs. The line then takes
 code 0 before the first sweep.
+
+The controller closes at ss_100C_1v60 with a 5 % derate in the 8 ns word, so every path that fans
+out to 16 lanes or gathers from them has a register at each end. Each lane registers the
+sequencer's sweep code and strobes on entry and its target before the compare, counts its error-free
+run code by code rather than subtracting codes, and registers its checks a word before they are
+counted. The sequencer registers its 16-lane reductions, so it ignores the at-target reduction for
+3 words after a new code. The gearbox registers each word on ``clk`` and picks its bytes with
+``clk2x`` registers alone, so no transfer depends on the two clock trees arriving together. The reset
+pin is released on ``clk`` through ``span_reset_sync``. The register port registers its inputs,
+each lane reads its own registers and registers the word, and ``span_regs`` picks one lane's word,
+so a write takes effect one ``clk`` edge after its strobe and ``reg_rdata`` follows a read strobe by
+three.
+
+The flow hardens ``span_lane_unit`` (``span_lane`` with ``span_rx_lane``) once and places it 16
+times, in two columns of 8 with the sequencer, the register port, the PRBS source and the gearbox
+between them. Each lane faces the die edge with its receive words and its codes for the analog lane
+(``dly_code``, ``dly_load``, the trims and ``la_gain``), whose ports sit on the die edge beside it,
+and faces the middle with its controller pins.
 
 Link model
 ----------

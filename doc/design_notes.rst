@@ -996,3 +996,55 @@ Register port through the middle column
    the first detailed route was 613 mm against 1 112 mm on 32422b2, detailed routing began at
    2 771 violations against 4 731, and the worst path after global route was a lane's read data
    into ``reg_rdata`` at -0.46 ns. Registering the read data in the lane removed that path.
+
+Antenna repair rerouted the whole top
+   Every run whose first detailed route reached 0 violations then found antenna violations
+   (99 on 32422b2, 61 on 08b3ddb, 74 on 1a598f0), and the flow's repair inserts diodes and routes
+   the top again from several thousand violations, which costs as much as the first pass. The
+   violating nets are the sequencer's broadcasts, which run the length of a column with small
+   gates on them. Three attempts:
+
+   1. A second ``repair_antennas`` after global route with a 20 % ratio margin
+      (``flow/antenna_margin.tcl``, on 1a598f0). Global route still began at 311 violations and
+      left 17, and detailed routing found 74 again.
+   2. Each lane input carries the gate area that it drives in the block's own netlist (0.213 µm²
+      for the input buffers, ``flow/pin_antenna.py``) instead of a flat 0.06 µm², and an input
+      that drives nothing carries none. On bc64939 global route began at 278 and left 9, with 75
+      diodes in its last step against 99. Its detailed route converged more slowly and still held
+      191 violations after 8 iterations, when the run was stopped to free the machine for CI.
+   3. Detailed routing and its antenna passes are now bounded by count (25 iterations and one
+      repair pass), so a top that does not close costs a known amount and every violation left
+      is counted by the bench.
+
+Smaller die failed in the power grid
+   A die of 640 by 1640 µm (middle column 225 µm) stopped in ``pdngen`` with PDN-0179, a met4
+   channel between the lane columns that the stripes could not reach. The die stays at 780 by
+   1760 µm.
+
+More runs
+   ======== ================================= ================================= ====================
+   RTL      Block                             Top to global route               Detailed route
+   ======== ================================= ================================= ====================
+   32422b2  449 CPU s, 210 s                  789 CPU s, 336 s; setup -1.41 ns  first pass 0; 99
+                                              (``reg_addr`` to ``reg_rdata``)   antenna nets; second
+                                                                                pass stopped
+   08b3ddb  setup -0.62 ns (read through the  setup -0.46 ns (a lane's read     first pass 18.7 CPU
+            lane at 3.2 ns a side)            data to ``reg_rdata``)            min, 7.9 min, 0; 61
+                                                                                antenna nets
+   1a598f0  1 779 cells; setup +0.644,        525 CPU s, 244 s; setup and hold first pass 31.2 CPU
+            hold +0.105 ns; 491 CPU s, 235 s  met                               min, 13.7 min, 0; 74
+                                                                                antenna nets; second
+                                                                                pass stopped at 1 507
+   bc64939  as 1a598f0                        498 CPU s, 217 s; setup and hold  191 violations after
+                                              met                               8 iterations, stopped
+   ======== ================================= ================================= ====================
+
+The flow ran on one thread under signoff
+   signoff starts every command bench with ``NUM_CORES=1``, and ``flow/run.sh`` took its thread
+   count from that variable, so in the clean-clone CI run of ce0d840 the whole flow ran on one
+   thread. The detailed route of the top took 3.7 minutes for its first iteration and followed
+   the same violation counts as the 4-thread run of bc64939 (3 903, 2 289, 2 149), so the route
+   does not depend on the thread count, but at that pace the run could not finish within CI's
+   two hours, and it was stopped. ``run.sh`` now takes the machine's core count (``nproc``, or
+   ``FLOW_CORES``), and detailed routing stops after 15 iterations with no antenna reroute after
+   it, so the flow's cost is bounded by count and every violation left is counted by the bench.

@@ -20,13 +20,19 @@ offsets with the last LA stage in calibration, then sweeps the delay line and ce
 clock in the eye, once for each rate. Idle parks the driver and the receive amplifiers while the
 forwarded clock keeps running, and wake resumes on the frozen codes. A bit-by-bit link model
 (`model/`), fitted at each corner from block simulations of the same netlists, closes the loops in
-Icarus under cocotb, and the transistor lane then runs on the codes that the logic found.
+Icarus under cocotb, and the transistor lane then runs on the codes that the logic found. The
+controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/`): one lane
+(`span_lane_unit`) is hardened once and placed 16 times around the sequencer, the register port
+and the transmit gearbox.
 
 ## Results
 
-The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from one run, the clean-clone CI run of commit ccdf193 (`bash .ci/run`, `signoff run`
-on each configuration). The receive front end `rx_afe` is drawn, and every bench that holds it
+The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. The lane,
+model and deskew figures below come from the bench logs of the clean-clone CI run of commit
+ce0d840, whose transistor and model benches finished before the run was stopped in the flow (see
+doc/design_notes.rst), and they match the completed run of ccdf193 from which the Rin, offset
+and duty figures are kept. The flow figures come from a run of `flow/run.sh` on commit 2e3a643.
+The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
 table by corner is in [doc/datasheet.md](doc/datasheet.md), and what is not met or not built
@@ -37,7 +43,7 @@ stands in [signoff/pending](signoff/pending).
 | PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | extracted layout |
 | Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.962 UI | | extracted layout |
 | Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1079 mV | 632 mV | | extracted layout |
-| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.49 % | 1.49 % | 2.67 % | model, extracted layout |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.49 % | 1.49 % | 2.57 % | model, extracted layout |
 | Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.5 Ω | 54.1 to 57.9 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
 | Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 49.0 Ω | 53.9 to 60.9 Ω | 48.2 to 62.8 Ω | 37.2 to 40.9 Ω | extracted layout |
 | Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 12.4 ps | 14.5 ps | 19.0 ps | 11.7 ps | schematic |
@@ -50,6 +56,7 @@ stands in [signoff/pending](signoff/pending).
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.86 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
+| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 80 violations, setup +0.047 ns, hold +0.044 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 
 `rx_afe` ([layout](doc/rx_afe_layout.png)) is 139.2 by 98.4 µm (13 687 µm²) with 1080 fF of
 extracted wiring. In the same run `signoff run signoff/rx_afe.toml` gave SIGNOFF PASS: no DRC error
@@ -64,9 +71,9 @@ own PRBS7. The RGC is sized for 0.9 mA of far-die current, the largest that die 
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
 die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
-The rows still open are the OpenROAD flow (not built) and the duty cycle of the slicer clocks under
-mismatch, which misses its 25 ps budget by up to 2.7 times after three attempts, because the delay line's own random rise
-and fall imbalance needs the duty correction that the specification leaves to a later release.
+The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate in the stock OpenROAD flow, worse of the lane block's run and the top's, but its top still holds 80 violations after detailed routing, which is bounded at 15 iterations with no antenna reroute after it, so `flow_routing` stays in `signoff/pending`. The lane block is 1896 cells on 34016 µm² and the top 16604 cells (tap and fill cells included) and 16 lanes on a die of 1.37 mm². The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
+by up to 2.7 times after three attempts, because the delay line's own random rise and fall
+imbalance needs the duty correction that the specification leaves to a later release.
 
 Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
 [ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, the model's
@@ -86,10 +93,17 @@ count, under the 180 or so that a 2-core machine finishes within 120 minutes. Th
 the host's load and speed: the run of ccdf193 counted 204 minutes and 2957 s while a 4-thread
 OpenROAD run shared the host. `.ci/run` prints its wall time and its children's CPU time.
 
+The controller's flow (bench `flow`, lane block and top) cost 48 CPU minutes and 37 minutes of
+wall time on 3 threads in a run of commit 2e3a643 beside the CI run, 39 of them in the top, most
+of that detailed routing, against its budget of 30 CPU minutes (`flow_cpu` in
+`signoff/pending`). With it the whole of CI is above the 180 or so CPU minutes that a 2-core
+machine finishes within 120 minutes (`ci_cpu_budget`).
+
 ## Running it
 
-Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog,
-Magic, Netgen and `signoff` on the path. The first runs the transistor lane at the typical corner
+Two commands on a fresh machine with the SKY130 PDK under `$PDK_ROOT`, the OpenROAD flow scripts
+under `$FLOW_HOME`, ngspice, Icarus Verilog, Magic, Netgen, Yosys, OpenROAD and `signoff` on the
+path. The first runs the transistor lane at the typical corner
 and writes its eye plot to `doc/eye_tt_025C_1v80.png`, the second runs the tests and the sign-off
 of every configuration:
 
@@ -103,7 +117,8 @@ pytest, then `make layout`, then `signoff run` on each configuration in `signoff
 for the lane, `crossed.toml` for the front end at the crossed corners and `rx_afe.toml` for the
 drawn front end), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
-(`CORNER=...`), and `make datasheet` writes `doc/datasheet.md` from the last whole run.
+(`CORNER=...`), `make flow` runs the controller's flow alone, and `make datasheet` writes
+`doc/datasheet.md` from the last whole run.
 
 ## Sign-off
 
@@ -119,11 +134,12 @@ of the specification that is not built yet.
 |---|---|
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, written by `fit_section.py`, `chan_10mm`, `pad_esd`), its report and its measurement helpers. It is no part of the IP. |
-| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the plots and the datasheet generator. |
+| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the controller's flow (`flow.py`), the plots and the datasheet generator. |
 | `layout/` | Magic Tcl for the drawn `rx_afe` (`rx_afe.tcl`), the finger merge of its extraction and the layout plot. `make layout` builds the GDS and the merged netlists into `build/layout/`. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
 | `rtl/` | The SystemVerilog controller `span_ctrl`, one module a file. |
+| `flow/` | The stock OpenROAD flow's configuration for `span_ctrl` and its lane block, their constraints, the floorplan and pin scripts, and `run.sh`, which the bench `flow` calls. |
 | `benches/logic/` | cocotb benches of the controller around the link model, and the training entry that the model bench calls. |
 | `signoff/` | Configuration, locked limits and the pending list. |
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/`. |
