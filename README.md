@@ -30,8 +30,8 @@ and the transmit gearbox.
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. The lane,
 model and deskew figures below come from the bench logs of the clean-clone CI run of commit
 ce0d840, whose transistor and model benches finished before the run was stopped in the flow (see
-doc/design_notes.rst), and they match the completed run of ccdf193 from which the Rin, offset
-and duty figures are kept. The flow figures come from a run of `flow/run.sh` on commit 2e3a643.
+doc/design_notes.rst). Except the model's agreement at ff_n40C_1v89 (2.57 % against 2.67 %) they
+equal those of the completed run of ccdf193, from which the Rin, offset and duty figures are kept. The flow figures come from a run of `flow/run.sh` on commit 2e3a643.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
