@@ -204,13 +204,19 @@ def test_error_basis():
         datasheet.basis_of(rows["prbs_corners"], values, RUN)
 
 
-def test_whole_datasheet(tmp_path):
+def copied_run(tmp_path):
+    """The test run's folder with an empty netlist for every drawn cell."""
     run = tmp_path / "lane"
     shutil.copytree(CASES / "run", run)
     (run / "netlists").mkdir()
     _, _, drawn = datasheet.rows_of_configuration()
     for name in drawn:
         (run / "netlists" / f"{name}.spice").write_text("")
+    return run
+
+
+def test_whole_datasheet(tmp_path):
+    run = copied_run(tmp_path)
     text = datasheet.datasheet(run / "spec" / "values.csv", "a test run", CASES / "afe_report.json")
     assert "| rx_afe | 1234 µm² | 57 fF |" in text
     assert "| span_lane_unit, one lane | 1812 | 31464 µm² |" in text
@@ -230,12 +236,7 @@ def test_whole_datasheet(tmp_path):
 
 
 def test_controller_area_needs_the_flow_log(tmp_path):
-    run = tmp_path / "lane"
-    shutil.copytree(CASES / "run", run)
-    (run / "netlists").mkdir()
-    _, _, drawn = datasheet.rows_of_configuration()
-    for name in drawn:
-        (run / "netlists" / f"{name}.spice").write_text("")
+    run = copied_run(tmp_path)
     log = run / "spec" / "flow" / "tt_025C_1v80" / "command.log"
     log.write_text(log.read_text().replace("top_area_um2 = 1372800.0", "top_area_um2 = big"))
     with pytest.raises(DatasheetError):

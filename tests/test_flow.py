@@ -9,14 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-flow = load_bench()
+flow = load("flow_bench", ROOT / "benches" / "flow.py")
 
 
 # whole work folder
@@ -149,14 +149,7 @@ def test_no_derate_raises():
 
 # gate area of the lane's input pins
 
-def load_pin_antenna():
-    spec = importlib.util.spec_from_file_location("pin_antenna", ROOT / "flow" / "pin_antenna.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pin_antenna = load_pin_antenna()
+pin_antenna = load("pin_antenna", ROOT / "flow" / "pin_antenna.py")
 ANTENNA = CASES / "antenna"
 
 
