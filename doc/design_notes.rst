@@ -1048,3 +1048,58 @@ The flow ran on one thread under signoff
    two hours, and it was stopped. ``run.sh`` now takes the machine's core count (``nproc``, or
    ``FLOW_CORES``), and detailed routing stops after 15 iterations with no antenna reroute after
    it, so the flow's cost is bounded by count and every violation left is counted by the bench.
+
+   That repair did not hold: signoff also sets ``OMP_NUM_THREADS=1`` for its benches, and GNU
+   ``nproc`` reports that value, so the flow still ran on one thread under signoff (a
+   ``signoff sim`` run of the bench showed ``NUM_CORES=1`` in the block's make; the clean-clone
+   CI of 23e1678 took 3 492 s of wall time). ``run.sh`` now reads the count with those variables
+   unset and caps it at 4 threads, and hands the same count to OpenMP.
+
+Antenna diodes inside the lane, and a looser top
+   In the run of 2e3a643 the 30 design-rule errors left after 15 iterations all sat in one spot
+   of the middle column, beside lane 12's controller pins, where global route's antenna repair
+   had stacked diodes in two columns against the lane's halo (met1 and met2 shorts between
+   them). Each lane input drives one port buffer of 0.1 to 0.2 µm² of gate, so a broadcast that
+   runs the length of a column passes the rule's side-area ratio of 400 at every lane.
+   ``flow/input_diodes.tcl`` now puts a ``sky130_fd_sc_hd__diode_2`` on each of the lane's 79
+   data inputs after global placement, beside its pin, and ``flow/pin_antenna.py`` gives each
+   such pin of the abstract ``ANTENNADIFFAREA 0.4347`` from the block's DEF (the final netlist
+   leaves the diodes out). OpenROAD's checker then allows a ratio of about 3 500 on those pins
+   (3 473.72 on ``cal_init`` of lane 4). The runs below took the lane block once (1 975 cells,
+   0 route violations, setup +0.708 and hold +0.108 ns, 531 CPU s) and the top on 4 to 6
+   threads; costs are summed over the flow's steps.
+
+   ========================================= ============ ============ ======== =========
+   Top                                       DRT start    DRT CPU      Antenna  Top CPU
+   ========================================= ============ ============ ======== =========
+   diodes in the lane, density 0.55          3 364        20.3 min     38       28.5 min
+   as above, one antenna repair after DRT    3 364, 2 243 35.5 min     8
+   repair margin 50 %, density 0.55          4 741        stopped
+   density 0.40                              2 656        10.2 min     33       17.1 min
+   density 0.40, repair margin 50 %          3 222        24.7 min     36
+   density 0.40, one antenna repair after    2 656, 1 987 21.3 min     10
+   density 0.40, jumpers at 60 % margin      2 951        12.0 min     32       20.0 min
+   density 0.30                              2 171        7.9 min      36       14.7 min
+   ========================================= ============ ============ ======== =========
+
+   Every run reached 0 design-rule errors, so ``route_violations`` is the count of nets over
+   the antenna rule after detailed routing. Global route's repair now finds 240 to 251
+   violations instead of 278, and the 30 to 38 left after detailed routing are on nets whose
+   global route passed: met1 and met2 stubs into small gates (400 times a 0.126 µm² gate is
+   about 70 µm of met2), long met3 and met4 runs from the lanes' read data into the register
+   multiplexer, some port buffers and the buffers that placement put on the broadcasts. They
+   fall on other nets in each run. A larger margin before routing inserted about 1 600 diodes
+   and left as many (36), and a repair after detailed routing reroutes the whole top, which
+   doubled its routing CPU and still left 8 to 10. The diffusion of each lane output's driver
+   was also written into the abstract (``ANTENNADIFFAREA`` on the outputs) in the 0.40 runs,
+   and the checker still required 400 on the met4 run of ``lane_values[30]`` that reaches the
+   lane's met3 pin, so it does not count a macro output's diffusion, and that annotation was
+   taken out again.
+
+   The flow keeps the lane's diodes and a density of 0.30, which costs least (about 24 CPU
+   minutes with the block) and met setup (+0.224 ns) and hold (+0.046 ns). ``flow_routing``
+   stays unmet with 32 to 38 antenna nets. Reaching 0 needs the read data and the broadcasts
+   rearranged so that no long net ends on a small gate far from a diode (the read words
+   chained from lane to lane, or a diode planned beside every top-level sink of a long net
+   before routing), or a router that avoids antennas while it routes; the stock flow's
+   repair after routing costs a second routing pass for each round.

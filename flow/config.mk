@@ -32,7 +32,10 @@ export CORE_AREA           = 10 10 770 1750
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export IO_CONSTRAINTS      = $(FLOW_DIR)/pins.tcl
 export MACRO_PLACE_HALO    = 10 10
-export PLACE_DENSITY       = 0.55
+# Spread over the middle column, the sequencer's and the registers' cells leave
+# detailed routing room: at 0.30 it took a third of the iterations and of the
+# CPU that it took at 0.55 (doc/design_notes.rst, Controller flow).
+export PLACE_DENSITY       = 0.30
 # The macros block met1 to met4, so the placer's congestion estimate counts
 # every net that spans a lane as overflow. Its inflation made global placement
 # diverge (GPL-0305), and routing is left to the global router.

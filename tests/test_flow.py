@@ -195,3 +195,75 @@ def test_annotation_once():
     once = annotated(netlist)
     twice = pin_antenna.annotate(once, pin_antenna.net_loads(netlist), areas, pin_antenna.input_ports(netlist))
     assert twice == once
+
+
+# antenna diodes on the lane's inputs, read from the block's DEF
+
+def with_diodes(netlist, def_text):
+    cells = (ANTENNA / "cells.lef").read_text()
+    diodes = pin_antenna.diode_areas(cells)
+    loads = pin_antenna.block_loads(netlist, def_text, diodes)
+    return pin_antenna.annotate((ANTENNA / "abstract.lef").read_text(), loads, pin_antenna.gate_areas(cells),
+                                pin_antenna.input_ports(netlist), diodes)
+
+
+def test_only_antenna_cells_count_as_diodes():
+    diodes = pin_antenna.diode_areas((ANTENNA / "cells.lef").read_text())
+    assert diodes == {("sky130_fd_sc_hd__diode_2", "DIODE"): 0.4347}
+
+
+def test_diode_on_one_input():
+    text = with_diodes((ANTENNA / "block.v").read_text(), (ANTENNA / "block.def").read_text())
+    assert "ANTENNAGATEAREA 0.1260 ;" in pin_block(text, "mode[0]")
+    assert "ANTENNADIFFAREA 0.4347 ;" in pin_block(text, "mode[0]")
+    assert "ANTENNADIFFAREA" not in pin_block(text, "mode[1]")
+    assert "ANTENNAGATEAREA 0.4950 ;" in pin_block(text, "mode[1]")
+
+
+def test_diode_moved_to_the_other_input():
+    def_text = (ANTENNA / "block.def").read_text()
+    def_text = def_text.replace("( input_diode_0 DIODE ) ( input1 A )", "( input1 A )")
+    def_text = def_text.replace("( _1_ A ) ( _1_ B )", "( _1_ A ) ( _1_ B ) ( input_diode_0 DIODE )")
+    text = with_diodes((ANTENNA / "block.v").read_text(), def_text)
+    assert "ANTENNADIFFAREA" not in pin_block(text, "mode[0]")
+    assert "ANTENNADIFFAREA 0.4347 ;" in pin_block(text, "mode[1]")
+
+
+def test_def_net_on_an_unknown_component_raises():
+    def_text = (ANTENNA / "block.def").read_text().replace("( input1 A )", "( input9 A )")
+    with pytest.raises(ValueError):
+        with_diodes((ANTENNA / "block.v").read_text(), def_text)
+
+
+def test_def_without_nets_raises():
+    def_text = (ANTENNA / "block.def").read_text().split("NETS 5 ;")[0]
+    with pytest.raises(ValueError):
+        with_diodes((ANTENNA / "block.v").read_text(), def_text)
+
+
+def test_command_without_the_def_fails(tmp_path):
+    lef = tmp_path / "lane.lef"
+    lef.write_text((ANTENNA / "abstract.lef").read_text())
+    with pytest.raises(SystemExit):
+        pin_antenna.main(["pin_antenna.py", str(lef), str(ANTENNA / "block.v"), str(ANTENNA / "cells.lef")])
+
+
+def test_command_writes_both_areas(tmp_path):
+    lef = tmp_path / "lane.lef"
+    lef.write_text((ANTENNA / "abstract.lef").read_text())
+    pin_antenna.main(["pin_antenna.py", str(lef), str(ANTENNA / "block.v"), str(ANTENNA / "cells.lef"),
+                      str(ANTENNA / "block.def")])
+    text = lef.read_text()
+    assert text.count("ANTENNAGATEAREA") == 2
+    assert text.count("ANTENNADIFFAREA") == 1
+    # a second pass adds nothing
+    pin_antenna.main(["pin_antenna.py", str(lef), str(ANTENNA / "block.v"), str(ANTENNA / "cells.lef"),
+                      str(ANTENNA / "block.def")])
+    assert lef.read_text() == text
+
+
+def test_unused_input_in_the_def_gets_none():
+    def_text = (ANTENNA / "block.def").read_text().replace(
+        "    - ready ( PIN ready )", "    - spare ( PIN spare ) + USE SIGNAL ;\n    - ready ( PIN ready )")
+    text = with_diodes((ANTENNA / "block.v").read_text(), def_text)
+    assert "ANTENNA" not in pin_block(text, "spare")

@@ -39,6 +39,9 @@ export HOLD_SLACK_MARGIN      = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
+# an antenna diode on each data input, for the top's long nets into the lane
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/input_diodes.tcl
+
 # conb_1 spacing
 export PRE_DETAIL_PLACE_TCL              = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/padding.tcl

@@ -17,6 +17,14 @@ MACRO sky130_fd_sc_hd__nand2_1
     DIRECTION INPUT ;
   END B
   PIN Y
+    ANTENNADIFFAREA 0.4455 ;
     DIRECTION OUTPUT ;
   END Y
 END sky130_fd_sc_hd__nand2_1
+MACRO sky130_fd_sc_hd__diode_2
+  CLASS CORE ANTENNACELL ;
+  PIN DIODE
+    ANTENNADIFFAREA 0.4347 ;
+    DIRECTION INPUT ;
+  END DIODE
+END sky130_fd_sc_hd__diode_2
