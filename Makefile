@@ -55,6 +55,7 @@ logic: venv
 # span_ctrl through the stock OpenROAD flow, lanes hardened as one block
 flow: venv
 	signoff sim signoff/lane.toml flow --corner tt_025C_1v80
+	$(PYTHON) benches/plot_flow.py $(RUN).flow/spec/flow/tt_025C_1v80/flow doc/controller_layout.png
 
 deskew: venv layout
 	signoff sim signoff/lane.toml deskew --corner $(CORNER)

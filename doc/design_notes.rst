@@ -1096,8 +1096,12 @@ Antenna diodes inside the lane, and a looser top
    lane's met3 pin, so it does not count a macro output's diffusion, and that annotation was
    taken out again.
 
-   The flow keeps the lane's diodes and a density of 0.30, which costs least (about 24 CPU
-   minutes with the block) and met setup (+0.224 ns) and hold (+0.046 ns). ``flow_routing``
+   The flow keeps the lane's diodes and a density of 0.30, which costs least and met setup
+   (+0.224 ns) and hold (+0.046 ns). Run whole under signoff on commit 1cd8cdf (``signoff sim
+   signoff/lane.toml flow``, 4 threads), the bench printed 37 route violations (all antenna
+   nets), setup +0.196 ns, hold +0.043 ns, derate 5 %, 1 975 cells in the lane block and 16 523
+   in the top, 1 183 CPU s and 543 s of wall time, within the flow's 30 CPU minutes and 15
+   minutes. ``flow_routing``
    stays unmet with 32 to 38 antenna nets. Reaching 0 needs the read data and the broadcasts
    rearranged so that no long net ends on a small gate far from a diode (the read words
    chained from lane to lane, or a diode planned beside every top-level sink of a long net

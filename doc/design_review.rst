@@ -327,11 +327,13 @@ given.
      - The lane (``span_lane_unit``) is hardened once and placed 16 times by the flow's own
        ``BLOCKS`` mode, in two columns with the top's logic between them. Each lane reads its own
        registers and puts its codes on the die edge beside it, which halved the top's wire, and
-       each lane input carries the gate area that it drives, so antenna repair sees the real
-       ratio.
+       each lane input carries the gate area that it drives and an antenna diode, so antenna
+       repair sees the real ratio. The top is placed at a density of 0.30, and the flow runs on
+       at most 4 threads whatever signoff sets.
      - The ``flow`` bench's ``cpu_s`` and ``wall_s``, ``.ci/run``'s count of CI's CPU minutes,
-       and the runs in ``doc/design_notes.rst`` (Controller flow). The flow is still above its
-       30 CPU minutes (``flow_cpu`` in ``signoff/pending``).
+       and the runs in ``doc/design_notes.rst`` (Controller flow). A ``signoff sim`` run of the
+       bench on commit 1cd8cdf cost 1 183 CPU s and 543 s of wall time, within the flow's 30 CPU
+       minutes and 15 minutes.
    * - T7
      - The controller missed setup at ss_100C_1v60 by up to 3.6 ns before placement and 1.71 ns
        after global route, on the sweep code into each lane's search, the delay stepping, the
