@@ -648,11 +648,13 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
                            source_of({"figure": "clockidle.data_supply_idle_ma"}, benches, drawn))
 
     controller = log_figures(run_folder / "flow" / "tt_025C_1v80" / "command.log",
-                             ["block_cells", "block_area_um2", "top_cells", "top_area_um2"])
+                             ["block_cells", "block_area_um2", "top_cells", "top_area_um2", "cpu_s", "wall_s"])
     controller_lines = [
         "span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench "
         "`flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell "
-        "counts include tap and fill cells, and each area is that of the die.", ""]
+        "counts include tap and fill cells, and each area is that of the die. The flow, block and "
+        f"top together, took {controller['cpu_s']:.0f} CPU s and {controller['wall_s']:.0f} s of wall "
+        "time on at most 4 threads in that run.", ""]
     controller_lines += table(["Block", "Cells", "Area"],
                               [("span_lane_unit, one lane", f"{controller['block_cells']:.0f}",
                                 f"{controller['block_area_um2']:.0f} µm²"),

@@ -220,6 +220,7 @@ def test_whole_datasheet(tmp_path):
     text = datasheet.datasheet(run / "spec" / "values.csv", "a test run", CASES / "afe_report.json")
     assert "| rx_afe | 1234 µm² | 57 fF |" in text
     assert "| span_lane_unit, one lane | 1812 | 31464 µm² |" in text
+    assert "took 1530 CPU s and 702 s of wall time" in text
     assert "| span_ctrl, 16 lanes | 15920 and 16 lanes | 1372800 µm² |" in text
     assert "| prbs_corners | ≤ 0 | bits | extracted layout | lane | 0 | 1 |  |  | 256 to 272 bits a corner |" in text
     assert "| `datasheet_modes` |" in text or "datasheet_modes" not in (ROOT / "signoff" / "pending").read_text()
@@ -242,5 +243,13 @@ def test_controller_area_needs_the_flow_log(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.datasheet(run / "spec" / "values.csv", "a test run")
     log.unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.datasheet(run / "spec" / "values.csv", "a test run")
+
+
+def test_flow_cost_needs_the_flow_log(tmp_path):
+    run = copied_run(tmp_path)
+    log = run / "spec" / "flow" / "tt_025C_1v80" / "command.log"
+    log.write_text(log.read_text().replace("wall_s = 702.4\n", ""))
     with pytest.raises(DatasheetError):
         datasheet.datasheet(run / "spec" / "values.csv", "a test run")

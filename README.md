@@ -27,11 +27,10 @@ and the transmit gearbox.
 
 ## Results
 
-The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. The lane,
-model and deskew figures below come from the bench logs of the clean-clone CI run of commit
-ce0d840, whose transistor and model benches finished before the run was stopped in the flow (see
-doc/design_notes.rst). Except the model's agreement at ff_n40C_1v89 (2.57 % against 2.67 %) they
-equal those of the completed run of ccdf193, from which the Rin, offset and duty figures are kept. The flow figures come from a run of `flow/run.sh` on commit 2e3a643.
+The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
+below comes from the clean-clone CI run of commit 0ce2a2e (`bash .ci/run`, its values and bench
+logs); the circuits and the model are those of the runs of ccdf193 and ce0d840, and their
+figures came out the same.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -56,7 +55,7 @@ stands in [signoff/pending](signoff/pending).
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.86 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
-| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 80 violations, setup +0.047 ns, hold +0.044 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
+| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 37 violations (antenna nets; 0 design-rule errors), setup +0.196 ns, hold +0.043 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 
 `rx_afe` ([layout](doc/rx_afe_layout.png)) is 139.2 by 98.4 µm (13 687 µm²) with 1080 fF of
 extracted wiring. In the same run `signoff run signoff/rx_afe.toml` gave SIGNOFF PASS: no DRC error
@@ -71,33 +70,46 @@ own PRBS7. The RGC is sized for 0.9 mA of far-die current, the largest that die 
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
 die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
-The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate in the stock OpenROAD flow, worse of the lane block's run and the top's, but its top still holds 80 violations after detailed routing, which is bounded at 15 iterations with no antenna reroute after it, so `flow_routing` stays in `signoff/pending`. The lane block is 1896 cells on 34016 µm² and the top 16604 cells (tap and fill cells included) and 16 lanes on a die of 1.37 mm². The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
+The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate in the stock OpenROAD flow, worse of the lane block's run and the top's, and its detailed routing ends with no design-rule error, but 37 nets of the top still break the antenna rule, so `flow_routing` stays in `signoff/pending` after eight recorded attempts (doc/design_notes.rst). The lane block is 1975 cells on 34016 µm², an antenna diode on each data input included, and the top 16523 cells (tap and fill cells included) and 16 lanes on a die of 1.37 mm² ([layout](doc/controller_layout.png)). The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
 by up to 2.7 times after three attempts, because the delay line's own random rise and fall
 imbalance needs the duty correction that the specification leaves to a later release.
 
 Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
 [ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, the model's
 [bathtub](doc/bathtub_tt_025C_1v80.png) and lane 0's [training trace](doc/training_trace.png) at
-tt_025C_1v80 from the model run of the same CI, and the channel's [loss and
-crosstalk](doc/channel_loss.png).
+tt_025C_1v80 from the model run of the same CI, the routed [controller](doc/controller_layout.png)
+from the flow run of the same CI (the flow's own picture, scaled by `benches/plot_flow.py`), and
+the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The lane bench costs 554 to 792 CPU s a corner in the clean-clone CI run of commit aa4e9d7, model
-part included, against 3293 to 3846 s for the first lane. The gains come from comparing bits at
-the slicer outputs, with `rx_deser` proven on a bench of its own, from starting the clock path's AC
-couplings at their settled levels, from `method=trap`, KLU, merged bench devices and decks that
-save only what they read. That CI run (the same benches and figures as the run of ccdf193 that the
-results come from) took 1498 s of wall time on 8 cores and 156 CPU minutes by `.ci/run`'s own
-count, under the 180 or so that a 2-core machine finishes within 120 minutes. The count moves with
-the host's load and speed: the run of ccdf193 counted 204 minutes and 2957 s while a 4-thread
-OpenROAD run shared the host. `.ci/run` prints its wall time and its children's CPU time.
+The clean-clone CI run of commit 0ce2a2e, with the flow in it, took 2026 s of wall time on 8 cores
+and 206 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is above the 30
+minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
+(`ci_cpu_budget` in `signoff/pending`). CI is one job; its parts took:
 
-The controller's flow (bench `flow`, lane block and top) cost 48 CPU minutes and 37 minutes of
-wall time on 3 threads in a run of commit 2e3a643 beside the CI run, 39 of them in the top, most
-of that detailed routing, against its budget of 30 CPU minutes (`flow_cpu` in
-`signoff/pending`). With it the whole of CI is above the 180 or so CPU minutes that a 2-core
-machine finishes within 120 minutes (`ci_cpu_budget`).
+| Part | Wall time | CPU |
+|---|---|---|
+| venv, pytest (305 tests), layout and extraction | about 1 minute | |
+| `signoff run signoff/crossed.toml` | under 10 s | |
+| `signoff run signoff/lane.toml`, every row | 1667 s | lane 661 to 899 s a corner, flow 1698 s, logic 89 s |
+| the same, its three planted faults | 285 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/rx_afe.toml` | about 25 s | |
+
+The lane bench's 661 to 899 CPU s a corner compare with 3293 to 3846 s for the first lane. The
+gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its
+own, from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU,
+merged bench devices and decks that save only what they read. The deskew table (`deskew_cpu`) and
+the lane are the largest runs, and their cost comes down with the rebuilt clock path that is not
+built yet. The count moves with the host's load and speed: without the flow, the run of aa4e9d7
+counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
+run. `.ci/run` prints its wall time and its children's CPU time.
+
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1698 CPU s and
+857 s of wall time inside that CI run, beside the transistor benches, and 1183 CPU s and 543 s in
+a run of its own (`signoff sim`, commit 1cd8cdf), within its budget of 30 CPU minutes and 15
+minutes. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
+and ends last.
 
 ## Running it
 

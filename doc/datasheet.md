@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of commit ccdf193, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of commit 0ce2a2e, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -68,8 +68,8 @@ span_ctrl serves 16 lanes (parameter LANES). A port marked "a lane" holds one fi
 | train_fail | out | 1 a lane | The delay search found no error-free code on this lane. |
 | reg_addr | in | 8 | Register address. |
 | reg_wdata | in | 16 | Register write data. |
-| reg_write | in | 1 | Write strobe, one clk cycle. |
-| reg_read | in | 1 | Read strobe. reg_rdata holds the value from the next clk edge. |
+| reg_write | in | 1 | Write strobe, one clk cycle. The write takes effect at the next clk edge after it. |
+| reg_read | in | 1 | Read strobe, one clk cycle. reg_rdata holds the value from the third clk edge after it. |
 | reg_rdata | out | 16 | Register read data. |
 
 ## Registers
@@ -116,6 +116,13 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap and fill cells, and each area is that of the die. The flow, block and top together, took 1698 CPU s and 857 s of wall time on at most 4 threads in that run.
+
+| Block | Cells | Area |
+|---|---|---|
+| span_lane_unit, one lane | 1975 | 34016 µm² |
+| span_ctrl, 16 lanes | 16523 and 16 lanes | 1372800 µm² |
+
 ## Results by corner
 
 Each row names the bench that measured it in that run. A mismatch row gives the range over its 16 samples. An empty cell is a corner at which the row is not judged or a figure that was not measured. A short transistor run proves no low error rate, so each error figure gives the count of bits or lanes behind it, and the model's margin is an estimate.
@@ -129,7 +136,7 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | eye_height | ≥ 120 | mV | extracted layout | lane |  | 1079 | 631.9 |  |  |
 | energy | ≤ 36 | pJ/bit | extracted layout | lane | 8.75 |  |  |  |  |
 | clock_energy | reported | pJ/bit | extracted layout | lane | 13.86 |  |  |  |  |
-| agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.49 | 1.49 | 2.67 |  |
+| agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.49 | 1.49 | 2.57 |  |
 | eye_width_stretch | ≥ 0.65 (stretch) | UI | extracted layout | lane |  | 0.9617 | 0.9622 |  |  |
 | rin_low | ≥ 35 | ohm | extracted layout | rin | 44.58 | 54.07 | 49.57 | 37.85 |  |
 | rin_high | ≤ 65 | ohm | extracted layout | rin | 46.5 | 57.88 | 52.41 | 39.11 |  |
@@ -144,12 +151,12 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 14 cases |
 | logic_cases | ≥ 8 | cases | RTL on the model | logic | 14 |  |  |  |  |
 | logic_reset | ≤ 0 | outputs | RTL on the model | logic | 0 |  |  |  |  |
-| flow_routing (pending) | ≤ 0 | violations | flow | flow |  |  |  |  |  |
-| flow_setup (pending) | ≥ 0 | ns | flow | flow |  |  |  |  |  |
-| flow_hold (pending) | ≥ 0 | ns | flow | flow |  |  |  |  |  |
-| flow_derate (pending) | ≥ 5 | % | flow | flow |  |  |  |  |  |
-| lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.83 | 14.46 | 11.89 | 37.24 |  |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 837 | 768 | 818 | 1014 |  |
+| flow_routing (pending) | ≤ 0 | violations | flow | flow | 37 |  |  |  |  |
+| flow_setup | ≥ 0 | ns | flow | flow | 0.196 |  |  |  |  |
+| flow_hold | ≥ 0 | ns | flow | flow | 0.043 |  |  |  |  |
+| flow_derate | ≥ 5 | % | flow | flow | 5 |  |  |  |  |
+| lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.83 | 14.46 | 11.89 | 9.25 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 743 | 661 | 741 | 899 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
@@ -183,11 +190,14 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 
 | Item | Status |
 |---|---|
-| `lane:spec:flow_routing` | not built yet |
-| `lane:spec:flow_setup` | not built yet |
-| `lane:spec:flow_hold` | not built yet |
-| `lane:spec:flow_derate` | not built yet |
+| `lane:spec:flow_routing` | unmet after eight recorded attempts |
 | `lane:spec:clock_duty` | unmet after three attempts |
 | `datasheet_idle_clock` | not measured |
 | `review_crossed_dies` | not built yet |
 | `deskew_cpu` | over budget |
+| `ci_cpu_budget` | over budget |
+| `review_sampling_instant` | not built yet |
+| `review_margin_at_instant` | not built yet |
+| `review_clock_supply` | not built yet |
+| `review_duty_correction` | not built yet |
+| `fault_second_circuit` | not built yet |
