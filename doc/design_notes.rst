@@ -1107,3 +1107,13 @@ Antenna diodes inside the lane, and a looser top
    chained from lane to lane, or a diode planned beside every top-level sink of a long net
    before routing), or a router that avoids antennas while it routes; the stock flow's
    repair after routing costs a second routing pass for each round.
+
+The flow inside CI
+   In the clean-clone CI run of 0ce2a2e the flow bench began about 14 minutes into
+   ``signoff run signoff/lane.toml``, once signoff had handed out the runs of the rows before
+   it (the lane, Rin, the deskew table, the 64 offset samples, the model and the logic), and it
+   ended last, 857 s later. Beside the transistor benches it cost 1 698 CPU s against 1 183 s in
+   a run of its own, with the same figures (37 antenna nets, setup +0.196 ns, hold +0.043 ns),
+   so the threads lose about a third to the shared cores. CI took 2 026 s and 206 CPU minutes,
+   the flow's 28 minutes and the lane's 51 among them, and stays over its budget
+   (``ci_cpu_budget``).
