@@ -459,8 +459,12 @@ Forwarded clock stopped in idle (fixed)
    The clock driver shared ``tx_en`` with the data driver, so idle stopped the forwarded clock and
    ``rx_c2c`` idled at its trip point. ``tx_lane`` now has a ``clk_en`` port for the clock driver,
    held high in idle. In a lane run at ss_n40C_1v71 with ``tx_en`` and ``rx_en`` low for 20 ns, all
-   20 clock periods reach ``clk`` and ``clkb``. The clock phase still steps by about +115 ps some
-   6 ns into idle and -70 ps some 7 ns after wake, and settles within about 10 ns each time.
+   20 clock periods reach ``clk`` and ``clkb``. That first run showed the clock phase stepping by
+   about +115 ps some 6 ns into idle and -70 ps some 7 ns after wake. This no longer holds: the
+   ``clockidle`` bench, which starts the clock path settled and measures each rising edge of
+   ``clk`` from idle onwards against the phase before it, gives a largest excursion of 6.1 ps and
+   a shift of -3.0 ps at the end (``phase_excursion_ps``, ``end_phase_shift_ps``, ss_n40C_1v71,
+   clean-clone CI run of 0ce2a2e).
 
 Deserialiser bench timing
    The first ``rx_deser`` bench put the slicers' data edges 0.4 ns after the bench clock, and at
