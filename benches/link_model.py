@@ -104,6 +104,34 @@ def kit_cells_text():
     return "\n\n".join(blocks) + "\n"
 
 
+def netlist_sources(path):
+    """Blocks of a bench's netlist ($SIGNOFF_NETLIST) by source, as (extracted, schematic), each
+    sorted. signoff heads a cell that it takes from an extraction with '* CELL, extracted by ...'
+    and writes every cell as a .subckt; a marked cell with no .subckt means a garbled netlist."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"the bench's netlist cannot be read: {error}") from error
+    blocks = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+    extracted = set(re.findall(r"^\*\s*(\S+), extracted by\b", text, re.M))
+    if not blocks:
+        raise BenchError(f"{path}: no .subckt in the bench's netlist")
+    missing = extracted - blocks
+    if missing:
+        raise BenchError(f"{path}: {', '.join(sorted(missing))} marked extracted but not defined")
+    return sorted(extracted), sorted(blocks - extracted)
+
+
+def sources_label(extracted, schematic):
+    """Which blocks a run took from their extraction and which from their schematic."""
+    if not extracted:
+        return "every block from its schematic"
+    if not schematic:
+        return "every block extracted"
+    return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
+
+
 def header(env, title, parents=(), channel_files=()):
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in parents]
@@ -836,6 +864,7 @@ def offset_sigma_v(corner):
 def fit_corner(env, directory):
     """Run every block deck at this corner and fit the link parameters from them."""
     vdd = float(env["SIGNOFF_VDD"])
+    sources = sources_label(*netlist_sources(env["SIGNOFF_NETLIST"]))
     runner = Runner(directory)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
     (directory / "kit_cells.spice").write_text(kit_cells_text())
@@ -915,7 +944,7 @@ def fit_corner(env, directory):
     # only, and its delay at 500 MHz is taken as equal.
     parameters = link.LinkParameters(
         corner=env["SIGNOFF_CORNER"],
-        run=f"model bench at {env['SIGNOFF_CORNER']}, schematic, block decks in {directory.name}",
+        run=f"model bench at {env['SIGNOFF_CORNER']}, {sources}, block decks in {directory.name}",
         tx_current_a=tx["tx_current_a"], tx_ramp_s=tx["tx_edge_s"] / 0.6,
         tx_capacitance_f=tx["tx_capacitance_f"],
         response_step_s=RESPONSE_STEP_S,
@@ -1029,7 +1058,7 @@ def run_model(env, directory):
 def print_figures(result):
     parameters, figures, training = result["parameters"], result["figures"], result["training"]
     lane0 = training["lanes"][0]
-    print(f"block figures ({parameters.corner}, schematic): tx {figures['tx_current_a'] * 1e3:.3f} mA, "
+    print(f"block figures ({parameters.run}): tx {figures['tx_current_a'] * 1e3:.3f} mA, "
           f"edge {figures['tx_edge_s'] * 1e12:.1f} ps, {figures['tx_capacitance_f'] * 1e15:.1f} fF; "
           f"Rin {figures['rin_ohm_1ghz']:.1f} ohm at 1 GHz; trim step {parameters.trim_step_v * 1e3:.3f} mV, "
           f"own offset {parameters.slicer_offset_v * 1e3:+.2f} mV; clock path {parameters.delay_s[0] * 1e9:.3f} "

@@ -15,10 +15,17 @@ Xbias pd nbias pbias vref vdd 0 bias_gen
 XLN vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=150 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP 0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=60 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* device under test, pad excluded, rx_sdc1 input as load
+* device under test, pad excluded
 Iin 0 in dc {side*ipeak} ac 1
 Xdut in out vref nbias pbias vdd 0 rx_rgc
-Cload out 0 5f
+
+* its load as in rx_afe: rx_sdc1 against the replica's output, then rx_sdc2 and the
+* data path's first LA stage input, as in bench sdc1
+Xrep rep_in rep_out vref nbias pbias vdd 0 rx_rgc_rep
+Xsdc1 out rep_out s1p s1n nbias vdd 0 rx_sdc1
+Xsdc2 s1p s1n s2p s2n nbias vdd vdd 0 rx_sdc2
+Cla_p s2p 0 15f
+Cla_n s2n 0 15f
 
 * threshold of the input device (constant current, 100 nA W/L)
 * Its source and bulk sit at ground, which matches XM1 because that device has its bulk on its source.

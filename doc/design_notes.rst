@@ -1121,3 +1121,26 @@ The flow inside CI
    so the threads lose about a third to the shared cores. CI took 2 026 s and 206 CPU minutes,
    the flow's 28 minutes and the lane's 51 among them, and stays over its budget
    (``ci_cpu_budget``).
+
+Second planted circuit fault and the Rin bench's load
+   The circuits held one planted fault (``slicer_trim_sign``) where the specification asks for
+   two. The second, ``tests/faults/tx_source_count.patch``, gives ``tx_drv``'s source mirror XMP
+   42 pbias units instead of 21. The source then drives nearly twice its current into the pad,
+   and ``tx_peak_current`` (at most 0.65 mA) fails at every corner: the ``tx_drv`` bench
+   measured 0.72 mA at ss_n40C_1v71 and 1.06 to 1.11 mA at the other three, against 0.48 to
+   0.63 mA unpatched (``signoff sim``, one run a corner, on 4f79cac with the patch applied to a
+   copy of the tree).
+
+   The ``rin`` bench loaded the RGC with a plain 5 fF capacitor. It now drives ``rx_sdc1``
+   against ``rx_rgc_rep``'s output, followed by ``rx_sdc2`` and 15 fF a side, as in ``rx_afe``
+   and the ``sdc1`` bench, with ``rx_rgc``, ``rx_rgc_rep`` and ``rx_sdc1`` from their
+   extractions. The input resistance moved by at most 0.3 Ω at any corner and the headroom did
+   not move, since the gate load draws no DC current: ``rin_signal_high`` went from 60.90 to
+   60.60 Ω at ss_125C_1v71 and from 62.77 to 62.48 Ω at ss_n40C_1v71. The booster-wire fault
+   still fails ``rin_signal_high`` with the new load, at 65.39 Ω (ss_125C_1v71) and 67.79 Ω
+   (ss_n40C_1v71), against 65.75 and 68.14 Ω with the capacitor; at ss_125C_1v71 it is only
+   0.39 Ω over the limit, and ss_n40C_1v71 carries the catch with 2.8 Ω.
+
+   The model bench's run label said "schematic" although its netlist holds the extracted front
+   end. It now reads the bench's netlist and names the extracted blocks (``rx_rgc``,
+   ``rx_rgc_rep``, ``rx_sdc1``) and the schematic ones.

@@ -318,8 +318,11 @@ given.
      - Only one planted fault lives in a circuit (``slicer_trim_sign``), where the specification
        asks for two.
      - moderate
-     - A second circuit fault in a block still simulated from its schematic.
-     - Not built yet (``fault_second_circuit``).
+     - A second circuit fault in a block still simulated from its schematic:
+       ``tests/faults/tx_source_count.patch`` doubles ``tx_drv``'s source mirror.
+     - ``[[fault]] tx_source_count`` in ``signoff/lane.toml``, which must fail the locked row
+       ``tx_peak_current`` at every corner (0.72 to 1.11 mA against 0.65 mA in the runs of the
+       patched tree recorded in ``doc/design_notes.rst``).
    * - T6
      - The flat flow run of the controller (about 21 000 cells) cost 207 to 240 CPU minutes, more
        than the rest of CI, so CI could not finish within 120 minutes on a 2-core machine.

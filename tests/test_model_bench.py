@@ -132,3 +132,26 @@ def test_offset_sigma_by_process_group():
 def test_offset_sigma_of_an_unknown_corner_fails():
     with pytest.raises(bench.BenchError):
         bench.offset_sigma_v("nokit_025C_1v80")
+
+
+def test_netlist_sources_split_extracted_from_schematic():
+    extracted, schematic = bench.netlist_sources(ROOT / "tests" / "cases" / "netlist_sources.spice")
+    assert extracted == ["rx_rgc", "rx_sdc1"]
+    assert schematic == ["bias_gen", "cmos_latch"]
+    assert bench.sources_label(extracted, schematic) == \
+        "extracted rx_rgc, rx_sdc1; schematic bias_gen, cmos_latch"
+    assert bench.sources_label([], schematic) == "every block from its schematic"
+    assert bench.sources_label(extracted, []) == "every block extracted"
+
+
+def test_netlist_sources_of_a_schematic_netlist(tmp_path):
+    text = (ROOT / "tests" / "cases" / "netlist_sources.spice").read_text()
+    plain = tmp_path / "plain.spice"
+    plain.write_text(text.replace(", extracted by the project", "").replace(", extracted by Magic", ""))
+    assert bench.netlist_sources(plain) == ([], ["bias_gen", "cmos_latch", "rx_rgc", "rx_sdc1"])
+
+
+@pytest.mark.parametrize("name", ["netlist_marked_undefined.spice", "no_such_netlist.spice", "logic_results.xml"])
+def test_netlist_sources_of_a_missing_or_garbled_netlist_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.netlist_sources(ROOT / "tests" / "cases" / name)
