@@ -1144,3 +1144,51 @@ Second planted circuit fault and the Rin bench's load
    The model bench's run label said "schematic" although its netlist holds the extracted front
    end. It now reads the bench's netlist and names the extracted blocks (``rx_rgc``,
    ``rx_rgc_rep``, ``rx_sdc1``) and the schematic ones.
+
+
+Slicer aperture bench
+---------------------
+
+Where slicer A samples
+   The ``slicer_aperture`` bench (``benches/slicer_aperture.py``, measurement code in
+   ``measure/aperture.py``) drives slicer A from the whole of ``rx_la`` and its clock from
+   ``rx_ckbuf``, with slicer B on the same LA output and ``rx_deser``'s latches lumped as the
+   lane bench lumps them, and moves a data step against the ``clk`` edge by bisection (two
+   bracket runs and 12 halvings of 256 ps, a last bracket of 0.0625 ps), all in one ngspice
+   session. The sampling instant is the mean flip point of a rising and a falling step at the
+   LA's swing and edge; the aperture is the 10-90 % width of the impulse sensitivity, from two
+   100 mV steps at the pins that end or start 10 mV past the threshold. Both are delays of the
+   data's zero crossing at slicer A's pins from ``clk``'s mid-supply crossing, positive after
+   it. ``signoff sim`` runs of the bench, one corner at a time, on the tree of commit 92268e3 with the
+   bench added, gave sampling instants of +52.0, +77.5,
+   +58.2 and +34.9 ps and apertures of 33.7, 56.6, 34.8 and 22.1 ps at tt_025C_1v80,
+   ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89, for 119, 136, 117 and 111 CPU s. Rising and
+   falling steps flip within 0.25 ps of each other. So slicer A samples 35 to 78 ps after
+   ``clk`` crosses mid-supply, at trim code 0, and a clock whose mid-supply crossing is placed
+   on the eye centre samples that much late.
+
+Pipe reads stalled
+   The first version read ngspice's pipe through Python's buffered reader and waited on a
+   selector for more; the reader had already taken the rest of the output, so after the third
+   run the selector saw nothing and the bench sat until signoff's 10-minute limit. The bench now
+   reads raw chunks and splits the lines itself.
+
+LA edge faster than in the lane
+   The last two LA stages behind a 40 ps step gave a 20-80 % edge of 35 ps at tt_025C_1v80,
+   against 44.5 ps at the LA output in the lane's clean-clone CI run of 0ce2a2e, where the
+   channel slows the LA's input. The whole of ``rx_la`` behind a 150 ps step gives 38, 49, 44
+   and 31 ps (tt, ss_125C, ss_n40C, ff) against the lane's 44.5, 63.0, 55.5 and 39.0 ps. At
+   tt, 2.5 ps more edge moved the sampling instant by +0.65 ps and the aperture by -1.3 ps, so
+   the remaining 6 to 14 ps put the instant up to about 4 ps early and the aperture up to
+   about 7 ps wide, if that slope holds; this was not run.
+
+Slicer B on a zero input
+   While the LA output rests balanced for the small steps, slicer B decided on an input of
+   exactly zero and kicked the LA output by whichever way it fell. At tt_025C_1v80 that gave an
+   aperture of 39.0 ps (flips at +25.3 and +64.3 ps); with slicer B's pins 100 mV apart, so that
+   it decides one there, the aperture is 33.7 ps (+33.5 and +67.2 ps). The large-step sampling
+   instant stayed at 52.03 ps. A copy of the bench with slicer B's pins 100 mV apart the
+   other way, so that it decides zero, run directly on the same tt_025C_1v80 header, gave
+   flips at +25.1 and +64.3 ps (39.2 ps), close to the zero-input run. Slicer B's reset after its last decision kicks the shared LA output as slicer
+   A samples, which moves small-step flips by up to 8 ps; the bench reports the aperture with
+   B's last decision a one, and measures no other case.

@@ -288,7 +288,10 @@ given.
      - serious
      - A slicer bench for the effective sampling instant, each slicer's sampling instant in the
        transistor lane held to the eye centre, and the model compared on phase.
-     - Not built yet (``review_sampling_instant``).
+     - In part: bench ``slicer_aperture`` and its reported rows ``slicer_sampling_instant`` and
+       ``slicer_aperture`` (slicer A samples 35 to 78 ps after ``clk``'s mid-supply crossing).
+       The lane's sampling errors and the model's phase agreement are not built yet
+       (``review_sampling_instant``).
    * - T2
      - Every code of ``rx_dline`` passes about 106 inverters, so the clock reaches the slicers 4.6
        to 6.3 ns after the pad against 0.26 to 0.38 ns for the data. 18 mV on the line's supply
