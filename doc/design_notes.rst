@@ -1141,6 +1141,13 @@ Second planted circuit fault and the Rin bench's load
    (ss_n40C_1v71), against 65.75 and 68.14 Ω with the capacitor; at ss_125C_1v71 it is only
    0.39 Ω over the limit, and ss_n40C_1v71 carries the catch with 2.8 Ω.
 
+   ``signoff/crossed.toml`` runs the same deck with its own cell list, which still named only
+   ``bias_gen`` and ``rx_rgc``, so the first clean-clone CI run with the new load stopped at
+   SIGNOFF FAIL crossed (ngspice: unknown subckt ``rx_rgc_rep``). The crossed configuration now
+   lists the three load cells, the drawn ones from their extractions, and passes again, with
+   Rin at 42.6 to 53.3 Ω, 42.7 to 61.9 Ω at ±0.9 mA and 178 mV of headroom at the two crossed
+   corners.
+
    The model bench's run label said "schematic" although its netlist holds the extracted front
    end. It now reads the bench's netlist and names the extracted blocks (``rx_rgc``,
    ``rx_rgc_rep``, ``rx_sdc1``) and the schematic ones.
