@@ -28,9 +28,9 @@ and the transmit gearbox.
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from the clean-clone CI run of commit 0ce2a2e (`bash .ci/run`, its values and bench
+below comes from the clean-clone CI run of commit a0e6be1 (`bash .ci/run`, its values and bench
 logs); the circuits and the model are those of the runs of ccdf193 and ce0d840, and their
-figures came out the same.
+figures came out the same, except Rin, whose bench now loads the RGC with rx_sdc1 as in rx_afe.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -43,8 +43,9 @@ stands in [signoff/pending](signoff/pending).
 | Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.962 UI | | extracted layout |
 | Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1079 mV | 632 mV | | extracted layout |
 | Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.49 % | 1.49 % | 2.57 % | model, extracted layout |
-| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.5 Ω | 54.1 to 57.9 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
-| Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 49.0 Ω | 53.9 to 60.9 Ω | 48.2 to 62.8 Ω | 37.2 to 40.9 Ω | extracted layout |
+| Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.4 Ω | 54.0 to 57.8 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
+| Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 48.7 Ω | 54.0 to 60.6 Ω | 48.3 to 62.5 Ω | 37.2 to 40.8 Ω | extracted layout |
+| Slicer A's sampling instant after `clk`'s mid-supply crossing, and its aperture (`slicer_sampling_instant`, `slicer_aperture`, project rows, reported) | none | 52.0 ps, 33.7 ps | 77.5 ps, 56.6 ps | 58.2 ps, 34.8 ps | 34.9 ps, 22.1 ps | schematic |
 | Largest delay step, both rates (`deskew_step`) | ≤ 20 ps | 12.4 ps | 14.5 ps | 19.0 ps | 11.7 ps | schematic |
 | Delay range at 2 Gb/s (`deskew_range`) | ≥ 500 ps | 1197 ps | 1493 ps | 1586 ps | 948 ps | schematic |
 | Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3 mV | 3 mV | 3 mV | 3 mV | schematic |
@@ -83,8 +84,8 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The clean-clone CI run of commit 0ce2a2e, with the flow in it, took 2026 s of wall time on 8 cores
-and 206 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is above the 30
+The clean-clone CI run of commit a0e6be1, with the flow in it, took 1960 s of wall time on 8 cores
+and 208 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is above the 30
 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
 (`ci_cpu_budget` in `signoff/pending`). CI is one job; its parts took:
 
@@ -92,11 +93,11 @@ minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 
 |---|---|---|
 | venv, pytest (305 tests), layout and extraction | about 1 minute | |
 | `signoff run signoff/crossed.toml` | under 10 s | |
-| `signoff run signoff/lane.toml`, every row | 1667 s | lane 661 to 899 s a corner, flow 1698 s, logic 89 s |
-| the same, its three planted faults | 285 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/lane.toml`, every row | 1591 s | lane 716 to 955 s a corner, flow 1539 s, slicer aperture about 120 s a corner |
+| the same, its four planted faults | 292 s | the longest reruns the model bench at every corner |
 | `signoff run signoff/rx_afe.toml` | about 25 s | |
 
-The lane bench's 661 to 899 CPU s a corner compare with 3293 to 3846 s for the first lane. The
+The lane bench's 716 to 955 CPU s a corner compare with 3293 to 3846 s for the first lane. The
 gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its
 own, from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU,
 merged bench devices and decks that save only what they read. The deskew table (`deskew_cpu`) and
@@ -105,9 +106,9 @@ built yet. The count moves with the host's load and speed: without the flow, the
 counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
 run. `.ci/run` prints its wall time and its children's CPU time.
 
-The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1698 CPU s and
-857 s of wall time inside that CI run, beside the transistor benches, and 1183 CPU s and 543 s in
-a run of its own (`signoff sim`, commit 1cd8cdf), within its budget of 30 CPU minutes and 15
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1539 CPU s and
+758 s of wall time inside that CI run, beside the transistor benches (1698 s and 857 s in that of
+0ce2a2e), and 1183 CPU s and 543 s in a run of its own (`signoff sim`, commit 1cd8cdf), within its budget of 30 CPU minutes and 15
 minutes. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
 and ends last.
 
