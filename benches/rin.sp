@@ -20,12 +20,14 @@ Iin 0 in dc {side*ipeak} ac 1
 Xdut in out vref nbias pbias vdd 0 rx_rgc
 
 * its load as in rx_afe: rx_sdc1 against the replica's output, then rx_sdc2 and the
-* data path's first LA stage input, as in bench sdc1
+* data path's first LA stage (gain code 2'b10, enabled, not calibrating), whose own
+* output carries the next stage's input as 15 fF a side, as in bench sdc2
 Xrep rep_in rep_out vref nbias pbias vdd 0 rx_rgc_rep
 Xsdc1 out rep_out s1p s1n nbias vdd 0 rx_sdc1
 Xsdc2 s1p s1n s2p s2n nbias vdd vdd 0 rx_sdc2
-Cla_p s2p 0 15f
-Cla_n s2n 0 15f
+Xla s2p s2n lap lan 0 vdd vdd 0 nbias vdd 0 rx_la_stage
+Cnext_p lap 0 15f
+Cnext_n lan 0 15f
 
 * threshold of the input device (constant current, 100 nA W/L)
 * Its source and bulk sit at ground, which matches XM1 because that device has its bulk on its source.

@@ -1144,9 +1144,14 @@ Second planted circuit fault and the Rin bench's load
    ``signoff/crossed.toml`` runs the same deck with its own cell list, which still named only
    ``bias_gen`` and ``rx_rgc``, so the first clean-clone CI run with the new load stopped at
    SIGNOFF FAIL crossed (ngspice: unknown subckt ``rx_rgc_rep``). The crossed configuration now
-   lists the three load cells, the drawn ones from their extractions, and passes again, with
-   Rin at 42.6 to 53.3 Ω, 42.7 to 61.9 Ω at ±0.9 mA and 178 mV of headroom at the two crossed
-   corners.
+   lists the load cells, the drawn ones from their extractions, and passes again, with Rin at
+   42.6 to 53.3 Ω, 42.6 to 61.9 Ω at ±0.9 mA and 178 mV of headroom at the two crossed corners.
+
+   In that load ``rx_sdc2`` still drove two plain 15 fF capacitors where the lane has the first
+   LA stage. The deck now loads it with ``rx_la_stage`` (gain code 2'b10, enabled), whose own
+   output carries 15 fF a side as in the ``sdc2`` bench. Rin moved by 0.03 Ω at most (49.56 to
+   52.36 Ω, 48.27 to 62.50 Ω at ±0.9 mA, at ss_n40C_1v71, ``signoff sim`` on a496c46 with the
+   change; the crossed corners as above).
 
    The model bench's run label said "schematic" although its netlist holds the extracted front
    end. It now reads the bench's netlist and names the extracted blocks (``rx_rgc``,

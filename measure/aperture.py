@@ -9,6 +9,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure import delay
+
 # A decision is read from a rail-to-rail output and counts only within 10 % of a rail.
 DECIDED_FRACTION = 0.1
 
@@ -31,14 +33,9 @@ class Flip:
 
 
 def _waveform(time_s, signal_v, name):
-    time_s = np.asarray(time_s, dtype=float)
-    signal_v = np.asarray(signal_v, dtype=float)
-    if time_s.ndim != 1 or time_s.size < 2:
-        raise ValueError("time axis needs at least two points")
-    if signal_v.shape != time_s.shape:
-        raise ValueError(f"{name} has {signal_v.size} points against {time_s.size} times")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(signal_v))):
-        raise ValueError(f"{name} or its time axis holds NaN or inf")
+    """The delay line's checks of a waveform, and a strictly increasing time axis, since a
+    crossing is interpolated between neighbouring points."""
+    time_s, signal_v = delay._checked(time_s, signal_v, name)
     if np.any(np.diff(time_s) <= 0):
         raise ValueError("time axis is not increasing")
     return time_s, signal_v

@@ -150,10 +150,13 @@ def test_garbled_waveforms_raise(trial):
     time_s, clock, pins, qa = trial
     with pytest.raises(ValueError, match="NaN"):
         aperture.decision(time_s, np.where(time_s > 1e-9, np.nan, qa), VDD_V, 2e-9)
-    with pytest.raises(ValueError, match="points against"):
+    with pytest.raises(ValueError, match="points, time_s has"):
         aperture.mid_supply_crossing_s(time_s, clock[:-1], VDD_V, 0.5e-9, 1.6e-9)
-    with pytest.raises(ValueError, match="not increasing"):
+    with pytest.raises(ValueError, match="not monotonic"):
         aperture.crossing_s(time_s[::-1], pins, 0.0, "rising", 1e-9, 2e-9)
+    # repeated time points pass the delay line's check and fail here
+    with pytest.raises(ValueError, match="not increasing"):
+        aperture.crossing_s(np.repeat(time_s, 2), np.repeat(pins, 2), 0.0, "rising", 1e-9, 2e-9)
 
 
 # ngspice's output
