@@ -1204,3 +1204,14 @@ Slicer B on a zero input
    flips at +25.1 and +64.3 ps (39.2 ps), close to the zero-input run. Slicer B's reset after its last decision kicks the shared LA output as slicer
    A samples, which moves small-step flips by up to 8 ps; the bench reports the aperture with
    B's last decision a one, and measures no other case.
+
+Ideal parts in the aperture bench (open)
+   Read as a reviewer would, the ``slicer_aperture`` deck still has three ideal parts at block
+   boundaries. ``rx_la``'s input comes from an ideal differential source behind two ideal 1 kΩ
+   resistors that stand in for ``rx_sdc2``'s output, as in the offset bench; the small steps
+   for the aperture are injected by ideal sources in series between the LA output and slicer
+   A's pins; and slicer B's pins sit 100 mV off the LA output through two more. The last two
+   are the measurement itself (the impulse-sensitivity method puts its step at the pins), but
+   the first should be the drawn chain: the next version drives ``rx_sdc2`` itself from a
+   source at ``rx_sdc1``'s output level, which also brings the LA's edge closer to the
+   lane's.
