@@ -28,9 +28,9 @@ and the transmit gearbox.
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from the clean-clone CI run of commit a0e6be1 (`bash .ci/run`, its values and bench
+below comes from the clean-clone CI run of commit bf84acd (`bash .ci/run`, its values and bench
 logs); the circuits and the model are those of the runs of ccdf193 and ce0d840, and their
-figures came out the same, except Rin, whose bench now loads the RGC with rx_sdc1 as in rx_afe.
+figures came out the same, except Rin, whose bench now loads the RGC with rx_sdc1, rx_sdc2 and the first LA stage as in the lane.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -84,20 +84,21 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The clean-clone CI run of commit a0e6be1, with the flow in it, took 1960 s of wall time on 8 cores
-and 208 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is above the 30
-minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
+The clean-clone CI run of commit bf84acd, with the flow in it, took 1763 s of wall time on 8 cores
+and 187 CPU minutes by `.ci/run`'s own count, with nothing else on the host (1960 s and 208 minutes
+for the same benches on a0e6be1, so the count moves by a tenth from run to run). The wall time is
+within 30 minutes, and the CPU count is still above the 180 or so that a 2-core machine finishes within 120 minutes
 (`ci_cpu_budget` in `signoff/pending`). CI is one job; its parts took:
 
 | Part | Wall time | CPU |
 |---|---|---|
 | venv, pytest (305 tests), layout and extraction | about 1 minute | |
 | `signoff run signoff/crossed.toml` | under 10 s | |
-| `signoff run signoff/lane.toml`, every row | 1591 s | lane 716 to 955 s a corner, flow 1539 s, slicer aperture about 120 s a corner |
-| the same, its four planted faults | 292 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/lane.toml`, every row | 1482 s | lane 585 to 789 s a corner, flow 1540 s, slicer aperture about 100 to 120 s a corner |
+| the same, its four planted faults | 209 s | the longest reruns the model bench at every corner |
 | `signoff run signoff/rx_afe.toml` | about 25 s | |
 
-The lane bench's 716 to 955 CPU s a corner compare with 3293 to 3846 s for the first lane. The
+The lane bench's 585 to 789 CPU s a corner compare with 3293 to 3846 s for the first lane. The
 gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its
 own, from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU,
 merged bench devices and decks that save only what they read. The deskew table (`deskew_cpu`) and
@@ -106,8 +107,8 @@ built yet. The count moves with the host's load and speed: without the flow, the
 counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
 run. `.ci/run` prints its wall time and its children's CPU time.
 
-The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1539 CPU s and
-758 s of wall time inside that CI run, beside the transistor benches (1698 s and 857 s in that of
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1540 CPU s and
+773 s of wall time inside that CI run, beside the transistor benches (1698 s and 857 s in that of
 0ce2a2e), and 1183 CPU s and 543 s in a run of its own (`signoff sim`, commit 1cd8cdf), within its budget of 30 CPU minutes and 15
 minutes. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
 and ends last.

@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of commit a0e6be1, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of commit bf84acd, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -116,7 +116,7 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
-span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap and fill cells, and each area is that of the die. The flow, block and top together, took 1539 CPU s and 758 s of wall time on at most 4 threads in that run.
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap and fill cells, and each area is that of the die. The flow, block and top together, took 1540 CPU s and 773 s of wall time on at most 4 threads in that run.
 
 | Block | Cells | Area |
 |---|---|---|
@@ -138,8 +138,8 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | clock_energy | reported | pJ/bit | extracted layout | lane | 13.86 |  |  |  |  |
 | agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.49 | 1.49 | 2.57 |  |
 | eye_width_stretch | ≥ 0.65 (stretch) | UI | extracted layout | lane |  | 0.9617 | 0.9622 |  |  |
-| rin_low | ≥ 35 | ohm | extracted layout | rin | 44.56 | 54.04 | 49.56 | 37.83 |  |
-| rin_high | ≤ 65 | ohm | extracted layout | rin | 46.44 | 57.78 | 52.36 | 39.07 |  |
+| rin_low | ≥ 35 | ohm | extracted layout | rin | 44.56 | 54.04 | 49.56 | 37.84 |  |
+| rin_high | ≤ 65 | ohm | extracted layout | rin | 46.45 | 57.79 | 52.36 | 39.07 |  |
 | deskew_range | ≥ 500 | ps | schematic | deskew | 1197 | 1493 | 1586 | 948.3 |  |
 | deskew_step | ≤ 20 | ps | schematic | deskew | 12.43 | 14.45 | 18.97 | 11.72 |  |
 | offset_trimmed | ≤ 12 | mV | schematic | offset | 1 to 3 | 1 to 3 | 1 to 3 | 1 to 3 |  |
@@ -156,14 +156,14 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | flow_hold | ≥ 0 | ns | flow | flow | 0.043 |  |  |  |  |
 | flow_derate | ≥ 5 | % | flow | flow | 5 |  |  |  |  |
 | lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.83 | 14.46 | 11.89 | 9.25 |  |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 771 | 716 | 755 | 955 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 644 | 585 | 649 | 789 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
 | idle_clock_pulse | ≥ 250 | ps | extracted layout | clockidle |  |  | 474 |  |  |
 | rgc_headroom | ≥ 150 | mV | extracted layout | rin | 398.7 | 210.1 | 434.5 | 542.2 |  |
-| rin_signal_low | ≥ 35 | ohm | extracted layout | rin | 43.88 | 53.96 | 48.27 | 37.23 |  |
-| rin_signal_high | ≤ 65 | ohm | extracted layout | rin | 48.74 | 60.6 | 62.48 | 40.8 |  |
+| rin_signal_low | ≥ 35 | ohm | extracted layout | rin | 43.89 | 53.98 | 48.27 | 37.24 |  |
+| rin_signal_high | ≤ 65 | ohm | extracted layout | rin | 48.71 | 60.55 | 62.5 | 40.78 |  |
 | tx_peak_current | ≤ 0.65 | mA | schematic | tx_drv | 0.5791 | 0.5724 | 0.4756 | 0.6252 |  |
 | rx_eye_width | ≥ 0.55 | UI | extracted layout | rxpath |  | 0.9911 | 0.9682 |  |  |
 | rx_eye_height | reported | mV | extracted layout | rxpath |  | 1167 | 664.6 |  |  |
