@@ -86,7 +86,7 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 
 The clean-clone CI run of commit bf84acd, with the flow in it, took 1763 s of wall time on 8 cores
 and 187 CPU minutes by `.ci/run`'s own count, with nothing else on the host (1960 s and 208 minutes
-for the same benches on a0e6be1, so the count moves by a tenth from run to run). The wall time is
+for a0e6be1, whose benches differ only in the Rin deck's last load, so the count moves by a tenth from run to run). The wall time is
 within 30 minutes, and the CPU count is still above the 180 or so that a 2-core machine finishes within 120 minutes
 (`ci_cpu_budget` in `signoff/pending`). CI is one job; its parts took:
 
