@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 RUN := build/signoff/lane.sim
 RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv layout test signoff check lane model logic flow deskew offset rin plots datasheet clean
+.PHONY: all venv layout test signoff check lane lane-tight model logic flow deskew offset rin plots datasheet clean
 
 all: check
 
@@ -44,6 +44,15 @@ check: test signoff
 lane: venv layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	$(PYTHON) benches/plot_eye.py $(RUN).lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+# The lane at ss_n40C_1v71 with reltol 1e-4, to show how far the deck's own numerical error
+# moves the sampling errors; about three times the lane's CPU. The configuration is a copy of
+# signoff/lane.toml with that option and a longer time-out, kept in build/.
+lane-tight: venv layout
+	mkdir -p build
+	sed -e 's|benches/lane.py lane"|benches/lane.py lane --tolerance reltol=1e-4"|' -e 's|^minutes = 40$$|minutes = 150|' \
+		signoff/lane.toml > build/lane_tight.toml
+	signoff sim build/lane_tight.toml lane --corner ss_n40C_1v71
 
 model: venv layout
 	signoff sim signoff/lane.toml model --corner $(CORNER)

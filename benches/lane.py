@@ -49,7 +49,9 @@ BITS_PER_SLICER = 128
 RUN_S = SETTLE_S + BITS_PER_SLICER * CLOCK_PERIOD_S + 2e-9
 # Settled means the mean phase of every 16 slicer clock edges stays within 5 ps (1 % of a UI)
 # of its final value, or within three standard errors of that mean where the edges scatter
-# more. Single edges scatter by up to 14 ps rms at ss_n40C_1v71, so they cannot judge it.
+# more. Single edges scatter by 2.2 to 3.7 ps rms about a straight line over the compared span,
+# nearly all of it the solver's (trap at the default tolerances and a 25 ps step cap, see the
+# design notes), so they cannot judge it.
 SETTLED_TOLERANCE_S = 5e-12
 SETTLED_WINDOW = 16
 
@@ -70,6 +72,27 @@ DESER_LATCHES_OPEN_ON_CLKB = 19
 
 class LaneError(RuntimeError):
     pass
+
+
+# ngspice's defaults, which the lane deck runs at
+TOLERANCE_DEFAULTS = {"reltol": 1e-3, "trtol": 7.0, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14}
+
+
+def tighter_tolerances(settings):
+    """NAME=VALUE settings as a dict; each must name a known tolerance and lie below its default."""
+    found = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        if name not in TOLERANCE_DEFAULTS:
+            raise LaneError(f"unknown tolerance '{name}' in '{setting}'")
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise LaneError(f"tolerance '{setting}' has no number") from error
+        if not 0 < number < TOLERANCE_DEFAULTS[name]:
+            raise LaneError(f"{name} {number:g} is not tighter than the default {TOLERANCE_DEFAULTS[name]:g}")
+        found[name] = number
+    return found
 
 
 def environment():
@@ -248,7 +271,7 @@ def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     return lines, serial
 
 
-def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=None):
+def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=None, tolerances=None):
     """The whole lane; clock_start holds rx_core's nodes that start at given levels."""
     vdd = float(env["SIGNOFF_VDD"])
     lines, serial = bench_and_die_a(env, "lane", codes, stop_s, enable_steps)
@@ -265,7 +288,8 @@ def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=
     lines.append(".save " + " ".join(saves))
     # KLU factors this matrix in half the time with the same timepoints. Its first direct
     # operating-point iteration overflows a poly resistor in rx_c2c, so gmin stepping starts.
-    lines.append(f".options method={method} acct klu noopiter")
+    extra = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
+    lines.append(f".options method={method} acct klu noopiter" + extra)
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n", serial
@@ -351,7 +375,7 @@ def run_ngspice(deck_text, name, directory, timed=True):
     return rawfile.read_raw(raw), accounting(text) if timed else None
 
 
-SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
+SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(clkb)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
 
 
 def link_model():
@@ -361,7 +385,9 @@ def link_model():
 
 
 def trained_codes(env, directory):
-    """Lane 0's codes from the model bench's training at this corner, and the model's eye."""
+    """Lane 0's codes from the model bench's training at this corner, and the model's own
+    figures: its eye width, the slicers' sampling instants after their clocks, and where lane 0
+    samples against the model eye's centre."""
     model = link_model()
     (directory / "model").mkdir(exist_ok=True)
     result = model.run_model(env, directory / "model")
@@ -373,7 +399,10 @@ def trained_codes(env, directory):
     for name in ("trim_a", "trim_b"):
         if not 0 <= codes[name] < 64:
             raise LaneError(f"trained codes out of range: {codes}")
-    return codes, result["eye"].width_ui
+    parameters = result["parameters"]
+    return codes, {"width_ui": result["eye"].width_ui,
+                   "instants_s": (parameters.sampling_instant_a_s, parameters.sampling_instant_b_s),
+                   "errors_ui": result["sampling_errors_ui"]}
 
 
 def cpu_seconds():
@@ -412,6 +441,8 @@ def lane_figures(data, vdd):
         "v_diff": v_diff,
         "t_stop": t_stop,
         "clock_error_ui": timing.sampling_offset_ui(clock, opening.centre_s, UI_S),
+        "clock_scatter_s": timing.edge_scatter_s(time_s, data["v(clk)"], vdd, SETTLE_S, t_stop, CLOCK_PERIOD_S),
+        "clock_phases": (clock, timing.clock_phase(time_s, data["v(clkb)"], vdd, SETTLE_S, t_stop, UI_S)),
         "settled_s": slicer.clock_settling_s(time_s, data["v(clk)"], vdd, CLOCK_PERIOD_S, SETTLED_TOLERANCE_S,
                                               window=SETTLED_WINDOW),
         "energy": energy.energy_per_bit_pj(time_s, -data["i(vdata)"], vdd, BIT_RATE_HZ, SETTLE_S, time_s[-1]),
@@ -419,12 +450,33 @@ def lane_figures(data, vdd):
     }
 
 
-def lane(env, directory, interim):
+def print_sampling(figures, model):
+    """Where each slicer samples against the eye centre at the LA output, and the model's prediction.
+
+    A slicer samples its sampling instant after its clock's mid-supply crossing at its pin; the
+    instants come from the model bench's instant deck at this corner (rx_slicer on rx_ckbuf's
+    clocks, trim code 0), which the lane bench runs as part of the model's fit.
+    """
+    centre_s = figures["eye"].centre_s
+    lane_errors = [timing.instant_offset_ui(phase, instant, centre_s, UI_S)
+                   for phase, instant in zip(figures["clock_phases"], model["instants_s"])]
+    for name, phase, instant, error, predicted in zip("AB", figures["clock_phases"], model["instants_s"],
+                                                      lane_errors, model["errors_ui"]):
+        clock = timing.sampling_offset_ui(phase, centre_s, UI_S)
+        print(f"slicer {name}: clock crossing {clock:+.3f} UI from the eye centre, sampling instant "
+              f"{instant * 1e12:+.1f} ps after it, so it samples {error:+.3f} UI from the centre; "
+              f"the model predicts {predicted:+.3f} UI")
+    print(f"sampling_error_a_ui = {lane_errors[0]:.4f}")
+    print(f"sampling_error_b_ui = {lane_errors[1]:.4f}")
+    print(f"phase_agreement_ui = {timing.worst_phase_difference_ui(model['errors_ui'], lane_errors):.4f}")
+
+
+def lane(env, directory, interim, tolerances=None):
     vdd = float(env["SIGNOFF_VDD"])
     if interim:
-        codes, model_width_ui = dict(INTERIM_CODES), None
+        codes, model = dict(INTERIM_CODES), None
     else:
-        codes, model_width_ui = trained_codes(env, directory)
+        codes, model = trained_codes(env, directory)
     source = "interim" if interim else "lane 0 trained on the model"
     print(f"codes ({source}): dly {codes['dly']}, trim_a {codes['trim_a']}, trim_b {codes['trim_b']}, "
           f"la_gain {codes['la_gain']}")
@@ -432,19 +484,30 @@ def lane(env, directory, interim):
     method = METHOD
     clock_start = settled_clock_start(env, codes, directory)
     print("clock path starts settled: " + ", ".join(f"{node} {value:.4f} V" for node, value in clock_start.items()))
-    deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start)
+    deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start, tolerances=tolerances)
+    if tolerances:
+        print("tolerances, for a check of the deck's own error: " +
+              ", ".join(f"{name} {value:g} (default {TOLERANCE_DEFAULTS[name]:g})" for name, value in tolerances.items()))
     data, cost = run_ngspice(deck, "lane", directory)
     figures = lane_figures(data, vdd)
     opening = figures["eye"]
+    sources = link_model().sources_label(*link_model().netlist_sources(env["SIGNOFF_NETLIST"]))
+    print(f"netlist: {sources}")
+    # each slicer's sampling instant as a time within the UI, for the eye plot to mark
+    instants_s = model["instants_s"] if model is not None else (0.0, 0.0)
+    marks_s = [(phase * UI_S + instant) % UI_S for phase, instant in zip(figures["clock_phases"], instants_s)]
     np.savez_compressed(directory / "la_output.npz", time_s=data["time"], v_diff=figures["v_diff"], ui_s=UI_S,
-                        t_start_s=SETTLE_S, t_stop_s=figures["t_stop"])
+                        t_start_s=SETTLE_S, t_stop_s=figures["t_stop"], sampling_s=np.array(marks_s),
+                        sampling_marks="sampling instants" if model is not None else "clock crossings",
+                        sources=sources, corner=env["SIGNOFF_CORNER"])
 
     simulated_bits = RUN_S * BIT_RATE_HZ
     alignment = figures["alignment"]
     print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}; "
           f"clock edge {figures['clock_error_ui']:+.3f} UI from the eye centre; slicer clock within "
           f"{SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({SETTLED_WINDOW} edges) from "
-          f"{figures['settled_s'] * 1e9:.1f} ns")
+          f"{figures['settled_s'] * 1e9:.1f} ns; rising edges {figures['clock_scatter_s'][0] * 1e12:.2f} ps rms about "
+          f"a straight line, {figures['clock_scatter_s'][1] * 1e12:.2f} ps about the mean phase")
     print(f"ngspice ({method}): {cost['iterations']:.0f} iterations, {cost['timepoints']:.0f} timepoints, "
           f"{cost['rejected']:.0f} rejected; {cost['expansion_s'] + cost['parsing_s']:.0f} s of set-up, "
           f"{cost['transient_s']:.0f} s of transient, {cost['total_s']:.0f} s in all for "
@@ -455,10 +518,11 @@ def lane(env, directory, interim):
     print(f"eye_height_mv = {opening.height_v * 1e3:.2f}")
     print(f"energy_pj_per_bit = {figures['energy']:.3f}")
     print(f"clock_energy_pj_per_bit = {figures['clock_energy']:.3f}")
-    if model_width_ui is not None:
-        agreement = abs(model_width_ui - opening.width_ui) / opening.width_ui * 100
-        print(f"model eye width {model_width_ui:.4f} UI at the LA output")
+    if model is not None:
+        agreement = abs(model["width_ui"] - opening.width_ui) / opening.width_ui * 100
+        print(f"model eye width {model['width_ui']:.4f} UI at the LA output")
         print(f"agreement_pct = {agreement:.2f}")
+        print_sampling(figures, model)
     print(f"settled_ns = {figures['settled_s'] * 1e9:.2f}")
     print(f"cpu_s_per_bit = {cost['total_s'] / simulated_bits:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
@@ -470,6 +534,9 @@ def main(argv):
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--interim-codes", action="store_true",
                         help="run the lane on the interim codes, for cost runs only")
+    parser.add_argument("--tolerance", action="append", default=[], metavar="NAME=VALUE",
+                        help="a tighter ngspice tolerance (reltol, trtol, vntol, abstol, chgtol), for a check "
+                             "of the deck's numerical error; may be repeated")
     arguments = parser.parse_args(argv)
     env = environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
@@ -478,7 +545,7 @@ def main(argv):
     (directory / "kit_cells.spice").write_text(kit_cells_text())
     if arguments.bench == "model":
         return link_model().main()
-    return lane(env, directory, arguments.interim_codes)
+    return lane(env, directory, arguments.interim_codes, tighter_tolerances(arguments.tolerance))
 
 
 if __name__ == "__main__":

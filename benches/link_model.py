@@ -17,7 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from channel import measure as channel_measure  # noqa: E402
-from measure import eye, prbs  # noqa: E402
+import lane  # noqa: E402  die A's clocks and rx_deser's latch count, as the lane bench has them
+from measure import aperture, eye, prbs, rawfile, timing  # noqa: E402
 from model import channel, link, margin  # noqa: E402
 
 # lanes and training
@@ -28,6 +29,16 @@ NEIGHBOUR_SEEDS = (0x1D, 0x62)
 # offset bench's rows hold each group of corners to: trim_sigma at ss, trim_sigma_tt_ff at tt and ff.
 OFFSET_SIGMA_V = {"ss": 14e-3, "tt": 18e-3, "ff": 18e-3}
 MARGIN_JITTER_S = 5e-12
+# The margin is taken at the trained sampling instants, each moved by these errors of either
+# sign. The slicer clocks' duty error moves slicer B against slicer A: one sigma of the
+# clock_duty bench's 16 mismatch samples of clk's high-time error (the rms of their
+# magnitudes), 33.9 ps at ss_125C_1v71 and 26.7 ps at ss_n40C_1v71 in the clean-clone CI run
+# of commit bf84acd (schematic clock path, extracted rx_afe). That bench runs at the slow
+# corners only, so tt and ff take the larger figure.
+DUTY_SIGMA_S = {"ss_n40C_1v71": 26.7e-12}
+DUTY_SIGMA_OTHER_S = 33.9e-12
+# the distance from the eye centre that the lane bench's sampling_error rows allow a slicer
+PHASE_ERROR_UI = 0.05
 TRAINING_KEYS = ("training_failures", "wake_full_cycles", "wake_half_cycles", "lanes", "lane0_errors_per_code")
 
 # sources and grids
@@ -46,6 +57,11 @@ PULSE_STOP_S = 4e-9
 LA_SWEEP_A = 600e-6
 LA_SWEEP_STEP_A = 2e-6
 LA_FINE_A = 150e-6
+
+# die A's launch: the last serialiser stage sends a 1 GHz square from two held bits, and the
+# crossings are read over two whole periods after the stage's first edges
+LAUNCH_STOP_S = 3e-9
+LAUNCH_START_S = 1e-9
 
 # forwarded clock and delay line
 CLOCK_FIRST_EDGE_S = 0.25e-9
@@ -250,6 +266,87 @@ def tx_deck(env):
     return "\n".join(lines) + "\n"
 
 
+# die A's launch: forwarded clock against the data at the driver currents
+
+def serialiser_stage():
+    """tx_ser8's 1 GHz stage as deck lines, and the two nets it takes from the 500 MHz stage.
+
+    The stage is every instance of circuits/tx_ser8.spice on ck1, so the deck follows the block.
+    """
+    text = (ROOT / "circuits" / "tx_ser8.spice").read_text()
+    outputs = {"cmos_latch": ("q", "qb"), "cmos_mux2": ("y",)}
+    stage, inputs, driven_nets = [], set(), set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or "ck1" not in fields[1:-1]:
+            continue
+        cell = fields[-1]
+        if cell not in outputs:
+            raise BenchError(f"tx_ser8's 1 GHz stage holds a {cell}, which the launch deck cannot read")
+        ports = dict(zip(subckt_ports(cell), fields[1:-1]))
+        driven_nets.update(ports[name] for name in outputs[cell])
+        inputs.update(net for name, net in ports.items() if name in ("d", "a", "b"))
+        stage.append(" ".join(["Xser_" + fields[0][1:]] + ["0" if net == "vss" else net for net in fields[1:]]))
+    inputs -= driven_nets
+    if len(inputs) != 2 or not {"dout", "doutb"} <= driven_nets:
+        raise BenchError(f"tx_ser8's 1 GHz stage reads {sorted(inputs)} and drives {sorted(driven_nets)}")
+    return stage, sorted(inputs)
+
+
+def launch_deck(env):
+    """Die A's last serialiser stage, the data driver and the forwarded clock's driver, clocked as
+    the lane bench clocks die A, each pad into a 50 ohm end.
+
+    The data leave through the stage's multiplexer on ck1 and the clock straight from fck, so
+    the two do not leave a quarter period apart. One held bit low and one high make the stage
+    send a 1 GHz square.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = header(env, "die A launch: data and forwarded clock at the driver currents", channel_files=["pad_esd"])
+    lines.append(".include kit_cells.spice")
+    lines += bias_lines(vdd) + [f"Vterm vterm 0 {TERMINATION_V}"]
+    lines += driven("ck1", lane.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd))
+    lines += driven("ck1b", lane.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd, invert=True))
+    lines += driven("fck", lane.pulse_clock(CLOCK_PERIOD_S, lane.FORWARD_DELAY_S, vdd))
+    lines += driven("fckb", lane.pulse_clock(CLOCK_PERIOD_S, lane.FORWARD_DELAY_S, vdd, invert=True))
+    stage, (low, high) = serialiser_stage()
+    lines += ["* tx_ser8's 1 GHz stage"] + stage
+    lines += static_bit(low, 0, vdd) + static_bit(high, 1, vdd) + static_bit("en", 1, vdd)
+    lines += ["Xdriver dout doutb en nbias pbias pad_data vdd 0 tx_drv",
+              "Xclock_driver fck fckb en nbias pbias pad_clock vdd 0 tx_drv"]
+    for pad in ("data", "clock"):
+        lines += [f"Xpad_{pad} pad_{pad} vdd 0 pad_esd", f"Vsense_{pad} pad_{pad} line_{pad} 0",
+                  f"Rline_{pad} line_{pad} vterm 50"]
+    lines += [CLOCK_TOLERANCE]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save i(vsense_data) i(vsense_clock)",
+              f"tran 2p {LAUNCH_STOP_S:.4e} 0 5p", "wrdata launch.txt i(vsense_data) i(vsense_clock)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def circular_phase_s(times_s, period_s):
+    """Mean of times modulo a period, on the circle, in [0, period)."""
+    mean = np.mean(np.exp(2j * np.pi * np.asarray(times_s) / period_s))
+    return float((np.angle(mean) / (2 * np.pi)) % 1.0 * period_s)
+
+
+def launch_skew_s(time_s, data_a, clock_a):
+    """Rising clock current at die A against half a UI after the data's crossings, positive late.
+
+    The model sends each rising clock edge half a UI after a data edge. Both currents cross
+    their own mean, over whole periods; rising and falling data edges count alike, as in the
+    eye. Wrapped to half a UI either side, since a whole UI only swaps the two slicers' bits.
+    """
+    window = (time_s >= LAUNCH_START_S) & (time_s <= LAUNCH_STOP_S)
+    data_s, _ = crossing_times_s(time_s[window], data_a[window], np.mean(data_a[window]))
+    clock_s, rising = crossing_times_s(time_s[window], clock_a[window], np.mean(clock_a[window]))
+    if data_s.size < 4 or np.count_nonzero(rising) < 2:
+        raise BenchError("the launch run shows too few data or clock edges")
+    skew_s = circular_phase_s(clock_s[rising], CLOCK_PERIOD_S) - circular_phase_s(data_s, UI_S) - UI_S / 2
+    return float((skew_s / UI_S + 0.5) % 1.0 * UI_S - UI_S / 2)
+
+
 # channel with pads
 
 def channel_deck(env):
@@ -415,6 +512,171 @@ def slicer_figures(runner, vdd):
     return {"slicer_offset_v": -zero, "trim_step_v": (up - down) / (2 * TRIM_PROBE)}
 
 
+# slicer: sampling instant after its clock's crossing
+
+# Each slicer's effective sampling instant, after the mid-supply crossing of its own clock
+# (slicer A on clk, slicer B on clkb), found as in the slicer_aperture bench: a data step is
+# moved against the clock edge until the decision flips, for a rising and a falling step, and
+# the instant is the mean of the two flips. Here the data is an ideal differential step at the
+# LA's swing behind 1k, the order of the LA's output resistance, with a 50 ps 20-80 % edge:
+# the lane's LA output edges were 39 to 63 ps in its CI run of commit 0ce2a2e, and in the
+# slicer_aperture bench 2.5 ps more edge moved the instant by +0.65 ps, so the edge costs at
+# most about 3.5 ps here. Each slicer has its own source, so neither sees the other's kick;
+# rx_ckbuf drives the clocks and rx_deser's latches load them, as in the lane.
+INSTANT_RAMP_S = 50e-12 / 0.6
+INSTANT_TRIALS = {"a_rise": ("clk", 1), "a_fall": ("clk", 2), "b_rise": ("clkb", 1), "b_fall": ("clkb", 2)}
+# The instants lay 35 to 78 ps after the clock's crossing in the slicer_aperture bench's CI run
+# of commit bf84acd; 7 halvings of this bracket leave 1.5 ps, and the figure is the mean of the
+# crossings measured at the last bracket's ends.
+INSTANT_BRACKET_S = (-32e-12, 160e-12)
+INSTANT_STEPS = 7
+# A decision is read from the SR latch 0.85 ns after its clock's crossing: near the flip it took
+# longer than 0.45 ns to reach a rail at ss_125C_1v71. rx_ckbuf's clkb crosses 2.9 ns into the
+# run there for the last trial.
+INSTANT_READ_AFTER_S = 0.85e-9
+INSTANT_RUN_S = 3.9e-9
+INSTANT_SAVES = ["v(clk)", "v(clkb)", "v(pa)", "v(na)", "v(pb)", "v(nb)", "v(qa)", "v(qb)"]
+
+
+def source_edge_s(name):
+    """The clock source's edge that a trial's clock follows: rising for clk, falling for clkb."""
+    clock, edge = INSTANT_TRIALS[name]
+    return edge * CLOCK_PERIOD_S + (CLOCK_PERIOD_S / 2 if clock == "clkb" else 0.0)
+
+
+def instant_waves(starts, swing_v):
+    """Half of each slicer's differential input: low, up at its rise trial, down at its fall trial."""
+    half = swing_v / 2
+    waves = {}
+    for name in ("a", "b"):
+        rise, fall = starts[f"{name}_rise"], starts[f"{name}_fall"]
+        if not rise + INSTANT_RAMP_S < fall:
+            raise BenchError(f"slicer {name}: its fall trial starts before its rise has ended")
+        waves[name] = [(0.0, -half), (rise, -half), (rise + INSTANT_RAMP_S, half),
+                       (fall, half), (fall + INSTANT_RAMP_S, -half)]
+    return waves
+
+
+def instant_deck(env, common_mode_v, starts, swing_v):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = header(env, "rx_slicer: sampling instant of slicers A and B after their clocks")
+    lines.append(".include kit_cells.spice")
+    lines += [f"Vsup vdd 0 {vdd}", f"Vdeser vdd_deser 0 {vdd}", "Vss vss 0 0",
+              f"Vcm cm 0 {common_mode_v}"]
+    lines += driven("ckin", f"pulse(0 {vdd} 0 {EDGE_S} {EDGE_S} {0.5e-9 - EDGE_S} 1n)")
+    lines.append("Xbuffer ckin clk clkb vdd vss rx_ckbuf")
+    for name, (clock, _) in (("a", INSTANT_TRIALS["a_rise"]), ("b", INSTANT_TRIALS["b_rise"])):
+        wave = pwl_text(instant_waves(starts, swing_v)[name])
+        trims = " ".join(f"t{name}{bit}" for bit in range(6))
+        lines += [f"Vd{name}p d{name}p cm {wave}", f"Vd{name}n cm d{name}n {wave}",
+                  f"Rd{name}p d{name}p p{name} 1k", f"Rd{name}n d{name}n n{name} 1k"]
+        for bit in range(6):
+            lines += static_bit(f"t{name}{bit}", 0, vdd)
+        lines.append(f"Xslicer_{name} p{name} n{name} {clock} {trims} q{name} q{name}_b vdd vss rx_slicer")
+    lines.append(lane.deser_load())
+    lines.append(".save " + " ".join(INSTANT_SAVES))
+    lines.append(".options method=trap klu noopiter")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class InstantSearch:
+    """The flips of the four trials, by bisection, in one ngspice session."""
+
+    def __init__(self, env, directory, common_mode_v, swing_v):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import slicer_aperture
+        self.aperture = slicer_aperture
+        self.env = env
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.directory = directory
+        self.common_mode_v = common_mode_v
+        self.swing_v = swing_v
+        self.session = None
+        self.runs = 0
+        self.clock_s = {}
+        self.lag_s = {}
+
+    def simulate(self, starts):
+        waves = instant_waves(starts, self.swing_v)
+        if self.session is None:
+            path = self.directory / "instant.sp"
+            path.write_text(instant_deck(self.env, self.common_mode_v, starts, self.swing_v))
+            self.session = self.aperture.Session(path, self.directory / "instant.log")
+        raw = self.directory / f"instant{self.runs:02d}.raw"
+        self.runs += 1
+        if raw.exists():
+            raw.unlink()
+        vector = self.aperture.pwl_vector
+        commands = []
+        for name in ("a", "b"):
+            commands += [f"alter @vd{name}p[pwl] = {vector(waves[name])}",
+                         f"alter @vd{name}n[pwl] = {vector(waves[name])}"]
+        self.session.run(commands + [f"tran 1p {INSTANT_RUN_S:.4e} 0 5p",
+                                     f"write {raw.name} " + " ".join(INSTANT_SAVES), "destroy all"])
+        if not raw.exists():
+            raise BenchError(f"ngspice wrote no {raw.name}")
+        data = rawfile.read_raw(raw)
+        if data["time"][-1] < INSTANT_RUN_S * 0.999:
+            raise BenchError(f"{raw.name} stops short of {INSTANT_RUN_S * 1e9:.1f} ns")
+        return data
+
+    def crossings(self, data, name, start_s):
+        """The trial's clock crossing and its data's crossing at the slicer's pins."""
+        clock, edge = INSTANT_TRIALS[name]
+        time_s = data["time"]
+        t0 = source_edge_s(name)
+        clock_s = aperture.mid_supply_crossing_s(time_s, data[f"v({clock})"], self.vdd, t0, t0 + 0.6e-9)
+        pins = data[f"v(p{name[0]})"] - data[f"v(n{name[0]})"]
+        direction = "rising" if name.endswith("rise") else "falling"
+        crossing = aperture.crossing_s(time_s, pins, 0.0, direction, start_s - 20e-12, start_s + 0.3e-9,
+                                       name=f"slicer {name[0].upper()}'s pins ({name})")
+        return clock_s, crossing
+
+    def trial(self, data, name, start_s):
+        """(decision, delay of the data's crossing at the pins from the clock's crossing)."""
+        clock_s, crossing = self.crossings(data, name, start_s)
+        one = aperture.decision(data["time"], data[f"v(q{name[0]})"], self.vdd, clock_s + INSTANT_READ_AFTER_S)
+        return one, crossing - clock_s
+
+    def calibrate(self):
+        """Each trial's clock crossing and the lag from a step's start to its crossing at the pins."""
+        starts = {name: source_edge_s(name) for name in INSTANT_TRIALS}
+        data = self.simulate(starts)
+        for name in INSTANT_TRIALS:
+            self.clock_s[name], crossing = self.crossings(data, name, starts[name])
+            self.lag_s[name] = crossing - starts[name]
+
+    def decide(self, delays):
+        starts = {name: self.clock_s[name] + delays[name] - self.lag_s[name] for name in INSTANT_TRIALS}
+        data = self.simulate(starts)
+        return {name: self.trial(data, name, starts[name]) for name in INSTANT_TRIALS}
+
+    def close(self):
+        if self.session:
+            self.session.close()
+
+
+def sampling_instants_s(env, directory, common_mode_v, swing_v):
+    """Slicer A's and B's sampling instants after their clocks' crossings, and the search's CPU."""
+    search = InstantSearch(env, directory, common_mode_v, swing_v)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        search.calibrate()
+        brackets = {name: INSTANT_BRACKET_S for name in INSTANT_TRIALS}
+        flips = aperture.bisect_flips(search.decide, brackets, INSTANT_STEPS)
+    except search.aperture.bench.LaneError as error:
+        raise BenchError(f"sampling-instant search: {error}") from error
+    finally:
+        search.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = {name: (flip.early_result + flip.late_result) / 2 for name, flip in flips.items()}
+    instants = {name: aperture.sampling_instant_s(measured[f"{name}_rise"], measured[f"{name}_fall"])
+                for name in ("a", "b")}
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return instants, measured, cpu_s
+
+
 # forwarded clock: front end to rx_c2c, then rx_dline and rx_ckbuf
 
 def clock_receive_current(tx, channel_step, stop_s):
@@ -567,8 +829,7 @@ def line_deck(env, code, stop_s):
               "XAp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58",
               "XBn 0 clkb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "XBp vdd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58",
-              "* divider clock inputs in rx_deser, estimate",
-              "Cdivider_clk clk 0 12f", "Cdivider_clkb clkb 0 12f"]
+              "* rx_deser's latches on clk and clkb, as the lane lumps them"] + deser_clock_load()
     conditions = [f"v(xline.q{bit})={vdd * ((code >> bit) & 1)} v(xline.qb{bit})={vdd * (1 - ((code >> bit) & 1))}"
                   for bit in range(8)]
     lines.append(".ic " + " ".join(conditions))
@@ -577,6 +838,19 @@ def line_deck(env, code, stop_s):
               "save v(src) v(clk)",
               f"tran 2p {stop_s:.6e} 0 10p", f"wrdata line_{code}.txt v(src) v(clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deser_clock_load():
+    """rx_deser's latches on the clock pins, each group of one phase and one held bit an instance.
+
+    The lane bench lumps all but the two input latches with m, half holding a one. Here the
+    input latches, both open on clkb, hold a zero and a one too, so they join those groups.
+    """
+    on_clk, on_clkb = lane.DESER_LATCHES_OPEN_ON_CLK, lane.DESER_LATCHES_OPEN_ON_CLKB + 2
+    groups = (("clk1", "vdd", "clk clkb", on_clk - on_clk // 2), ("clk0", "0", "clk clkb", on_clk // 2),
+              ("clkb1", "vdd", "clkb clk", on_clkb - on_clkb // 2), ("clkb0", "0", "clkb clk", on_clkb // 2))
+    return [f"Xdeser_{name} {bit} {pins} deser_{name} deser_{name}b vdd 0 cmos_latch m={count}"
+            for name, bit, pins, count in groups]
 
 
 def first_edge_delay_s(line, vdd):
@@ -873,6 +1147,9 @@ def fit_corner(env, directory):
     # transmitter
     tx = runner.run("tx", tx_deck(env), ["tx_current_a", "tx_edge_s", "tx_launch_s", "tx_capacitance_f"])
     figures.update(tx)
+    runner.run("launch", launch_deck(env))
+    _, launch = runner.table("launch.txt", 3)
+    skew_s = launch_skew_s(launch[:, 0], launch[:, 1], launch[:, 2])
 
     # channel and receive chain
     runner.run("channel", channel_deck(env))
@@ -919,15 +1196,21 @@ def fit_corner(env, directory):
         raise BenchError(f"rx_dline passes no clock at codes {LINE_TOP_CODES}")
     codes = list(range(top + 1))
     table_s, scale = line_table_s(line_s[0], line_s[top], steps, structure, codes, top)
-    delay_s = [front_s + value for value in table_s]
-    figures.update({"front_delay_s": front_s, "line_code0_s": line_s[0], "line_top_code": top,
-                    "line_top_s": line_s[top], "cell_step_s": steps["cell"], "line_scale": scale,
+    # The clock path counts from half a UI after die A's data edge, so die A's skew is in it.
+    delay_s = [skew_s + front_s + value for value in table_s]
+    figures.update({"launch_skew_s": skew_s, "front_delay_s": front_s, "line_code0_s": line_s[0],
+                    "line_top_code": top, "line_top_s": line_s[top], "cell_step_s": steps["cell"], "line_scale": scale,
                     "clock_high_code0_s": high_s[0], "clock_high_top_s": high_s[top]})
 
     # slicer
     runner.run("slicer", slicer_deck(env, receive["la_common_mode_v"]))
     slicer = slicer_figures(runner, vdd)
     figures.update(slicer)
+    swing_v = float(np.max(np.abs(la_output_v)))
+    instants, flips, runner.cpu_s["instant"] = sampling_instants_s(env, directory, receive["la_common_mode_v"],
+                                                                   swing_v)
+    figures.update({f"instant_{name}_s": value for name, value in instants.items()})
+    figures.update({f"instant_{name}_flip_s": value for name, value in flips.items()})
 
     # wake
     runner.run("wake", wake_deck(env, receive["la_common_mode_v"]))
@@ -958,6 +1241,7 @@ def fit_corner(env, directory):
         delay_source=f"8-bit rx_dline: whole line at codes 0 and {top}, one cell and each fine select in a chain",
         clock_path_delay_full_s=delay_s[0], clock_path_delay_half_s=delay_s[0],
         data_path_delay_s=data_delay_s,
+        sampling_instant_a_s=instants["a"], sampling_instant_b_s=instants["b"],
         settle_s=settle_s,
         offset_sigma_v=offset_sigma_v(env["SIGNOFF_CORNER"]),
         notes={name: float(value) for name, value in figures.items()},
@@ -1014,11 +1298,40 @@ def model_eye(parameters):
     return eye.eye_opening(time_s, v_diff, UI_S, start_s, stop_s, bits=centre_bits), (time_s, v_diff)
 
 
+def sampling_errors_ui(parameters, code, opening, half_rate=False):
+    """Signed distance of slicer A's and slicer B's sampling instants from the model eye's centre,
+    in UI, positive late, at a delay code. The model lane's first instant of slicer A lies half
+    a UI after die A's quadrature edge (model.link.LinkLane._sample_times_s)."""
+    ui = link.ui_s(half_rate)
+    instant_a, lag = link.sampling_times_s(parameters, code, half_rate)
+    phases = [((0.5 * ui + instant) / ui) % 1.0 for instant in (instant_a, instant_a + lag)]
+    return tuple(timing.sampling_offset_ui(phase, opening.centre_s, ui) for phase in phases)
+
+
 def timing_margin(parameters):
     """Bathtub at 2 Gb/s with the residual offset of a trim, half a step."""
     victim, neighbours = patterns(prbs.PRBS7_PERIOD)
     return margin.bathtub(parameters, victim, neighbours, offset_v=abs(parameters.trim_step_v) / 2,
                           jitter_rms_s=MARGIN_JITTER_S)
+
+
+def margin_assumptions(parameters, corner):
+    """Errors of the trained instants, in UI: slicer B's duty error, and for both slicers half the
+    largest delay step at 2 Gb/s and the phase error that the sampling rows allow."""
+    steps_s = np.diff(np.asarray(parameters.delay_s[:128], dtype=float))
+    return {"duty_ui": DUTY_SIGMA_S.get(corner, DUTY_SIGMA_OTHER_S) / UI_S,
+            "half_step_ui": float(steps_s.max()) / 2 / UI_S,
+            "phase_ui": PHASE_ERROR_UI}
+
+
+def trained_margin_ui(tub, errors_ui, assumed):
+    """Margin at the trained instants: each slicer at its distance from the eye centre (0.5 UI on
+    the bathtub's axis), slicer B moved by the duty error of the worse sign, and both guarded by
+    half a delay step and the allowed phase error."""
+    guard_ui = assumed["half_step_ui"] + assumed["phase_ui"]
+    a_ui, b_ui = (0.5 + error for error in errors_ui)
+    return min(margin.margin_at_instants_ui(tub, [a_ui, b_ui + sign * assumed["duty_ui"]], guard_ui)
+               for sign in (-1, 1))
 
 
 def plain(value):
@@ -1042,8 +1355,6 @@ def run_model(env, directory):
     opening, waveform = model_eye(parameters)
     tub = timing_margin(parameters)
     np.savez_compressed(directory / "model_la_output.npz", time_s=waveform[0], v_diff=waveform[1], ui_s=UI_S)
-    np.savez_compressed(directory / "bathtub.npz", phase_ui=tub.phase_ui, error_rate=tub.error_rate,
-                        margin_ui=tub.margin_ui, jitter_rms_s=tub.jitter_rms_s, noise_rms_v=tub.noise_rms_v)
 
     before = resource.getrusage(resource.RUSAGE_SELF)
     training = train(parameters_path, lanes_path, directory / "training")
@@ -1051,8 +1362,16 @@ def run_model(env, directory):
     cpu_s["training"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime) + \
         float(training.get("cpu_s") or 0.0)
     (directory / "training.json").write_text(json.dumps(training, indent=1, default=plain) + "\n")
+    errors = sampling_errors_ui(parameters, int(training["lanes"][0]["dly_full"]), opening)
+    assumed = margin_assumptions(parameters, env["SIGNOFF_CORNER"])
+    margin_ui = trained_margin_ui(tub, errors, assumed)
+    np.savez_compressed(directory / "bathtub.npz", phase_ui=tub.phase_ui, error_rate=tub.error_rate,
+                        width_ui=tub.margin_ui, jitter_rms_s=tub.jitter_rms_s, noise_rms_v=tub.noise_rms_v,
+                        margin_ui=margin_ui, instants_ui=0.5 + np.asarray(errors), duty_ui=assumed["duty_ui"],
+                        guard_ui=assumed["half_step_ui"] + assumed["phase_ui"])
     return {"parameters": parameters, "figures": figures, "cpu_s": cpu_s, "lanes": lanes,
-            "eye": opening, "bathtub": tub, "training": training}
+            "eye": opening, "bathtub": tub, "training": training, "sampling_errors_ui": errors,
+            "margin_ui": margin_ui, "margin_assumed": assumed}
 
 
 def print_figures(result):
@@ -1064,7 +1383,8 @@ def print_figures(result):
           f"own offset {parameters.slicer_offset_v * 1e3:+.2f} mV; clock path {parameters.delay_s[0] * 1e9:.3f} "
           f"to {parameters.delay_s[-1] * 1e9:.3f} ns over codes 0 to {parameters.clock_top_code}, clk high "
           f"{parameters.clock_high_s[0] * 1e12:.0f} to {parameters.clock_high_s[-1] * 1e12:.0f} ps; data path "
-          f"{parameters.data_path_delay_s * 1e12:.0f} ps; wake settles in {figures['wake_settle_s'] * 1e9:.0f} ns, "
+          f"{parameters.data_path_delay_s * 1e12:.0f} ps; die A's clock {figures['launch_skew_s'] * 1e12:+.1f} ps from "
+          f"quadrature; wake settles in {figures['wake_settle_s'] * 1e9:.0f} ns, "
           f"bias lines to 1 % in {figures['bias_settle_1pct_s'] * 1e9:.0f} ns")
     if parameters.clock_top_code < 255:
         print(f"rx_dline passes no clock above code {parameters.clock_top_code} at this corner; "
@@ -1076,15 +1396,29 @@ def print_figures(result):
     print(f"lane 0 codes: trim_a {lane0['trim_a']:+d} (code {lane0['trim_a_code']}), trim_b {lane0['trim_b']:+d} "
           f"(code {lane0['trim_b_code']}), dly_full {lane0['dly_full']}, dly_half {lane0['dly_half']}, "
           f"la_gain {lane0['la_gain']}")
+    print(f"slicer sampling instants after their clocks' crossings: A {parameters.sampling_instant_a_s * 1e12:+.1f} ps, "
+          f"B {parameters.sampling_instant_b_s * 1e12:+.1f} ps (flips: " +
+          ", ".join(f"{name} {figures[f'instant_{name}_flip_s'] * 1e12:+.1f}" for name in INSTANT_TRIALS) +
+          " ps); lane 0 at dly_full samples " +
+          ", ".join(f"{name} {value:+.3f} UI" for name, value in zip("AB", result["sampling_errors_ui"])) +
+          " from the model eye's centre")
     print(f"training_failures = {training['training_failures']}")
     for rate in ("full", "half"):
         cycles = training[f"wake_{rate}_cycles"]
         print(f"wake_{rate}_cycles = {cycles}" if cycles is not None else
               f"wake at {rate} rate: the link never came back")
-    print(f"margin_1e12_ui = {result['bathtub'].margin_ui:.4f}")
+    assumed = result["margin_assumed"]
+    print(f"margin at the trained instants: lane 0's slicers at {result['sampling_errors_ui'][0]:+.3f} and "
+          f"{result['sampling_errors_ui'][1]:+.3f} UI from the eye centre, slicer B moved by a duty error of "
+          f"{assumed['duty_ui']:.3f} UI either way, both by half the largest delay step ({assumed['half_step_ui']:.3f} "
+          f"UI) and the phase error that the lane's sampling rows allow ({assumed['phase_ui']:.3f} UI)")
+    print(f"margin_1e12_ui = {result['margin_ui']:.4f}")
+    print(f"eye_width_1e12_ui = {result['bathtub'].margin_ui:.4f}")
     print(f"wake_settle_ns = {figures['wake_settle_s'] * 1e9:.1f}")
     print(f"pulse_error_pct = {figures['pulse_error_pct']:.2f}")
     print(f"model_eye_width_ui = {result['eye'].width_ui:.4f}")
+    print(f"sampling_instant_a_ps = {parameters.sampling_instant_a_s * 1e12:.2f}")
+    print(f"sampling_instant_b_ps = {parameters.sampling_instant_b_s * 1e12:.2f}")
     print(f"jitter_rms_ps = {result['bathtub'].jitter_rms_s * 1e12:.2f}")
     print(f"noise_rms_mv = {result['bathtub'].noise_rms_v * 1e3:.3f}")
     for name in ("trim_a", "trim_b", "dly_full", "dly_half", "la_gain"):

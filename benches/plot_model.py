@@ -22,9 +22,19 @@ def plot_bathtub(run, corner, output):
     axes.axhline(1e-12, color="grey", linestyle="--", linewidth=0.8)
     axes.set_ylim(1e-20, 1)
     axes.set_xlim(0, 1)
+    guard = float(data["guard_ui"])
+    for phase, name, colour in zip(data["instants_ui"], "AB", ("tab:red", "tab:green")):
+        axes.axvline(phase, color=colour, linewidth=1.0, label=f"slicer {name} at its trained instant")
+        axes.axvspan(phase - guard, phase + guard, color=colour, alpha=0.12)
+    duty = float(data["duty_ui"])
+    for sign in (-1, 1):
+        axes.axvline(data["instants_ui"][1] + sign * duty, color="tab:green", linewidth=0.8, linestyle=":",
+                     label="slicer B moved by the duty error" if sign < 0 else None)
+    axes.legend(loc="lower center", fontsize=7)
     axes.set_xlabel("sampling phase from the mean crossing (UI)")
     axes.set_ylabel("bit error rate")
-    axes.set_title(f"Model lane at {corner}, 2 Gb/s: margin {float(data['margin_ui']):.3f} UI at 1e-12\n"
+    axes.set_title(f"Model lane at {corner}, 2 Gb/s: margin {float(data['margin_ui']):.3f} UI at the trained "
+                   f"instants, eye {float(data['width_ui']):.3f} UI wide at 1e-12\n"
                    f"{float(data['jitter_rms_s']) * 1e12:.0f} ps rms jitter, {float(data['noise_rms_v']) * 1e3:.1f} mV rms "
                    "noise, both neighbours (statistical)", fontsize=9)
     axes.grid(True, which="major", linewidth=0.3)

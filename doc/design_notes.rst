@@ -455,6 +455,35 @@ Numerical delay error of the clock path
    uses trap. Delay tables taken at the default tolerance carry the same kind of error, which is
    part of why the trained code samples up to 0.16 UI early of the transistor eye centre.
 
+Slicer clock edge scatter without noise sources
+   The lane deck has no noise source, yet over the compared span the slicer clock's rising edges
+   sat 3.21, 2.21, 2.30 and 3.74 ps rms off a straight line (3.24, 2.30, 2.30 and 3.75 ps off their
+   mean phase) at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and ff_n40C_1v89 in the clean-clone CI
+   run of bf84acd (``timing.edge_scatter_s`` on its raw files). Copies of the tt_025C_1v80 deck on
+   the same codes, with the clock path's nodes saved, were run through ``signoff sim`` on ef01bcd
+   (schematic, extracted front end). As it is, the deck gives 3.21 ps: 1.3 ps already at die A's
+   clock pad and 1.4 ps at ``rx_c2c``'s output, then 3.0 ps at ``rx_dline``'s output, a block with
+   no bias line on an ideal supply. With die A's data held at zero and the neighbours' currents
+   held it gives 2.66 ps, although every source left then repeats every 4 ns. With a 5 ps step cap
+   it gives 0.31 ps (0.05 ps at die A's pad), and with reltol 1e-4 as well 0.33 ps. At the default
+   tolerances the bits around an edge predict none of its error (cross-validated R² at most 0.07 on
+   the ten bits either side, every corner), yet edges 127 clock periods apart agree (correlation
+   0.5 to 0.8 at tt and the slow corners, at most 0.3 in the quiet run and at a 5 ps cap): the
+   data's edges shape the solver's time grid, and the grid's error repeats with the pattern. So the
+   scatter is the solver's, trap with steps of 13 to 25 ps at the clock edges through the line's 40
+   or so stages, and no circuit changes. What a 5 ps cap leaves is real and small. The two bits
+   decided before an edge move it by about 0.14 and 0.12 ps; ``rx_deser``'s input latches hold
+   those bits, and their clock pins' load on ``clk`` and ``clkb`` depends on them, which is the
+   likely path (not isolated). The shared bias lines add about 0.17 ps in quadrature: with the
+   forwarded clock path on a ``bias_gen`` of its own on both dies (reltol 1e-4, 5 ps cap) the
+   scatter is 0.28 ps, and 0.10 ps at the clock path's LA output against 0.14 ps. Neither is worth
+   a second bias generator. At a 5 ps cap the slicer clock also comes 57 ps earlier, 56 ps of it in
+   ``rx_dline``, and sits 0.146 UI early of the eye centre against 0.038 UI. Reltol 1e-4 on top of
+   the cap moves it by 0.2 ps, so on this deck the step, not reltol, sets the clock path's error,
+   and the error is 57 ps rather than the 26 ps of the entry above. A 5 ps cap takes 2.2 times the
+   iterations (138 634 against 62 984) and would take the lane past its CPU row, so the lane keeps
+   25 ps, and its clock phase and single edges carry this error. A 10 ps cap was not run.
+
 Forwarded clock stopped in idle (fixed)
    The clock driver shared ``tx_en`` with the data driver, so idle stopped the forwarded clock and
    ``rx_c2c`` idled at its trip point. ``tx_lane`` now has a ``clk_en`` port for the clock driver,
@@ -584,6 +613,42 @@ Delay table too costly code by code
    switched cell and each fine select in a chain of real cells, scaled together to meet the whole
    line at 255 (scale about 1.2). The clock decks run at reltol 1e-4, because at the default the
    clock edge came out 26 to 39 ps late.
+
+Clock placed early against the transistor eye (fixed in part)
+   In the clean-clone CI run of bf84acd the lane's slicer clock sat -0.038, -0.092, -0.136 and
+   +0.005 UI from the eye centre at the LA output at tt_025C_1v80, ss_125C_1v71, ss_n40C_1v71 and
+   ff_n40C_1v89, on codes trained on the model. A copy of the lane bench that also saves die A's
+   pads, the data chain and the clock path, run at tt_025C_1v80 and ss_n40C_1v71 on the CI codes
+   and again at reltol 1e-4, split the error by segment. Die A sent its clock 57 to 59 ps (tt)
+   and 79 to 82 ps (ss_n40C_1v71) ahead of the quadrature of its data, at the driver currents and
+   at the RGC inputs, because the data leave through ``tx_ser8``'s last multiplexer behind ck1,
+   whose inverters also drive that stage's latches, while the forwarded clock goes from fck
+   straight into its driver; the model sent both in quadrature. ``rx_ckbuf`` drives
+   ``rx_deser``'s 40 latches on each clock, where the line deck had 12 fF, so the model's line
+   was 13 to 19 ps short. The data chain from the RGC input to the LA output agreed within 2.5 ps.
+
+   The model bench now runs ``tx_ser8``'s 1 GHz stage, read from its netlist, and both drivers,
+   clocked as the lane clocks die A, and adds the clock's skew from quadrature at the driver
+   currents to the clock path (-58.4, -85.7, -79.3 and -38.5 ps at the four corners). The line
+   deck carries ``rx_deser``'s latches as the lane lumps them. On the new codes the lane
+   (``signoff sim``, schematic) put the clock +0.040 UI from the eye centre at tt_025C_1v80 (code
+   26) and -0.026 UI at ss_n40C_1v71 (code 75), 0.052 UI later and 0.025 UI earlier than the
+   model puts its own. Moving the CI lanes by the model's table gives +0.020 and +0.050 UI at
+   ss_125C_1v71 and ff_n40C_1v89, 0.035 and 0.051 UI later than the model. The launch run was
+   then cut from 4 to 3 ns, which moved the skew by 0.2 to 0.5 ps and the trained code at
+   tt_025C_1v80 to 27, with the model's own placement moving with it. Run back to back on a
+   shared host the model bench took 9 and 7 CPU s more (138.0 against 129.0 s at tt_025C_1v80,
+   168.7 against 161.8 s at ss_n40C_1v71), 3 s of it the launch deck.
+
+   What is left is two errors of opposite sign. At its default tolerances the lane deck puts the
+   clock 51 ps late at tt_025C_1v80, almost all of it in ``rx_dline``, and 36 ps late at
+   ss_n40C_1v71, against the same deck at reltol 1e-4. Against that deck the model's clock path
+   is slow by 15 and 30 ps from the RGC input to ``rx_c2c``'s output, and by 18 and 21 ps in the
+   line. Driving the line deck with a copy of the lane's ``rx_c2c`` output instead of the bench
+   inverters took 24 ps off it at tt_025C_1v80. Mending the model's part alone would move it
+   further from the lane as CI runs it, whose own error is larger and of the other sign, so both
+   wait for the short line of the rebuilt clock path, which replaces the line deck and makes a
+   tighter lane deck affordable (see Sampling instants in the lane and the model).
 
 Wake kicked the bias line (fixed)
    The tails' mirror drains sit at 0 V in idle and climb to their working level at wake, and
@@ -1215,3 +1280,81 @@ Ideal parts in the aperture bench (open)
    the first should be the drawn chain: the next version drives ``rx_sdc2`` itself from a
    source at ``rx_sdc1``'s output level, which also brings the LA's edge closer to the
    lane's.
+
+Sampling instants in the lane and the model
+-------------------------------------------
+
+Slicer instants in the model's fit
+   The model lane sampled on its clock's mid-supply crossing, but a slicer decides 35 to 78 ps
+   later (``slicer_aperture``), so training on the model put the clock crossing, not the
+   slicer's instant, on the eye centre. The model's fit now finds each slicer's instant with an
+   instant deck (``benches/link_model.py``, ``instant_deck``): ``rx_ckbuf`` driving two
+   ``rx_slicer`` at trim code 0 and ``rx_deser``'s lumped latches, each slicer fed its own ideal
+   differential step at the LA's swing and common mode behind 1k with a 50 ps 20-80 % edge, and
+   moved against slicer A's ``clk`` and slicer B's ``clkb`` by bisection in one ngspice session.
+   ``model/link.py`` adds the two instants to the sample times. In ``signoff sim`` runs of the
+   model bench on the work tree after commit ef01bcd the instants were +57.4 and +57.4 ps at
+   tt_025C_1v80 and +83.9 and +83.7 ps at ss_125C_1v71, against +52.0 and +77.5 ps for slicer A
+   driven through the whole of ``rx_la`` in the ``slicer_aperture`` bench. The instant deck is
+   5 to 6 ps (0.011 to 0.013 UI) late against that bench: its source has no LA behind it to take
+   the slicer's kick, and its edge is not the LA's. Its first version read each decision 0.45 ns
+   after the clock's crossing, and at ss_125C_1v71 a decision near the flip had not reached a
+   rail by then, so decisions are read at 0.85 ns. Ten halvings cost 33 CPU s at tt_025C_1v80;
+   seven halvings of a narrower bracket (1.5 ps) and a shorter run cost 18 CPU s at
+   ss_125C_1v71.
+
+The lane's sampling errors carry the deck's numerical error
+   The lane bench now prints each slicer's distance from the eye centre at the LA output: its
+   clock's mid-supply crossing at its pin (``clk`` for slicer A, ``clkb`` for B) plus the
+   slicer's instant from the model's fit. At ss_n40C_1v71, on the codes trained on the model
+   with the instants in it (dly 25), ``signoff sim`` runs of the lane bench on the same work
+   tree gave these for slicer A and B:
+
+   ==========================  ==============  ==============  ===========
+   lane deck                    slicer A (UI)   slicer B (UI)   ngspice (s)
+   ==========================  ==============  ==============  ===========
+   defaults (reltol 1e-3)       -0.136          -0.104          614
+   reltol 3e-4                  -0.205          -0.160          887
+   trtol 1                      -0.219          -0.173          1069
+   reltol 1e-4                  -0.224          -0.178          1319
+   ==========================  ==============  ==============  ===========
+
+   Between the default and reltol 1e-4 the eye centre moved by 2.7 ps and the clock by 47 ps,
+   so the error is the clock path's, about 106 inverters of ``rx_dline`` at steps up to the
+   deck's 25 ps cap (the entry on edge scatter above found the same at tt_025C_1v80 with a 5 ps
+   cap: 57 ps, 56 ps of it in the line). From 1e-3 to 3e-4 to 1e-4 the figure moves by 0.069 and
+   0.019 UI, about in proportion to reltol, which puts reltol 1e-4 within about 0.01 UI of the
+   converged answer and trtol 1 within 0.005 UI of reltol 1e-4. At its default tolerances the
+   lane's sampling errors are therefore 0.08 to 0.09 UI late of the converged figure at this
+   corner, ten times what the sampling rows can take. Trtol 1 is the cheapest setting found
+   within 0.01 UI of reltol 1e-4, at 1.74 times the ngspice time (about 30 more CPU minutes
+   over the four corners). CI cannot carry that within its budget while the clock passes the
+   whole fixed line, so the lane keeps its default tolerances, its sampling rows stand in
+   ``signoff/pending`` with the figures of this table, and the tighter deck waits for the short
+   line, which cuts both the inverter count and the cost. ``make lane-tight`` reruns the
+   reltol 1e-4 case.
+
+Sampling rows on the lane as CI runs it
+   With both model repairs (the slicer instants, and die A's launch skew with ``rx_deser``'s
+   load on the line deck), ``signoff sim`` runs of the lane bench at the four corners on the same
+   work tree, default tolerances, trained codes 73, 100, 30 and 33, gave:
+
+   ==============  =================  =================  ==================
+   corner           sampling_error_a   sampling_error_b   phase_agreement
+   ==============  =================  =================  ==================
+   tt_025C_1v80     +0.044 UI          +0.053 UI          0.056 UI
+   ss_125C_1v71     +0.017 UI          +0.044 UI          0.042 UI
+   ss_n40C_1v71     -0.012 UI          +0.008 UI          0.011 UI
+   ff_n40C_1v89     +0.033 UI          +0.030 UI          0.050 UI
+   ==============  =================  =================  ==================
+
+   The model puts both slicers within 0.02 UI of its own eye centre at every corner, so the
+   lane's figures are mostly the model's error against the lane deck. That is two errors of
+   opposite sign: the lane deck's clock is 0.07 to 0.10 UI late at its default tolerances, and
+   the model's front deck and line deck are 33 to 51 ps slow against the lane at reltol 1e-4
+   (entry Clock placed early, under Link model). They cancel best at the slow corners. Slicer B
+   samples 0.01 to 0.03 UI later than slicer A at three corners, ``clk``'s high time at these
+   codes. Against the converged deck the slicers would sample about 0.07 to 0.10 UI earlier than
+   these figures, early of the eye centre. The rows are judged on the figures that the lane
+   prints; ``sampling_error_b`` and ``phase_agreement`` miss at tt_025C_1v80 and stand in
+   ``signoff/pending``, and the tighter deck stands there as ``review_lane_tolerance``.

@@ -288,10 +288,16 @@ given.
      - serious
      - A slicer bench for the effective sampling instant, each slicer's sampling instant in the
        transistor lane held to the eye centre, and the model compared on phase.
-     - In part: bench ``slicer_aperture`` and its reported rows ``slicer_sampling_instant`` and
-       ``slicer_aperture`` (slicer A samples 35 to 78 ps after ``clk``'s mid-supply crossing).
-       The lane's sampling errors and the model's phase agreement are not built yet
-       (``review_sampling_instant``).
+     - Bench ``slicer_aperture`` and its reported rows ``slicer_sampling_instant`` and
+       ``slicer_aperture`` (slicer A samples 35 to 78 ps after ``clk``'s mid-supply crossing);
+       the model's fit finds both slicers' instants (rows ``model_sampling_instant_a`` and
+       ``_b``) and samples there; the model's clock path carries die A's launch skew and
+       ``rx_deser``'s load; the lane bench's rows ``sampling_error_a``, ``sampling_error_b`` and
+       ``phase_agreement`` at every corner. ``sampling_error_b`` and ``phase_agreement`` miss at
+       tt_025C_1v80 and stand in ``signoff/pending``. Runs at tighter tolerances at
+       ss_n40C_1v71 showed the lane deck's clock 0.07 to 0.10 UI late at its defaults; the
+       tighter deck is not built yet (``review_lane_tolerance``). See doc/design_notes.rst,
+       Sampling instants in the lane and the model.
    * - T2
      - Every code of ``rx_dline`` passes about 106 inverters, so the clock reaches the slicers 4.6
        to 6.3 ns after the pad against 0.26 to 0.38 ns for the data. 18 mV on the line's supply
@@ -316,7 +322,13 @@ given.
        half a step, the early side is 0.19 UI at ss_n40C_1v71.
      - moderate
      - The bathtub is evaluated at each slicer's trained instant with a duty draw and half a step.
-     - Not built yet (``review_margin_at_instant``).
+     - The locked stretch row ``margin`` now reads the margin at lane 0's trained instants:
+       slicer B moved by one sigma of the ``clock_duty`` bench's 16 samples of either sign, both
+       guarded by half the largest delay step and the 0.05 UI that the sampling rows allow
+       (``model/margin.py``, ``margin_at_instants_ui``). The old figure stands beside it as
+       ``model_eye_width_1e12``. ``signoff sim`` runs of the model bench before the clean-clone
+       CI run of this commit gave 0.578, 0.561, 0.576 and 0.558 UI against widths of 0.838,
+       0.826, 0.818 and 0.848 UI (tt, ss_125C_1v71, ss_n40C_1v71, ff_n40C_1v89).
    * - T5
      - Only one planted fault lives in a circuit (``slicer_trim_sign``), where the specification
        asks for two.

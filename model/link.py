@@ -60,6 +60,10 @@ class LinkParameters:
     clock_high_codes: list = field(default_factory=lambda: [0, 255])
     clock_high_s: list = field(default_factory=lambda: [0.5e-9, 0.5e-9])
 
+    # each slicer's effective sampling instant after its own clock's mid-supply crossing
+    sampling_instant_a_s: float = 0.0
+    sampling_instant_b_s: float = 0.0
+
     # assumptions
     jitter_rms_s: float = 5e-12
     noise_rms_v: float = 1e-3
@@ -185,6 +189,17 @@ def clock_delay_s(parameters, code, half_rate, skew_s=0.0):
     return base + line_delay_s(parameters, code) - line_delay_s(parameters, 0) + skew_s
 
 
+def sampling_times_s(parameters, code, half_rate, skew_s=0.0):
+    """Slicer A's sampling instant after die A's quadrature edge, and slicer B's after slicer A's.
+
+    Each slicer samples its own sampling instant after its clock's mid-supply crossing.
+    """
+    instant_a = clock_delay_s(parameters, code, half_rate, skew_s) + parameters.sampling_instant_a_s
+    lag = falling_edge_lag_s(parameters, code, half_rate) + \
+        parameters.sampling_instant_b_s - parameters.sampling_instant_a_s
+    return instant_a, lag
+
+
 def falling_edge_lag_s(parameters, code, half_rate):
     """Slicer B's edge after slicer A's: half a period, less the duty error of the line.
 
@@ -295,8 +310,8 @@ class CodeSetting:
     tx_en: bool
     sampled: bool
     no_clock: bool
-    delay_s: float
-    lag_s: float
+    delay_s: float                # slicer A's sampling instant after die A's quadrature edge
+    lag_s: float                  # slicer B's after slicer A's
     threshold_v: np.ndarray
     la_share: float
     la_root: float
@@ -356,6 +371,7 @@ class LinkLane:
                 symbol_response_a(self._steps[2], NEIGHBOUR_RAMP_S, NEIGHBOUR_CURRENT_A, ui),
             ])
             longest_s = self._fine_t[-1] + p.clock_path_delay_half_s + line_delay_s(p, 255) + \
+                max(p.sampling_instant_a_s, p.sampling_instant_b_s, 0.0) + \
                 abs(self.skew_s)
             history_bits = WORD_BITS * (math.ceil(longest_s / ui / WORD_BITS) + 2)
             self._rates[half_rate] = RateTables(
@@ -398,6 +414,7 @@ class LinkLane:
         threshold_v = np.repeat([signed_trim(codes.trim_a) * step_v,
                                  signed_trim(codes.trim_b) * step_v], WORD_BITS // 2)
         share = la_tail_share(codes.la_gain)
+        instant_a, lag = sampling_times_s(self.parameters, dly, half_rate, self.skew_s)
         setting = CodeSetting(
             rate=self.rate_tables(half_rate),
             half_rate=half_rate,
@@ -406,8 +423,8 @@ class LinkLane:
             tx_en=bool(codes.tx_en),
             sampled=bool(codes.rx_en and not codes.cal),
             no_clock=dly > self.parameters.clock_top_code,
-            delay_s=clock_delay_s(self.parameters, dly, half_rate, self.skew_s),
-            lag_s=falling_edge_lag_s(self.parameters, dly, half_rate),
+            delay_s=instant_a,
+            lag_s=lag,
             threshold_v=threshold_v,
             la_share=share,
             la_root=math.sqrt(share),

@@ -112,3 +112,42 @@ def bathtub(parameters, bits, neighbour_bits, half_rate=False, target=1e-12, off
     return Bathtub(phase_ui=phase_ui, error_rate=phase_rate,
                    margin_ui=float(widest_opening_ui(phase_ui, phase_rate, target)), target=target,
                    jitter_rms_s=jitter, noise_rms_v=noise, offset_v=offset_v)
+
+
+def open_distances_ui(tub, phase_ui):
+    """Distances in UI from a phase to the bathtub's walls on either side, on its circular axis.
+
+    A wall is the first phase whose error rate reaches the target. A phase whose own rate
+    does gives (0, 0); a bathtub open over the whole UI gives half a UI each way.
+    """
+    count = tub.phase_ui.size
+    if count < 2 or tub.error_rate.shape != tub.phase_ui.shape:
+        raise ValueError("the bathtub needs two or more phases with a rate each")
+    if not np.isfinite(phase_ui):
+        raise ValueError(f"phase {phase_ui} is not finite")
+    step = tub.phase_ui[1] - tub.phase_ui[0]
+    start = int(round((phase_ui % 1.0) / step)) % count
+    closed = tub.error_rate >= tub.target
+    if closed[start]:
+        return 0.0, 0.0
+    if not closed.any():
+        return 0.5, 0.5
+    left = next(k for k in range(1, count + 1) if closed[(start - k) % count])
+    right = next(k for k in range(1, count + 1) if closed[(start + k) % count])
+    # the wall lies between the last open phase and the first closed one
+    return (left - 0.5) * step, (right - 0.5) * step
+
+
+def margin_at_instants_ui(tub, instants_ui, guard_ui):
+    """Twice the least distance from any slicer's sampling phase to a bathtub wall, each distance
+    shortened by guard_ui for errors of either sign, and never below 0.
+
+    instants_ui are phases on the bathtub's axis, on which the eye's centre lies at 0.5 UI.
+    """
+    if guard_ui < 0:
+        raise ValueError(f"guard {guard_ui} UI is negative")
+    instants_ui = list(instants_ui)
+    if not instants_ui:
+        raise ValueError("no sampling phase given")
+    least = min(min(open_distances_ui(tub, phase)) for phase in instants_ui)
+    return max(0.0, 2 * (least - guard_ui))

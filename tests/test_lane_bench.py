@@ -61,3 +61,27 @@ def test_code_bit_steps_hold_then_move():
     values = source[source.index("(") + 1:-1].split()
     points = [(float(t), float(v)) for t, v in zip(values[0::2], values[1::2])]
     assert points == [(0.0, 0.0), (3e-9, 0.0), (3.04e-9, 1.8), (11e-9, 1.8), (11.04e-9, 0.0)]
+
+
+class _Eye:
+    centre_s = 0.2e-9
+
+
+def test_sampling_print_signs_each_slicer(capsys):
+    # centre 0.4 UI into the UI; A's clock at 0.3 UI samples 40 ps (0.08 UI) after it, so 0.02 UI
+    # early; B's clock at 0.35 UI samples 60 ps after it, so 0.07 UI late
+    figures = {"eye": _Eye(), "clock_phases": (0.30, 0.35)}
+    model = {"instants_s": (40e-12, 60e-12), "errors_ui": (0.01, 0.03)}
+    lane.print_sampling(figures, model)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sampling_error_a_ui"]) == pytest.approx(-0.02, abs=1e-4)
+    assert float(printed["sampling_error_b_ui"]) == pytest.approx(0.07, abs=1e-4)
+    # the model is 0.03 UI late on A and 0.04 UI early on B: the worse is B's
+    assert float(printed["phase_agreement_ui"]) == pytest.approx(0.04, abs=1e-4)
+
+
+def test_tolerances_must_be_known_and_tighter():
+    assert lane.tighter_tolerances(["reltol=1e-4", "trtol=1"]) == {"reltol": 1e-4, "trtol": 1.0}
+    for bad in (["reltol=1e-2"], ["reltol=1e-3"], ["gmin=1e-15"], ["reltol="], ["reltol=abc"], ["trtol=-1"]):
+        with pytest.raises(lane.LaneError):
+            lane.tighter_tolerances(bad)

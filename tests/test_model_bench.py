@@ -122,6 +122,26 @@ def test_clock_current_source_holds_every_point():
     assert numbers[1::2] == pytest.approx([0.0] + list(current[1:]), rel=1e-5, abs=1e-12)
 
 
+def test_launch_skew_of_the_clock_against_the_data_quadrature():
+    time_s = np.arange(0, bench.LAUNCH_STOP_S, 1e-12)
+    # data toggling every UI with crossings at 0.2 ns + k UI, clock rising 40 ps before quadrature
+    data = np.where(((time_s - 0.2e-9) / bench.UI_S) % 2.0 < 1.0, 0.5e-3, -0.5e-3)
+    clock = np.where(((time_s - 0.41e-9) / PERIOD) % 1.0 < 0.5, 0.5e-3, -0.5e-3)
+    assert bench.launch_skew_s(time_s, data, clock) == pytest.approx(-40e-12, abs=1.5e-12)
+    # a whole UI later is the same skew
+    clock = np.where(((time_s - 0.91e-9) / PERIOD) % 1.0 < 0.5, 0.5e-3, -0.5e-3)
+    assert bench.launch_skew_s(time_s, data, clock) == pytest.approx(-40e-12, abs=1.5e-12)
+    with pytest.raises(bench.BenchError):
+        bench.launch_skew_s(time_s, data, np.zeros(time_s.size))
+
+
+def test_serialiser_stage_is_the_last_mux_and_its_latches():
+    stage, inputs = bench.serialiser_stage()
+    assert inputs == ["s2a", "s2b"]
+    assert any(line.split()[-1] == "cmos_mux2" and "dout" in line.split() for line in stage)
+    assert all(" vss" not in line for line in stage)
+
+
 def test_offset_sigma_by_process_group():
     assert bench.offset_sigma_v("ss_n40C_1v71") == pytest.approx(14e-3)
     assert bench.offset_sigma_v("ss_125C_1v71_rclow") == pytest.approx(14e-3)

@@ -238,3 +238,24 @@ def test_lanes_finished_together_match_lanes_run_alone():
         expected = [lane.receive_word(bits, lane_codes[number]) for number, lane in enumerate(alone)]
         started = [lane.start_word(bits, lane_codes[number]) for number, lane in enumerate(together)]
         assert link.finish_words(started) == expected
+
+
+def test_slicer_instant_moves_where_the_lane_samples():
+    # code 57 puts slicer A's clock on the data crossing (see the test of a good code); a slicer
+    # that samples half a UI after its clock's crossing turns it into the eye centre, and the
+    # good code 32 onto the crossing
+    parameters = ideal_parameters(jitter_rms_s=10e-12, sampling_instant_a_s=250e-12)
+    pattern = prbs.prbs7(127 * 4)
+    centred, crossing = settled_lane(parameters), settled_lane(parameters)
+    centred_words = [centred.receive_word(pattern[16 * i:16 * i + 16], codes(dly=57)) for i in range(20)]
+    crossing_words = [crossing.receive_word(pattern[16 * i:16 * i + 16], codes(dly=32)) for i in range(20)]
+    assert prbs_errors(slicer_streams(centred_words[2:])[0]) == 0
+    assert prbs_errors(slicer_streams(crossing_words[2:])[0]) > 10
+
+
+def test_sampling_times_add_each_slicers_instant():
+    parameters = ideal_parameters(sampling_instant_a_s=40e-12, sampling_instant_b_s=70e-12)
+    instant_a, lag = link.sampling_times_s(parameters, 8, False)
+    assert instant_a == pytest.approx(2e-9 + 80e-12 + 40e-12)
+    # slicer B: half a period after A's clock, then its own 70 ps against A's 40 ps
+    assert lag == pytest.approx(500e-12 + 30e-12)

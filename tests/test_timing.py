@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.timing import clock_phase, sampling_offset_ui
+from measure.timing import clock_phase, edge_scatter_s, instant_offset_ui, sampling_offset_ui, worst_phase_difference_ui
 
 VDD_V = 1.8
 
@@ -56,3 +56,57 @@ def test_bad_input_fails():
     # edges spread evenly over the period have no phase
     with pytest.raises(ValueError):
         clock_phase(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.75e-9)
+
+
+def test_instant_offset_adds_the_instant_after_the_clock():
+    # clock edge 0.1 UI before a centre at 0.4 UI, the slicer sampling 100 ps (0.2 UI) after it
+    assert instant_offset_ui(0.3, 100e-12, 0.2e-9, 0.5e-9) == pytest.approx(0.1, abs=1e-9)
+    # an instant before the clock's crossing moves it the other way
+    assert instant_offset_ui(0.3, -100e-12, 0.2e-9, 0.5e-9) == pytest.approx(-0.3, abs=1e-9)
+    # past the next eye the result wraps to the nearest centre
+    assert instant_offset_ui(0.9, 150e-12, 0.2e-9, 0.5e-9) == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_instant_offset_bad_ui_fails():
+    with pytest.raises(ValueError):
+        instant_offset_ui(0.3, 100e-12, 0.2e-9, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [([0.02, -0.01], [0.05, 0.03]), ([0.05, 0.03], [0.02, -0.01])])
+def test_worst_phase_difference_picks_the_larger_in_either_order(first, second):
+    assert worst_phase_difference_ui(first, second) == pytest.approx(0.04, abs=1e-12)
+
+
+def test_worst_phase_difference_wraps():
+    # -0.48 and +0.49 UI lie 0.03 UI apart across the wrap, not 0.97
+    assert worst_phase_difference_ui([-0.48], [0.49]) == pytest.approx(0.03, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [([], []), ([0.1], [0.1, 0.2]), ([float("nan")], [0.0])])
+def test_worst_phase_difference_bad_input_fails(first, second):
+    with pytest.raises(ValueError):
+        worst_phase_difference_ui(first, second)
+
+
+def test_edge_scatter_of_known_jitter():
+    # +-3 ps alternating is 3 ps rms about the line and about the mean phase
+    time_s, clock_v = square_clock(1e-9, 0.3e-9, 40e-9, jitter_s=[-3e-12, 3e-12], step_s=0.1e-12)
+    line_s, phase_s = edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 38e-9, 1e-9)
+    assert line_s == pytest.approx(3e-12, abs=0.1e-12)
+    assert phase_s == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_edge_scatter_leaves_a_drift_out_of_the_line_figure():
+    # 0.5 ps a period of drift over 36 edges: nothing about the line, about 5 ps rms about the phase
+    time_s, clock_v = square_clock(1e-9, 0.3e-9, 40e-9, jitter_s=0.5e-12 * np.arange(42), step_s=0.1e-12)
+    line_s, phase_s = edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 38e-9, 1e-9)
+    assert line_s < 0.1e-12
+    assert phase_s == pytest.approx(0.5e-12 * 36 / np.sqrt(12), rel=0.05)
+
+
+def test_edge_scatter_bad_input_fails():
+    time_s, clock_v = square_clock(1e-9, 0.3e-9, 20e-9)
+    with pytest.raises(ValueError):
+        edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 3.5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.0)
