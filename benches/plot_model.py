@@ -34,9 +34,9 @@ def plot_bathtub(run, corner, output):
     axes.set_xlabel("sampling phase from the mean crossing (UI)")
     axes.set_ylabel("bit error rate")
     axes.set_title(f"Model lane at {corner}, 2 Gb/s: margin {float(data['margin_ui']):.3f} UI at the trained "
-                   f"instants, eye {float(data['width_ui']):.3f} UI wide at 1e-12\n"
+                   f"instants\n(eye {float(data['width_ui']):.3f} UI wide at 1e-12); "
                    f"{float(data['jitter_rms_s']) * 1e12:.0f} ps rms jitter, {float(data['noise_rms_v']) * 1e3:.1f} mV rms "
-                   "noise, both neighbours (statistical)", fontsize=9)
+                   "noise, both neighbours (statistical)", fontsize=8)
     axes.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=120)

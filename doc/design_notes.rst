@@ -1337,7 +1337,8 @@ The lane's sampling errors carry the deck's numerical error
 Sampling rows on the lane as CI runs it
    With both model repairs (the slicer instants, and die A's launch skew with ``rx_deser``'s
    load on the line deck), ``signoff sim`` runs of the lane bench at the four corners on the same
-   work tree, default tolerances, trained codes 73, 100, 30 and 33, gave:
+   work tree, default tolerances, trained codes 73, 100, 30 and 33, gave these figures, and the
+   clean-clone CI run of commit 7984269 gave the same to the last digit printed:
 
    ==============  =================  =================  ==================
    corner           sampling_error_a   sampling_error_b   phase_agreement

@@ -196,8 +196,8 @@ def test_error_basis():
     values = datasheet.values_by_row(RUN / "values.csv")
     assert datasheet.basis_of(rows["prbs_corners"], values, RUN) == "256 to 272 bits a corner"
     assert datasheet.basis_of(rows["training"], values, RUN) == "8 to 16 lanes at both rates"
-    assert datasheet.basis_of(rows["margin"], values, RUN) == \
-        "estimate with 5 to 6 ps rms jitter and 1 mV rms noise"
+    assert datasheet.basis_of(rows["margin"], values, RUN).startswith(
+        "estimate with 5 to 6 ps rms jitter and 1 mV rms noise, at lane 0's trained instants")
     assert datasheet.basis_of(rows["energy"], values, RUN) == ""
     del values["prbs_bits"]["ss_125C_1v71"]
     with pytest.raises(DatasheetError):

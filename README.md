@@ -28,9 +28,10 @@ and the transmit gearbox.
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from the clean-clone CI run of commit bf84acd (`bash .ci/run`, its values and bench
-logs); the circuits and the model are those of the runs of ccdf193 and ce0d840, and their
-figures came out the same, except Rin, whose bench now loads the RGC with rx_sdc1, rx_sdc2 and the first LA stage as in the lane.
+below comes from the clean-clone CI run of commit 7984269 (`bash .ci/run`, its values and bench
+logs). That commit put each slicer's sampling instant and die A's launch skew into the model, so
+the trained delay codes, the eyes' sampling marks and the margin differ from earlier runs; the
+circuits are those of the runs of ccdf193 and ce0d840.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -41,8 +42,11 @@ stands in [signoff/pending](signoff/pending).
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | extracted layout |
 | Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.962 UI | | extracted layout |
-| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1079 mV | 632 mV | | extracted layout |
-| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.49 % | 1.49 % | 2.57 % | model, extracted layout |
+| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1109 mV | 632 mV | | extracted layout |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.76 % | 0.52 % | 1.49 % | 2.73 % | model, extracted layout |
+| Where slicers A and B sample against the eye centre at the LA output, positive late (`sampling_error_a`, `sampling_error_b`, project rows) | −0.05 to +0.05 UI | +0.044, +0.053 UI | +0.017, +0.044 UI | −0.012, +0.008 UI | +0.033, +0.030 UI | extracted layout, lane deck at its default tolerances |
+| Model against transistors, where the slicers sample, worse slicer (`phase_agreement`, project row) | ≤ 0.05 UI | 0.056 UI | 0.042 UI | 0.011 UI | 0.050 UI | model, extracted layout |
+| Slicers A and B's sampling instants after their clocks' crossings in the model's fit (`model_sampling_instant_a`, `_b`, reported) | none | 57.7, 57.0 ps | 83.9, 83.7 ps | 62.2, 62.3 ps | 39.1, 39.2 ps | schematic |
 | Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.4 Ω | 54.0 to 57.8 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
 | Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 48.7 Ω | 54.0 to 60.6 Ω | 48.3 to 62.5 Ω | 37.2 to 40.8 Ω | extracted layout |
 | Slicer A's sampling instant after `clk`'s mid-supply crossing, and its aperture (`slicer_sampling_instant`, `slicer_aperture`, project rows, reported) | none | 52.0 ps, 33.7 ps | 77.5 ps, 56.6 ps | 58.2 ps, 34.8 ps | 34.9 ps, 22.1 ps | schematic |
@@ -51,9 +55,9 @@ stands in [signoff/pending](signoff/pending).
 | Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3 mV | 3 mV | 3 mV | 3 mV | schematic |
 | Training failures of 16 lanes, both rates (`training`) | 0 | 0 | 0 | 0 | 0 | model |
 | Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 3, 3 | 3, 3 | 3, 3 | 3, 3 | model |
-| Timing margin at 1e-12, estimate (`margin`, stretch) | ≥ 0.25 UI | 0.838 UI | 0.826 UI | 0.818 UI | 0.848 UI | model |
+| Timing margin at 1e-12 at the trained instants, estimate (`margin`, stretch), and the bathtub's width beside it (`model_eye_width_1e12`) | ≥ 0.25 UI | 0.578 UI (0.838) | 0.561 UI (0.826) | 0.576 UI (0.818) | 0.558 UI (0.848) | model |
 | Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.75 pJ/bit | | | | extracted layout |
-| Forwarded-clock path energy (`clock_energy`) | reported | 13.86 pJ/bit | | | | extracted layout |
+| Forwarded-clock path energy (`clock_energy`) | reported | 13.84 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
 | Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 37 violations (antenna nets; 0 design-rule errors), setup +0.196 ns, hold +0.043 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
@@ -67,7 +71,23 @@ of its input resistance within 2.4 to 12.1 Ω of 50 Ω from DC to 1 GHz at the f
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
 The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
 1 mV rms noise at the slicer, half a trim step of residual offset and both neighbours with their
-own PRBS7. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
+own PRBS7. It is taken at lane 0's trained instants: each slicer where the trained code puts its
+sampling instant, slicer B moved either way by a duty error of one sigma of the `clock_duty`
+bench's 16 samples (33.9 ps, 26.7 ps at ss_n40C_1v71, from the clean-clone CI run of bf84acd),
+and both slicers guarded by half the largest delay step and the 0.05 UI that the sampling rows
+allow; the margin is twice the least distance left to a 1e-12 wall. The bathtub's whole width,
+the row's old figure, stands beside it.
+
+Each slicer decides some 39 to 84 ps after its clock's mid-supply crossing (the model's instant
+deck; 35 to 78 ps for slicer A driven through the whole LA in `slicer_aperture`), and the model
+now trains on those instants. The lane's sampling rows add that instant to the clock crossing
+that the transistor lane gives at the slicer's pin. They come from the lane deck at ngspice's
+default tolerances, which puts the slicer clock 0.07 to 0.10 UI late against reltol 1e-4 (runs
+at tt_025C_1v80 and ss_n40C_1v71 in doc/design_notes.rst), about as much as the model's own
+clock path is slow against the tighter deck, so the two cancel in part; a tighter lane deck
+costs about 30 CPU minutes more over the four corners, and waits for the short delay line
+(`review_lane_tolerance`). `sampling_error_b` and `phase_agreement` miss at tt_025C_1v80 and
+stand in `signoff/pending`. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
 die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
@@ -76,29 +96,33 @@ by up to 2.7 times after three attempts, because the delay line's own random ris
 imbalance needs the duty correction that the specification leaves to a later release.
 
 Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v71.png) and
-[ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, the model's
-[bathtub](doc/bathtub_tt_025C_1v80.png) and lane 0's [training trace](doc/training_trace.png) at
+[ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, each slicer's sampling instant
+marked, the model's [bathtub](doc/bathtub_tt_025C_1v80.png) with the trained instants and lane 0's [training trace](doc/training_trace.png) at
 tt_025C_1v80 from the model run of the same CI, the routed [controller](doc/controller_layout.png)
 from the flow run of the same CI (the flow's own picture, scaled by `benches/plot_flow.py`), and
 the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The clean-clone CI run of commit bf84acd, with the flow in it, took 1763 s of wall time on 8 cores
-and 187 CPU minutes by `.ci/run`'s own count, with nothing else on the host (1960 s and 208 minutes
-for a0e6be1, whose benches differ only in the Rin deck's last load, so the count moves by a tenth from run to run). The wall time is
-within 30 minutes, and the CPU count is still above the 180 or so that a 2-core machine finishes within 120 minutes
-(`ci_cpu_budget` in `signoff/pending`). CI is one job; its parts took:
+The clean-clone CI run of commit 7984269, with the flow in it, took 2621 s of wall time on 8 cores
+and 271 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
+the 30 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
+(`ci_cpu_budget` in `signoff/pending`). Most of the rise from the 1763 s and 187 minutes of
+bf84acd's run is the host: the lane deck at ss_n40C_1v71 took the same 59 947 ngspice iterations
+in both runs and 697 s against 508 s, the unchanged slicer aperture bench 158 to 166 CPU s a
+corner against 104 to 118, and the flow 1961 against 1540 CPU s. What 7984269 adds is about 20
+to 40 CPU s to each run of the model bench (the slicers' instant search and die A's launch),
+which runs twelve times in CI. CI is one job; its parts took:
 
 | Part | Wall time | CPU |
 |---|---|---|
-| venv, pytest (305 tests), layout and extraction | about 1 minute | |
+| venv, pytest (352 tests), layout and extraction | about 1 minute | |
 | `signoff run signoff/crossed.toml` | under 10 s | |
-| `signoff run signoff/lane.toml`, every row | 1482 s | lane 585 to 789 s a corner, flow 1540 s, slicer aperture about 100 to 120 s a corner |
-| the same, its four planted faults | 209 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/lane.toml`, every row | 2077 s | lane 834 to 1086 s a corner, flow 1961 s, model 200 to 236 s a corner, slicer aperture 158 to 166 s a corner |
+| the same, its four planted faults | 453 s | the longest reruns the model bench at every corner |
 | `signoff run signoff/rx_afe.toml` | about 25 s | |
 
-The lane bench's 585 to 789 CPU s a corner compare with 3293 to 3846 s for the first lane. The
+The lane bench's 585 to 789 CPU s a corner in bf84acd's run compare with 3293 to 3846 s for the first lane. The
 gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its
 own, from starting the clock path's AC couplings at their settled levels, from `method=trap`, KLU,
 merged bench devices and decks that save only what they read. The deskew table (`deskew_cpu`) and
@@ -107,10 +131,10 @@ built yet. The count moves with the host's load and speed: without the flow, the
 counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
 run. `.ci/run` prints its wall time and its children's CPU time.
 
-The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1540 CPU s and
-773 s of wall time inside that CI run, beside the transistor benches (1698 s and 857 s in that of
-0ce2a2e), and 1183 CPU s and 543 s in a run of its own (`signoff sim`, commit 1cd8cdf), within its budget of 30 CPU minutes and 15
-minutes. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1961 CPU s and
+1046 s of wall time inside the CI run of 7984269 on today's slower host (1540 s and 773 s in that of
+bf84acd), and 1183 CPU s and 543 s in a run of its own (`signoff sim`, commit 1cd8cdf), within its
+budget of 30 CPU minutes and 15 minutes in the runs on the faster host and over it in this one. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
 and ends last.
 
 ## Running it
@@ -131,7 +155,8 @@ pytest, then `make layout`, then `signoff run` on each configuration in `signoff
 for the lane, `crossed.toml` for the front end at the crossed corners and `rx_afe.toml` for the
 drawn front end), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
-(`CORNER=...`), `make flow` runs the controller's flow alone, and `make datasheet` writes
+(`CORNER=...`), `make lane-tight` runs the lane at ss_n40C_1v71 at reltol 1e-4 to show the deck's
+own numerical error, `make flow` runs the controller's flow alone, and `make datasheet` writes
 `doc/datasheet.md` from the last whole run.
 
 ## Sign-off
