@@ -1100,12 +1100,14 @@ More runs
    08b3ddb  setup -0.62 ns (read through the  setup -0.46 ns (a lane's read     first pass 18.7 CPU
             lane at 3.2 ns a side)            data to ``reg_rdata``)            min, 7.9 min, 0; 61
                                                                                 antenna nets
-   1a598f0  1 779 cells; setup +0.644,        525 CPU s, 244 s; setup and   first pass 31.2 CPU
+   1a598f0  1 779 cells; setup +0.644,        525 CPU s, 244 s; setup and       first pass 31.2 CPU
             hold +0.105 ns; 491 CPU s, 235 s  hold met                          min, 13.7 min, 0; 74
                                                                                 antenna nets; second
-                                                                                pass stopped at 1 507
+                                                                                pass stopped at
+                                                                                1 507
    bc64939  as 1a598f0                        498 CPU s, 217 s; setup and hold  191 violations after
-                                              met                               8 iterations, stopped
+                                              met                               8 iterations,
+                                                                                stopped
    ======== ================================= ================================= ====================
 
 The flow ran on one thread under signoff
