@@ -491,7 +491,8 @@ def lane(env, directory, interim, tolerances=None):
     data, cost = run_ngspice(deck, "lane", directory)
     figures = lane_figures(data, vdd)
     opening = figures["eye"]
-    sources = link_model().sources_label(*link_model().netlist_sources(env["SIGNOFF_NETLIST"]))
+    fitting = link_model()
+    sources = fitting.sources_label(*fitting.netlist_sources(env["SIGNOFF_NETLIST"]))
     print(f"netlist: {sources}")
     # each slicer's sampling instant as a time within the UI, for the eye plot to mark
     instants_s = model["instants_s"] if model is not None else (0.0, 0.0)

@@ -5,14 +5,20 @@ import numpy as np
 from measure import compare
 
 
-def clock_phase(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s) -> float:
-    """Circular mean of the rising-edge times modulo period_s, as a fraction of the period in [0, 1)."""
+def rising_edges_s(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s):
+    """The clock's rising mid-supply crossings in [t_start_s, t_stop_s], three at least."""
     if not period_s > 0:
         raise ValueError(f"period must be positive, got {period_s}")
     edges_s = compare.clock_edges_s(time_s, clock_v, vdd_v, edge="rising")
     edges_s = edges_s[(edges_s >= t_start_s) & (edges_s <= t_stop_s)]
     if edges_s.size < 3:
         raise ValueError("fewer than three rising clock edges in the window")
+    return edges_s
+
+
+def clock_phase(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s) -> float:
+    """Circular mean of the rising-edge times modulo period_s, as a fraction of the period in [0, 1)."""
+    edges_s = rising_edges_s(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s)
     angles = 2 * np.pi * edges_s / period_s
     mean = np.mean(np.exp(1j * angles))
     if abs(mean) < 0.5:
@@ -55,12 +61,7 @@ def edge_scatter_s(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s) -> tup
     The line takes out the mean phase and a slow drift of the clock (or a period a little off
     period_s), so the first figure is the scatter that is left; the second counts the drift too.
     """
-    if not period_s > 0:
-        raise ValueError(f"period must be positive, got {period_s}")
-    edges_s = compare.clock_edges_s(time_s, clock_v, vdd_v, edge="rising")
-    edges_s = edges_s[(edges_s >= t_start_s) & (edges_s <= t_stop_s)]
-    if edges_s.size < 3:
-        raise ValueError("fewer than three rising clock edges in the window")
+    edges_s = rising_edges_s(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s)
     count = np.round((edges_s - edges_s[0]) / period_s)
     if np.any(np.diff(count) < 1):
         raise ValueError("two rising edges within one period")

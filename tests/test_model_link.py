@@ -116,16 +116,20 @@ def test_lane_receives_prbs_without_error_at_a_good_code():
     assert prbs_errors(a) == 0 and prbs_errors(b) == 0
 
 
+def slicer_a_errors(parameters, dly):
+    """PRBS7 errors of slicer A over 18 words of a settled lane at one delay code."""
+    pattern = prbs.prbs7(127 * 4)
+    lane = settled_lane(parameters)
+    words = [lane.receive_word(pattern[16 * i:16 * i + 16], codes(dly=dly)) for i in range(20)]
+    return prbs_errors(slicer_streams(words[2:])[0])
+
+
 def test_lane_fails_where_the_clock_sits_on_the_crossing():
     # slicer A samples at 0.25 ns + 2 ns + 10 ps a code, the data crosses at 300 + 25 ps
     # modulo the UI, so code 57 samples on the crossing and jitter splits its decisions
     parameters = ideal_parameters(jitter_rms_s=10e-12)
-    pattern = prbs.prbs7(127 * 4)
-    good, bad = settled_lane(parameters), settled_lane(parameters)
-    good_words = [good.receive_word(pattern[16 * i:16 * i + 16], codes(dly=32)) for i in range(20)]
-    bad_words = [bad.receive_word(pattern[16 * i:16 * i + 16], codes(dly=57)) for i in range(20)]
-    assert prbs_errors(slicer_streams(good_words[2:])[0]) == 0
-    assert prbs_errors(slicer_streams(bad_words[2:])[0]) > 10
+    assert slicer_a_errors(parameters, 32) == 0
+    assert slicer_a_errors(parameters, 57) > 10
 
 
 def test_calibration_sees_offset_against_signed_trim():
@@ -245,12 +249,8 @@ def test_slicer_instant_moves_where_the_lane_samples():
     # that samples half a UI after its clock's crossing turns it into the eye centre, and the
     # good code 32 onto the crossing
     parameters = ideal_parameters(jitter_rms_s=10e-12, sampling_instant_a_s=250e-12)
-    pattern = prbs.prbs7(127 * 4)
-    centred, crossing = settled_lane(parameters), settled_lane(parameters)
-    centred_words = [centred.receive_word(pattern[16 * i:16 * i + 16], codes(dly=57)) for i in range(20)]
-    crossing_words = [crossing.receive_word(pattern[16 * i:16 * i + 16], codes(dly=32)) for i in range(20)]
-    assert prbs_errors(slicer_streams(centred_words[2:])[0]) == 0
-    assert prbs_errors(slicer_streams(crossing_words[2:])[0]) > 10
+    assert slicer_a_errors(parameters, 57) == 0
+    assert slicer_a_errors(parameters, 32) > 10
 
 
 def test_sampling_times_add_each_slicers_instant():
