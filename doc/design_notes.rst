@@ -1301,7 +1301,9 @@ Slicer instants in the model's fit
    5 to 6 ps (0.011 to 0.013 UI) late against that bench: its source has no LA behind it to take
    the slicer's kick, and its edge is not the LA's. Its first version read each decision 0.45 ns
    after the clock's crossing, and at ss_125C_1v71 a decision near the flip had not reached a
-   rail by then, so decisions are read at 0.85 ns. Ten halvings cost 33 CPU s at tt_025C_1v80;
+   rail by then, so decisions are read at 0.85 ns. A run of 3.2 ns also ended before slicer B's
+   last decision was read there, because ``rx_ckbuf`` delays ``clkb``'s crossing to 2.9 ns into
+   the run; the run is 3.9 ns. Ten halvings cost 33 CPU s at tt_025C_1v80;
    seven halvings of a narrower bracket (1.5 ps) and a shorter run cost 18 CPU s at
    ss_125C_1v71.
 
