@@ -87,7 +87,9 @@ REGISTERS = {
     "AddrValidFull": ("2 Gb/s codes valid", "`valid_full` [15:0], a bit a lane"),
     "AddrValidHalf": ("1 Gb/s codes valid", "`valid_half` [15:0], a bit a lane"),
     "LaneTrim": ("slicer trims", "`trim_a` [5:0], `trim_b` [13:8]"),
-    "LaneFull": ("2 Gb/s delay code", "`code_full` [7:0], `valid_full` [15] (a write sets it)"),
+    "LaneFull": ("2 Gb/s delay code", "`code_full` [7:0], `full_rejected` [14] (set when a write of a code "
+                                      "above 127 is refused, cleared by the next write taken and by offset calibration), "
+                                      "`valid_full` [15] (a write taken sets it)"),
     "LaneHalf": ("1 Gb/s delay code", "`code_half` [7:0], `valid_half` [15] (a write sets it)"),
     "LaneGain": ("LA gain", "`la_gain` [1:0]"),
     "LaneCode": ("applied delay code", "`dly_code` [7:0]"),
@@ -323,11 +325,14 @@ def lane_port_table(root=ROOT, descriptions=LANE_PORTS):
     return [(label, width, ", ".join(rows[(label, width, text)]), text) for label, width, text in order]
 
 
-def module_text(path, module):
-    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
-    match = re.search(rf"\bmodule\s+{module}\b(.*?)\bendmodule\b", text, re.DOTALL)
+def module_text(path, module, kind="module"):
+    try:
+        text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from error
+    match = re.search(rf"\b{kind}\s+{module}\b(.*?)\bend{kind}\b", text, re.DOTALL)
     if not match:
-        raise DatasheetError(f"{path}: no module {module}")
+        raise DatasheetError(f"{path}: no {kind} {module}")
     return match.group(1)
 
 
@@ -382,34 +387,40 @@ def controller_port_table(root=ROOT, descriptions=CONTROLLER_PORTS):
 
 
 def register_table(root=ROOT, registers=REGISTERS):
-    """Rows (address, name, access, fields) of span_regs, addresses and access read from the RTL."""
+    """Rows (address, name, access, fields) of span_regs, addresses from span_pkg and access read from
+    the RTL."""
+    package_path = root / "rtl" / "span_pkg.sv"
+    package = module_text(package_path, "span_pkg", kind="package")
+    addresses = {name: int(value, 16) for name, value in
+                 re.findall(r"localparam\s+logic\s*\[7:0\]\s*(Addr\w+)\s*=\s*8'h([0-9A-Fa-f]+)", package)}
+    offsets = {name: int(value) for name, value in
+               re.findall(r"localparam\s+logic\s*\[2:0\]\s*(Lane\w+)\s*=\s*3'd(\d+)", package)}
+    if not addresses or not offsets:
+        raise DatasheetError(f"{package_path}: no register addresses")
+    names = {**addresses, **offsets}
+    for name in sorted(set(names) ^ set(registers)):
+        raise DatasheetError(f"register {name} is " + ("not described" if name in names else "not in span_pkg"))
+
+    # span_regs decodes and span_lane_unit reads the lane registers, both by the package's names
     path = root / "rtl" / "span_regs.sv"
     body = module_text(path, "span_regs")
+    lane_path = root / "rtl" / "span_lane_unit.sv"
+    lane_body = module_text(lane_path, "span_lane_unit")
+    for user, text in ((path, body), (lane_path, lane_body)):
+        if not re.search(r"\bimport\s+span_pkg::\*\s*;", text):
+            raise DatasheetError(f"{user}: does not import span_pkg")
+        own = re.findall(r"(?:localparam|parameter)\b[^;=]*?\b((?:Addr|Lane)[A-Z]\w*)\s*=", text)
+        if own:
+            raise DatasheetError(f"{user}: declares its own {', '.join(own)} beside span_pkg")
     for decode in (r"assign\s+lane_space\s*=\s*address_q\[7\]", r"assign\s+lane\s*=\s*address_q\[6:3\]",
                    r"assign\s+offset\s*=\s*address_q\[2:0\]", r"address_q\s*<=\s*reg_addr;"):
         if not re.search(decode, body):
             raise DatasheetError(f"{path}: lane registers are no longer at 0x80 + 8 * lane + offset")
-    addresses = {name: int(value, 16) for name, value in
-                 re.findall(r"localparam\s+logic\s*\[7:0\]\s*(Addr\w+)\s*=\s*8'h([0-9A-Fa-f]+)", body)}
-    offsets = {name: int(value) for name, value in
-               re.findall(r"localparam\s+logic\s*\[2:0\]\s*(Lane\w+)\s*=\s*3'd(\d+)", body)}
-    if not addresses or not offsets:
-        raise DatasheetError(f"{path}: no register addresses")
-    names = {**addresses, **offsets}
-    for name in sorted(set(names) ^ set(registers)):
-        raise DatasheetError(f"register {name} is " + ("not described" if name in names else "not in span_regs"))
 
     # what each register reads, from span_regs's read multiplexer and the lane's own
-    lane_path = root / "rtl" / "span_lane_unit.sv"
-    lane_body = module_text(lane_path, "span_lane_unit")
-    lane_offsets = {name: int(value) for name, value in
-                    re.findall(r"localparam\s+logic\s*\[2:0\]\s*(Lane\w+)\s*=\s*3'd(\d+)", lane_body)}
-    for name, offset in lane_offsets.items():
-        if offsets.get(name) != offset:
-            raise DatasheetError(f"{lane_path}: {name} is {offset}, against {offsets.get(name)} in span_regs")
     read = re.search(r"read_value\s*=\s*'0;(.*?)\n\s*end\s*\n\s*always_ff", body, re.DOTALL)
     lane_read = re.search(r"read_next\s*=\s*'0;(.*?)endcase", lane_body, re.DOTALL)
-    if not read or not lane_read or not lane_offsets:
+    if not read or not lane_read:
         raise DatasheetError(f"{path}: no read multiplexer")
     declared = r"(?:input|output)?\s*logic\s*(?:\[[^\]]*\])?\s*(\w+)\s*[,;\n)]"
     signals = set(re.findall(r"(?:input|output)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", body))

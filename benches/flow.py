@@ -18,10 +18,12 @@ VARIANT = "base"
 TOP = "span_ctrl"
 BLOCK = "span_lane_unit"
 CORNERS = ("slow", "fast")
+# clk and rx_clk; clk2x is 4 ns
+LONGEST_PERIOD_NS = 8.0
 
 
 class FlowError(Exception):
-    """A report or metric of the flow is missing or can't be read."""
+    """A report or metric of the flow is missing, can't be read or shows no constraint."""
 
 
 class Run:
@@ -117,6 +119,11 @@ def read_corner_slack(path):
             raise FlowError(f"line {number} of {path} has a garbled slack: {line.strip()}") from error
         if not math.isfinite(value):
             raise FlowError(f"line {number} of {path} has no finite slack: {line.strip()}")
+        # OpenSTA gives about 1e30 where nothing is constrained. A badly failing path may be
+        # far negative, so only a slack beyond the longest period is refused.
+        if value > LONGEST_PERIOD_NS:
+            raise FlowError(f"line {number} of {path} has a slack beyond the {LONGEST_PERIOD_NS:g} ns "
+                            f"period, so the corner is unconstrained: {line.strip()}")
         slack[(words[0], words[1])] = value
     return slack
 

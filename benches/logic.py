@@ -13,12 +13,13 @@ BENCH = ROOT / "benches" / "logic"
 sys.path[:0] = [str(ROOT), str(BENCH)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
+from rtl_files import rtl_sources  # noqa: E402
 
 TOP = "span_tb"
 
 
-def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
+def sources(root=ROOT):
+    files = rtl_sources(root)
     if not any(path.name == "span_ctrl.sv" for path in files):
         raise FileNotFoundError("rtl/span_ctrl.sv is missing")
     return files + [BENCH / "span_tb.sv"]

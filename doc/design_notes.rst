@@ -534,6 +534,41 @@ A clean code inside a noisy crossing won the search
    run of all. A whole eye is never shorter than a half eye at an end of the range, so the split
    eye of review R5 is still centred on its whole eye.
 
+Lane clear decoded from the state
+   ``hold`` was decoded in ``span_seq``'s next-state logic from ``state_q`` and ``step_q`` and went
+   straight to the 16 lanes, where ``span_rx_lane`` clears its receive side with
+   ``rst_n & ~hold``. Several state changes move more than one state bit at once, so the decode
+   could glitch and clear a lane for a moment that static timing never sees. ``hold`` is now a
+   flop beside ``cal_init``, decoded from ``state_d`` and ``step_d``, so it rises and falls in the
+   same word as before, for the receive-side clear and for the clear of ``req``. The old and the
+   new ``span_seq`` run side by side in Icarus on random inputs for 1.68 million cycles, through
+   every state, gave the same ``hold`` on every cycle.
+
+Full-rate code written out of range
+   A register write loaded ``write_data[7:0]`` into the full-rate code with no check, so a code of
+   128 to 255 would have made full rate walk the line to codes that it never trained. ``span_lane``
+   now refuses such a write and leaves the code and its valid bit as they were, and sets
+   ``full_rejected`` (bit 14 of the lane's full-code register), which the next accepted write and
+   a retrain clear. The logic-bench case ``register_range`` writes 128 and 255 and then a legal
+   code, and fails on the old RTL.
+
+Register map written twice
+   The register offsets stood in both ``span_lane_unit`` and ``span_regs``, and the job modes in
+   both ``span_seq`` and ``span_rx_lane``, so the copies could drift apart. They now live once in
+   ``rtl/span_pkg.sv``. Icarus compiles a package before its users only if it comes first, so the
+   logic benches take their file list from ``benches/logic/rtl_files.py`` and the flow names the
+   package first in ``VERILOG_FILES``.
+
+Forced load a word late
+   When the lanes began to register ``force_load``, the one forced load after reset moved a word
+   later, and ``dly_load`` came two words before the first calibration count instead of three.
+   ``span_seq`` now raises ``force_load`` a word before the settling wait ends, so the load is three
+   words ahead again and nothing else in the sequence moves (lane 0's ``dly_load`` at word 276
+   against 277, its ``req`` at 279 in both). The case ``calibration_settle`` checks the three words.
+   The model bench at tt_025C_1v80 (schematic front end, ``signoff sim``) trained the same codes
+   before and after these four repairs, from commit 23a04dc: trims −1 and −1, delay codes 73 and
+   73, wake in 3 word clocks at both rates, and the same error count at every code of lane 0.
+
 Controller missed timing at ss_100C_1v60
    A flat OpenROAD run of the controller (sky130hd, 8 ns ``clk``, 5 % derate) missed before
    placement by 3.6 ns from ``sweep_code`` into each lane's run-length registers, by 2.8 ns into

@@ -12,7 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 # The lanes come from the block's Liberty view, which has no parameters. The
 # block is hardened at its defaults, which span_ctrl passes, so slang is told
 # to let the overrides go with a warning.
-export VERILOG_FILES      = $(filter-out %/span_lane_unit.sv,$(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv)))
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/span_pkg.sv \
+                            $(filter-out %/span_pkg.sv %/span_lane_unit.sv,$(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv)))
 export SYNTH_SLANG_ARGS   = -Wno-error=undefined-param-override
 export SDC_FILE           = $(FLOW_DIR)/span_ctrl.sdc
 export TIMING_SDC         = $(SDC_FILE)

@@ -174,8 +174,9 @@ module span_ctrl #(
   // lanes
   for (genvar lane = 0; lane < LANES; lane++) begin : gen_lane
     span_lane_unit #(
-      .DLY_BITS  (DLY_BITS),
-      .TRIM_BITS (TRIM_BITS)
+      .DLY_BITS   (DLY_BITS),
+      .TRIM_BITS  (TRIM_BITS),
+      .SWEEP_FULL (SWEEP_FULL)
     ) u_unit (
       .clk           (clk),
       .rst_n         (rst_sync_n),

@@ -8,7 +8,8 @@
 // a new sweep code two words after the sequencer's own register.
 module span_lane #(
   parameter int DLY_BITS   = 8,
-  parameter int TRIM_BITS  = 6
+  parameter int TRIM_BITS  = 6,
+  parameter int SWEEP_FULL = 128
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -60,6 +61,7 @@ module span_lane #(
   output logic [DLY_BITS-1:0]  code_half,
   output logic                 valid_full,
   output logic                 valid_half,
+  output logic                 full_rejected,
   output logic                 cal_fail,
   output logic                 train_fail,
   output logic [9:0]           wake_cycles
@@ -307,18 +309,26 @@ module span_lane #(
     end
   end
 
+  // We refuse a written full-rate code beyond the sweep, because full rate
+  // would then walk the line to a code it never trained.
+  logic write_full_legal;
+
+  assign write_full_legal = int'(write_data[DLY_BITS-1:0]) < SWEEP_FULL;
+
   // per-rate codes and status
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code_full  <= '0;
-      code_half  <= '0;
-      valid_full <= 1'b0;
-      valid_half <= 1'b0;
-      train_fail <= 1'b0;
+      code_full     <= '0;
+      code_half     <= '0;
+      valid_full    <= 1'b0;
+      valid_half    <= 1'b0;
+      full_rejected <= 1'b0;
+      train_fail    <= 1'b0;
     end else if (cal_init) begin
-      valid_full <= 1'b0;
-      valid_half <= 1'b0;
-      train_fail <= 1'b0;
+      valid_full    <= 1'b0;
+      valid_half    <= 1'b0;
+      full_rejected <= 1'b0;
+      train_fail    <= 1'b0;
     end else if (sweep_finish_q && sweeping) begin
       if (!found) begin
         train_fail <= 1'b1;
@@ -333,9 +343,12 @@ module span_lane #(
     end else if (timeout_train_q && selected && !done) begin
       train_fail <= 1'b1;
     end else if (!freeze) begin
-      if (write_full) begin
-        code_full  <= write_data[DLY_BITS-1:0];
-        valid_full <= 1'b1;
+      if (write_full && write_full_legal) begin
+        code_full     <= write_data[DLY_BITS-1:0];
+        valid_full    <= 1'b1;
+        full_rejected <= 1'b0;
+      end else if (write_full) begin
+        full_rejected <= 1'b1;
       end
       if (write_half) begin
         code_half  <= write_data[DLY_BITS-1:0];

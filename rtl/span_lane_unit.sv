@@ -4,7 +4,8 @@
 // and registered, so only 16 bits a lane travel to the register port.
 module span_lane_unit #(
   parameter int DLY_BITS   = 8,
-  parameter int TRIM_BITS  = 6
+  parameter int TRIM_BITS  = 6,
+  parameter int SWEEP_FULL = 128
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -61,16 +62,12 @@ module span_lane_unit #(
   output logic                 train_fail
 );
 
-  localparam logic [2:0] LaneTrim = 3'd0;
-  localparam logic [2:0] LaneFull = 3'd1;
-  localparam logic [2:0] LaneHalf = 3'd2;
-  localparam logic [2:0] LaneGain = 3'd3;
-  localparam logic [2:0] LaneCode = 3'd4;
-  localparam logic [2:0] LaneWake = 3'd5;
+  import span_pkg::*;
 
   logic [DLY_BITS-1:0] code_full;
   logic [DLY_BITS-1:0] code_half;
   logic [9:0]          wake_cycles;
+  logic                full_rejected;
 
   logic       req;
   logic       ack;
@@ -92,8 +89,9 @@ module span_lane_unit #(
   );
 
   span_lane #(
-    .DLY_BITS  (DLY_BITS),
-    .TRIM_BITS (TRIM_BITS)
+    .DLY_BITS   (DLY_BITS),
+    .TRIM_BITS  (TRIM_BITS),
+    .SWEEP_FULL (SWEEP_FULL)
   ) u_lane (
     .clk           (clk),
     .rst_n         (rst_n),
@@ -138,6 +136,7 @@ module span_lane_unit #(
     .code_half     (code_half),
     .valid_full    (valid_full),
     .valid_half    (valid_half),
+    .full_rejected (full_rejected),
     .cal_fail      (cal_fail),
     .train_fail    (train_fail),
     .wake_cycles   (wake_cycles)
@@ -155,6 +154,7 @@ module span_lane_unit #(
       end
       LaneFull: begin
         read_next[DLY_BITS-1:0] = code_full;
+        read_next[14]           = full_rejected;
         read_next[15]           = valid_full;
       end
       LaneHalf: begin

@@ -18,11 +18,10 @@ module span_rx_lane (
   output logic [15:0] rx_word
 );
 
-  localparam logic [1:0] ModeErrors = 2'd0;
-  localparam logic [1:0] ModeOnes   = 2'd1;
-  localparam logic [1:0] ModeWake   = 2'd2;
-  localparam int         WindowWords = 8;
-  localparam int         CleanWords  = 64;
+  import span_pkg::*;
+
+  localparam int WindowWords = 8;
+  localparam int CleanWords  = 64;
 
   // reset, released 4 words after rst_n rises and hold falls
   logic       reset_async_n;

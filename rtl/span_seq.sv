@@ -53,6 +53,8 @@ module span_seq #(
   output logic                timeout_train
 );
 
+  import span_pkg::*;
+
   typedef enum logic [2:0] {
     StReset      = 3'd0,
     StOffsetCal  = 3'd1,
@@ -74,10 +76,6 @@ module span_seq #(
     StepAck     = 3'd6,
     StepResult  = 3'd7
   } step_e;
-
-  localparam logic [1:0] ModeErrors = 2'd0;
-  localparam logic [1:0] ModeOnes   = 2'd1;
-  localparam logic [1:0] ModeWake   = 2'd2;
 
   localparam int TimerBits   = 10;
   localparam int ResetWords  = 8;
@@ -159,7 +157,6 @@ module span_seq #(
     clk_enable_d = clk_enable_q;
     mode_d       = mode_q;
 
-    hold          = 1'b0;
     force_load    = 1'b0;
     request       = 1'b0;
     sweep_init    = 1'b0;
@@ -181,7 +178,6 @@ module span_seq #(
       StOffsetCal: begin
         case (step_q)
           StepHold: begin
-            hold       = 1'b1;
             selected_d = '1;
             mode_d     = ModeOnes;
             if (reached(timer_q, HoldWords)) begin
@@ -190,11 +186,15 @@ module span_seq #(
             end
           end
           StepSettle: begin
-            // the line keeps its last code through our reset, so load ours once
-            if (reached(timer_q, EnableWords)) begin
+            // The line keeps its last code through our reset, so we load ours
+            // once. The lanes register force_load, so we raise it a word before
+            // the step ends to keep three words from dly_load to the first count.
+            if (reached(timer_q, EnableWords - 1)) begin
               force_load = 1'b1;
-              step_d     = StepStart;
-              bit_d      = 3'd5;
+            end
+            if (reached(timer_q, EnableWords)) begin
+              step_d = StepStart;
+              bit_d  = 3'd5;
             end
           end
           StepStart: begin
@@ -321,7 +321,6 @@ module span_seq #(
             end
           end
           StepHold: begin
-            hold = 1'b1;
             if (reached(timer_q, HoldWords)) begin
               step_d  = StepSettle;
               timer_d = '0;
@@ -415,9 +414,11 @@ module span_seq #(
     end
   end
 
-  // Registered pins. The calibration strobes are decoded from the next state,
-  // so they rise in the same word as a decode of state_q would, but reach the
-  // lanes straight from a flop.
+  // Registered pins. The calibration strobes and hold are decoded from the next
+  // state, so they rise in the same word as a decode of state_q would, but reach
+  // the lanes straight from a flop. hold clears each lane's receive side
+  // asynchronously, and a decode of state_q could glitch when several state
+  // bits move at once.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tx_enable  <= 1'b0;
@@ -425,6 +426,7 @@ module span_seq #(
       cal        <= 1'b0;
       active     <= 1'b0;
       freeze     <= 1'b0;
+      hold       <= 1'b0;
       cal_init   <= 1'b0;
       cal_try    <= 1'b0;
       cal_decide <= 1'b0;
@@ -434,6 +436,7 @@ module span_seq #(
       cal        <= state_d == StOffsetCal;
       active     <= state_d == StActive;
       freeze     <= state_d == StIdle;
+      hold       <= ((state_d == StOffsetCal) || (state_d == StRate)) && (step_d == StepHold);
       cal_init   <= (state_d == StOffsetCal) && (step_d == StepHold);
       cal_try    <= (state_d == StOffsetCal) && (step_d == StepStart);
       cal_decide <= (state_d == StOffsetCal) && (step_d == StepResult);

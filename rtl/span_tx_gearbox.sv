@@ -1,8 +1,7 @@
-// 16:8 transmit gearbox, low byte first. The word is registered on clk and the
-// bytes are picked on clk2x by clk2x phase flops alone, so every clk2x flop takes
-// its data from a clk flop launched a whole clk2x period earlier and nothing
-// depends on the two clock trees' latencies matching. The low byte of a word
-// leaves on the clk2x edge in the middle of the word after it is registered.
+// 16:8 transmit gearbox, low byte first. The word is registered on clk, and
+// clk2x flops take its low and high byte in turn under a byte phase flop. The
+// low byte of a word leaves on the clk2x edge in the middle of the word after
+// it is registered, and the high byte on the next clk2x edge.
 module span_tx_gearbox #(
   parameter int LANES       = 16,
   parameter int GROUP_LANES = 1
@@ -16,7 +15,13 @@ module span_tx_gearbox #(
 
   localparam int Groups = (LANES + GROUP_LANES - 1) / GROUP_LANES;
 
-  // word and start on clk
+  // Word and start on clk. Both crossings into clk2x depend on the two clock
+  // trees' latencies. word_q is taken a clk2x period after its clk edge, so its
+  // setup window is 4 ns less the clk tree's latency over the clk2x tree's. At
+  // the clk2x edge that coincides with a clk edge high_phase_q is 1 and word_q
+  // is not taken, so that hold check is false and the constraints move it one
+  // clk2x period back. run_q has no such exception: the start relies on that
+  // coincident edge not seeing it, so its hold check there is real.
   logic [16*LANES-1:0] word_q;
   logic                run_q;
 

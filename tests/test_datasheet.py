@@ -145,6 +145,12 @@ def test_registers_match_rtl():
     assert rows["lane status"] == ("0x80 + 8 × lane + 7", "read")
 
 
+def test_full_code_register_shows_the_refused_write():
+    fields = {name: text for _, name, _, text in datasheet.register_table()}
+    assert "`full_rejected` [14]" in fields["2 Gb/s delay code"]
+    assert "`valid_full` [15]" in fields["2 Gb/s delay code"]
+
+
 def test_register_text_that_drifts_fails():
     short = dict(datasheet.REGISTERS)
     del short["LaneWake"]
@@ -154,6 +160,48 @@ def test_register_text_that_drifts_fails():
     wrong["LaneStatus"] = ("lane status", "`cal_fail` [0], `train_fail` [1]")
     with pytest.raises(DatasheetError):
         datasheet.register_table(registers=wrong)
+    no_flag = dict(datasheet.REGISTERS)
+    no_flag["LaneFull"] = ("2 Gb/s delay code", "`code_full` [7:0], `valid_full` [15]")
+    with pytest.raises(DatasheetError):
+        datasheet.register_table(registers=no_flag)
+
+
+def copied_rtl(tmp_path, name=None, old="", new=""):
+    """A root whose rtl/ is a copy of ours, with one text of one file replaced."""
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    if name:
+        path = tmp_path / "rtl" / name
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new))
+    return tmp_path
+
+
+def test_register_map_comes_from_the_package(tmp_path):
+    root = copied_rtl(tmp_path, "span_pkg.sv", "LaneWake   = 3'd5", "LaneWake   = 3'd6")
+    rows = {name: address for address, name, _, _ in datasheet.register_table(root)}
+    assert rows["last wake time"] == "0x80 + 8 × lane + 6"
+    assert rows["applied delay code"] == "0x80 + 8 × lane + 4"
+
+
+def test_register_map_without_the_package_fails(tmp_path):
+    root = copied_rtl(tmp_path)
+    (root / "rtl" / "span_pkg.sv").unlink()
+    with pytest.raises(DatasheetError):
+        datasheet.register_table(root)
+    (root / "rtl" / "span_pkg.sv").write_text("package span_pkg;\nendpackage\n")
+    with pytest.raises(DatasheetError):
+        datasheet.register_table(root)
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("span_regs.sv", "  import span_pkg::*;\n", ""),
+    ("span_lane_unit.sv", "  import span_pkg::*;\n", ""),
+    ("span_regs.sv", "  import span_pkg::*;\n", "  import span_pkg::*;\n  localparam logic [2:0] LaneGain = 3'd6;\n"),
+])
+def test_register_users_must_take_the_package(tmp_path, name, old, new):
+    with pytest.raises(DatasheetError):
+        datasheet.register_table(copied_rtl(tmp_path, name, old, new))
 
 
 def test_state_codes():

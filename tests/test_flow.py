@@ -78,6 +78,30 @@ def test_missing_slack_report_raises():
         flow.read_corner_slack(CASES / "absent.rpt")
 
 
+def slack_report(tmp_path, setup_slow, hold_fast):
+    path = tmp_path / "6_corner_slack.rpt"
+    path.write_text(f"setup slow {setup_slow}\nsetup fast 2.5\nhold slow 0.3\nhold fast {hold_fast}\n")
+    return path
+
+
+@pytest.mark.parametrize("setup_slow, hold_fast", [("1e+30", "0.1"), ("1.2", "1e30"), ("8.01", "0.1")])
+def test_unconstrained_corner_raises(tmp_path, setup_slow, hold_fast):
+    with pytest.raises(flow.FlowError, match="unconstrained"):
+        flow.read_corner_slack(slack_report(tmp_path, setup_slow, hold_fast))
+
+
+def test_slack_just_inside_the_period_is_kept(tmp_path):
+    slack = flow.read_corner_slack(slack_report(tmp_path, "7.9", "7.9"))
+    assert flow.worst_slack(slack, "setup") == pytest.approx(2.5)
+    assert flow.worst_slack(slack, "hold") == pytest.approx(0.3)
+
+
+def test_large_negative_slack_is_kept_only_large_positive_raises(tmp_path):
+    slack = flow.read_corner_slack(slack_report(tmp_path, "-9.0", "-20.0"))
+    assert flow.worst_slack(slack, "setup") == pytest.approx(-9.0)
+    assert flow.worst_slack(slack, "hold") == pytest.approx(-20.0)
+
+
 # metrics
 
 def test_route_violations():

@@ -11,6 +11,7 @@ sys.path[:0] = [str(ROOT / "benches" / "logic")]
 
 import harness  # noqa: E402
 import reference  # noqa: E402
+import rtl_files  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -123,3 +124,27 @@ def test_missing_or_garbled_results_raise(tmp_path):
 def test_case_list_comes_from_the_test_module():
     names = load_bench().case_names("test_span")
     assert "cal_cannot_succeed" in names and "stuck_input" in names and len(names) >= 8
+
+
+def rtl_tree(root, names):
+    (root / "rtl").mkdir(parents=True)
+    for name in names:
+        (root / "rtl" / name).write_text("")
+    return root
+
+
+def test_package_compiles_before_its_users(tmp_path):
+    root = rtl_tree(tmp_path, ["alpha.sv", "span_pkg.sv", "span_ctrl.sv", "notes.txt"])
+    assert [path.name for path in rtl_files.rtl_sources(root)] == ["span_pkg.sv", "alpha.sv", "span_ctrl.sv"]
+    names = [path.name for path in rtl_files.rtl_sources()]
+    assert names[0] == "span_pkg.sv" and names[1:] == sorted(names[1:])
+    assert sorted(names) == sorted(path.name for path in (ROOT / "rtl").glob("*.sv"))
+
+
+def test_rtl_without_the_package_or_the_top_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rtl_files.rtl_sources(rtl_tree(tmp_path / "no_package", ["span_ctrl.sv"]))
+    with pytest.raises(FileNotFoundError):
+        load_bench().sources(rtl_tree(tmp_path / "no_top", ["span_pkg.sv", "span_seq.sv"]))
+    bench = load_bench().sources(rtl_tree(tmp_path / "whole", ["span_pkg.sv", "span_ctrl.sv"]))
+    assert [path.name for path in bench] == ["span_pkg.sv", "span_ctrl.sv", "span_tb.sv"]

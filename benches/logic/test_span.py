@@ -1,6 +1,7 @@
 """Self-checking cases of span_ctrl, closed around 16 LinkLane objects."""
 
 import cocotb
+from cocotb.triggers import RisingEdge
 
 from harness import (CONTROL, LANE_CODE, LANE_FULL, LANE_GAIN, LANE_HALF, LANE_STATUS, LANE_TRIM,
                      LANE_WAKE, LANES, STATE, SWEEP_FULL, SWEEP_HALF, TRAIN_FAIL, CAL_FAIL,
@@ -29,6 +30,11 @@ IDLE_WORDS = 100
 WAKE_LIMIT = 64
 # the count may err high by the synchronisers' phase, never low
 WAKE_TOLERANCE = 3
+# words from the forced load after reset to the first count request
+SETTLE_WORDS = 3
+RANGE_LANE = 6
+FULL_REJECTED = 1 << 14
+FULL_VALID = 1 << 15
 
 
 class Session:
@@ -67,6 +73,7 @@ class Session:
         self.harness = SpanHarness(dut, lanes, stuck=STUCK)
         self.trained = {}
         self.sweep_flags = {}
+        self.settle_words = None
 
     async def train(self, half_rate):
         """Let the sequencer finish the sweep of one rate and keep what it found."""
@@ -124,6 +131,20 @@ def find_skew(setup, parameters, wanted):
 session = None
 
 
+async def load_to_request(dut):
+    """Words from lane 0's last dly_load to the first toggle of its count request."""
+    unit = dut.u_dut.gen_lane[0].u_unit
+    word = 0
+    last_load = None
+    while True:
+        await RisingEdge(dut.clk)
+        word += 1
+        if int(dut.dly_load.value) & 1:
+            last_load = word
+        if int(unit.req.value):
+            return None if last_load is None else word - last_load
+
+
 def check_training(half_rate, lanes):
     """Trained codes against the lanes' own sweep flags and a direct sweep of each lane."""
     trained = session.trained[half_rate]
@@ -178,7 +199,9 @@ async def skew_full(dut):
     global session
     session = Session(dut)
     await session.harness.start()
+    settle = cocotb.start_soon(load_to_request(dut))
     await session.train(half_rate=False)
+    session.settle_words = settle.result() if settle.done() else None
     problems, notes = check_training(False, SKEW_LANES)
     errors = await errors_in_active(CHECK_WORDS)
     for lane in WORKING_LANES:
@@ -197,6 +220,13 @@ async def skew_full(dut):
                                 f"share of ones falls through 1/2 at {crossing}")
     dut._log.info("codes (trained/direct): %s", " ".join(notes))
     assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def calibration_settle(dut):
+    """The forced load after reset leaves the line three words before the first count request."""
+    assert session.settle_words == SETTLE_WORDS, \
+        f"dly_load came {session.settle_words} words before the first request, not {SETTLE_WORDS}"
 
 
 @cocotb.test()
@@ -438,6 +468,42 @@ async def register_override(dut):
     assert not problems, "; ".join(problems)
 
 
+async def read_full(lane):
+    value = await session.harness.read(lane_register(lane, LANE_FULL))
+    return value & 0xFF, bool(value & FULL_REJECTED), bool(value & FULL_VALID)
+
+
+@cocotb.test()
+async def register_range(dut):
+    """A full-rate code beyond the sweep is refused and flagged, and the next code taken clears the flag."""
+    harness = session.harness
+    harness.attach()
+    problems = []
+    outputs = harness.outputs()
+    trained, rejected, valid = await read_full(RANGE_LANE)
+    if rejected or not valid:
+        problems.append(f"lane {RANGE_LANE}: FULL reads rejected {rejected}, valid {valid} before any write")
+    for code in (SWEEP_FULL, 255):
+        await harness.write(lane_register(RANGE_LANE, LANE_FULL), code)
+        now = await read_full(RANGE_LANE)
+        if now != (trained, True, True):
+            problems.append(f"lane {RANGE_LANE}: FULL reads {now} after writing {code}")
+    legal = (trained + 9) % SWEEP_FULL
+    for code in (legal, trained):
+        await harness.write(lane_register(RANGE_LANE, LANE_FULL), code)
+        now = await read_full(RANGE_LANE)
+        if now != (code, False, True):
+            problems.append(f"lane {RANGE_LANE}: FULL reads {now} after writing {code}")
+
+    # the flag is left set for the retrain in dead_clock to clear
+    await harness.write(lane_register(RANGE_LANE, LANE_FULL), SWEEP_FULL + 72)
+    if (await read_full(RANGE_LANE)) != (trained, True, True):
+        problems.append(f"lane {RANGE_LANE}: the last refused write was not flagged")
+    if harness.outputs() != outputs:
+        problems.append("an output moved with the full-rate writes at half rate")
+    assert not problems, "; ".join(problems)
+
+
 @cocotb.test()
 async def dead_clock(dut):
     """A lane whose rx_clk stops cannot answer, so calibration times out into FAIL."""
@@ -455,6 +521,9 @@ async def dead_clock(dut):
     cal_fail = await harness.read(CAL_FAIL)
     if cal_fail != 1 << lane:
         problems.append(f"CAL_FAIL reads {cal_fail:#06x}, only lane {lane} did not answer")
+    _, rejected, _ = await read_full(RANGE_LANE)
+    if rejected:
+        problems.append(f"lane {RANGE_LANE}: the retrain left the refused-write flag set")
     await harness.words(16)
     if harness.state() != "FAIL":
         problems.append(f"the link left FAIL by itself, to {harness.state()}")

@@ -25,6 +25,7 @@ def run_training(parameters_json, lanes_json, directory) -> dict:
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     from cocotb_tools.runner import get_runner
+    from rtl_files import rtl_sources
 
     directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
@@ -33,7 +34,7 @@ def run_training(parameters_json, lanes_json, directory) -> dict:
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     runner = get_runner("icarus")
-    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")) + [BENCH / "span_tb.sv"],
+    runner.build(sources=rtl_sources(ROOT) + [BENCH / "span_tb.sv"],
                  hdl_toplevel="span_tb", build_dir=directory / "sim_build", always=True,
                  timescale=("1ps", "1ps"), log_file=directory / "build.log")
     environment = {

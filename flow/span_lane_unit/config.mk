@@ -9,7 +9,8 @@ export DESIGN_NAME     = span_lane_unit
 export DESIGN_NICKNAME = span_ctrl_span_lane_unit
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/span_pkg.sv \
+                            $(filter-out %/span_pkg.sv,$(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv)))
 export SDC_FILE           = $(FLOW_DIR)/span_lane_unit.sdc
 export TIMING_SDC         = $(SDC_FILE)
 
