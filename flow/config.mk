@@ -42,6 +42,9 @@ export PLACE_DENSITY       = 0.30
 # diverge (GPL-0305), and routing is left to the global router.
 export GPL_ROUTABILITY_DRIVEN = 0
 
+# long wires buffered, for the antenna rule
+export POST_RESIZE_TCL = $(FLOW_DIR)/wire_length.tcl
+
 # timing repair
 export HOLD_SLACK_MARGIN      = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -51,13 +54,18 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export PRE_DETAIL_PLACE_TCL              = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL                       = $(FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/padding.tcl
+
+# antenna diodes beside the sinks of long nets, after padding.tcl
+export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/sink_diodes.tcl
 
 # Routing effort is bounded by count, so a top that does not close costs a known
-# amount. Antenna repair after detailed routing reroutes the whole top, so it is
-# left out, and what is left after the last pass is counted as route violations.
-export DETAILED_ROUTE_END_ITERATION = 15
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+# amount. The diodes beside the sinks leave a few nets over the antenna rule
+# after detailed routing, on pieces that the router joined to the sink before
+# the diode, and one repair pass after it takes those. What is left after that
+# pass is counted as route violations.
+export DETAILED_ROUTE_END_ITERATION  = 15
+export SKIP_ANTENNA_REPAIR_POST_DRT  = 0
+export MAX_REPAIR_ANTENNAS_ITER_DRT  = 1
 
 # antenna repair with margin before detailed routing
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl

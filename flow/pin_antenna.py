@@ -1,5 +1,5 @@
-"""Give every input pin of a block's abstract LEF the gate area that the pin drives inside the block,
-and the diffusion area of the antenna diodes on its net."""
+"""Give every input pin of a block's abstract LEF the gate area that the pin drives inside the block and
+the diffusion area of the antenna diodes on its net, and every output pin the diffusion of its driver."""
 
 import re
 import sys
@@ -30,6 +30,21 @@ def diode_areas(lef_text):
         if not re.search(r"^\s*CLASS\s+CORE\s+ANTENNACELL\s*;", macro.group(2), re.MULTILINE):
             continue
         for pin in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", macro.group(2), re.MULTILINE | re.DOTALL):
+            area = re.search(r"ANTENNADIFFAREA\s+([0-9.eE+-]+)\s*;", pin.group(2))
+            if area:
+                areas[(macro.group(1), pin.group(1))] = float(area.group(1))
+    return areas
+
+
+def driver_areas(lef_text):
+    """{(cell, pin): diffusion area in um2} of the output pins of the cells that are no antenna cells."""
+    areas = {}
+    for macro in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", lef_text, re.MULTILINE | re.DOTALL):
+        if re.search(r"^\s*CLASS\s+CORE\s+ANTENNACELL\s*;", macro.group(2), re.MULTILINE):
+            continue
+        for pin in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", macro.group(2), re.MULTILINE | re.DOTALL):
+            if not re.search(r"DIRECTION\s+OUTPUT\s*;", pin.group(2)):
+                continue
             area = re.search(r"ANTENNADIFFAREA\s+([0-9.eE+-]+)\s*;", pin.group(2))
             if area:
                 areas[(macro.group(1), pin.group(1))] = float(area.group(1))
@@ -83,9 +98,17 @@ def block_loads(verilog_text, def_text, diodes):
     return loads
 
 
+def ports(verilog_text, direction):
+    """Names of the input or output ports declared in a netlist, a bus by its base name."""
+    return set(re.findall(rf"^\s*{direction}\s+(?:\[[^\]]*\]\s*)?(\w+)\s*;", verilog_text, re.MULTILINE))
+
+
 def input_ports(verilog_text):
-    """Names of the input ports declared in a netlist, a bus by its base name."""
-    return set(re.findall(r"^\s*input\s+(?:\[[^\]]*\]\s*)?(\w+)\s*;", verilog_text, re.MULTILINE))
+    return ports(verilog_text, "input")
+
+
+def output_ports(verilog_text):
+    return ports(verilog_text, "output")
 
 
 def pin_gate_area(pin, loads, areas):
@@ -103,34 +126,46 @@ def pin_diode_area(pin, loads, diodes):
     return sum(diodes.get(load, 0.0) for load in loads.get(pin, []))
 
 
-def annotate(abstract_text, loads, areas, inputs, diodes=None):
-    """The abstract with an ANTENNAGATEAREA line in each used input pin that has none, and an
-    ANTENNADIFFAREA line where diodes sit on the pin's net.
-    An input that the netlist declares and connects to nothing drives no gate and gets none."""
+def annotate(abstract_text, loads, areas, inputs, diodes=None, drivers=None, outputs=None):
+    """The abstract with an ANTENNAGATEAREA line in each used input pin that has none, an
+    ANTENNADIFFAREA line where diodes sit on an input's net, and an ANTENNADIFFAREA line on each
+    output with the diffusion of the cell that drives it.
+    An input that the netlist declares and connects to nothing drives no gate and gets none. An
+    output driven by no cell with a diffusion area (a tie cell) gets none, which the router's check
+    takes as the strictest case."""
     diodes = diodes or {}
+    drivers = drivers or {}
     out = []
     pin = None
-    is_input = False
+    direction = None
     for line in abstract_text.splitlines(keepends=True):
         stripped = line.strip()
+        indent = line[: len(line) - len(line.lstrip())]
         match = re.match(r"PIN\s+(\S+)", stripped)
+        direction_match = re.match(r"DIRECTION\s+(INPUT|OUTPUT)\s*;", stripped)
         if match:
-            pin, is_input = match.group(1), False
-        elif re.match(r"DIRECTION\s+INPUT\s*;", stripped):
-            is_input = True
+            pin, direction = match.group(1), None
+        elif direction_match:
+            direction = direction_match.group(1)
         elif stripped.startswith(("ANTENNAGATEAREA", "ANTENNADIFFAREA")):
-            is_input = False
-        elif is_input and stripped.startswith("PORT"):
+            direction = None
+        elif direction == "INPUT" and stripped.startswith("PORT"):
             area = pin_gate_area(pin, loads, areas)
             if area is None and pin.split("[")[0] not in inputs:
                 raise ValueError(f"input pin {pin} is no input of the block's netlist")
             if area is not None:
-                indent = line[: len(line) - len(line.lstrip())]
                 out.append(f"{indent}ANTENNAGATEAREA {area:.4f} ;\n")
                 diffusion = pin_diode_area(pin, loads, diodes)
                 if diffusion > 0:
                     out.append(f"{indent}ANTENNADIFFAREA {diffusion:.4f} ;\n")
-            is_input = False
+            direction = None
+        elif direction == "OUTPUT" and stripped.startswith("PORT") and drivers:
+            if outputs is not None and pin.split("[")[0] not in outputs:
+                raise ValueError(f"output pin {pin} is no output of the block's netlist")
+            diffusion = sum(drivers.get(load, 0.0) for load in loads.get(pin, []))
+            if diffusion > 0:
+                out.append(f"{indent}ANTENNADIFFAREA {diffusion:.4f} ;\n")
+            direction = None
         out.append(line)
     return "".join(out)
 
@@ -152,12 +187,13 @@ def main(argv):
     netlist = Path(argv[2]).read_text()
     try:
         loads = block_loads(netlist, Path(argv[4]).read_text(), diodes)
-        annotated = annotate(text, loads, areas, input_ports(netlist), diodes)
+        annotated = annotate(text, loads, areas, input_ports(netlist), diodes, driver_areas(cells),
+                             output_ports(netlist))
     except ValueError as error:
         raise SystemExit(f"{abstract}: {error}") from error
     abstract.write_text(annotated)
     print(f"{abstract.name}: {annotated.count('ANTENNAGATEAREA')} inputs with gate area, "
-          f"{annotated.count('ANTENNADIFFAREA')} with a diode")
+          f"{annotated.count('ANTENNADIFFAREA')} pins with diffusion")
 
 
 if __name__ == "__main__":

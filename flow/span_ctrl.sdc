@@ -34,6 +34,16 @@ foreach rx_clock $rx_clocks {
     set_false_path -hold -from [get_clocks $rx_clock] -to [get_clocks clk]
 }
 
+# gearbox
+# A clk2x flop takes word_q only at the clk2x edge in the middle of a word,
+# never at the one that coincides with clk, so the hold check from word_q moves
+# back by one clk2x period. run_q keeps its same-edge check.
+set gearbox_words [get_cells {u_gearbox.word_q*}]
+if {![llength $gearbox_words]} {
+    error "span_ctrl.sdc: no gearbox word register matches u_gearbox.word_q*"
+}
+set_multicycle_path -hold -end 1 -from $gearbox_words -to [get_clocks clk2x]
+
 # ports
 proc ports_except {ports patterns} {
     set kept {}

@@ -279,7 +279,8 @@ def test_command_writes_both_areas(tmp_path):
                       str(ANTENNA / "block.def")])
     text = lef.read_text()
     assert text.count("ANTENNAGATEAREA") == 2
-    assert text.count("ANTENNADIFFAREA") == 1
+    # the diode on mode[0] and the nand driving ready
+    assert text.count("ANTENNADIFFAREA") == 2
     # a second pass adds nothing
     pin_antenna.main(["pin_antenna.py", str(lef), str(ANTENNA / "block.v"), str(ANTENNA / "cells.lef"),
                       str(ANTENNA / "block.def")])
@@ -291,3 +292,40 @@ def test_unused_input_in_the_def_gets_none():
         "    - ready ( PIN ready )", "    - spare ( PIN spare ) + USE SIGNAL ;\n    - ready ( PIN ready )")
     text = with_diodes((ANTENNA / "block.v").read_text(), def_text)
     assert "ANTENNA" not in pin_block(text, "spare")
+
+
+# diffusion of the cells that drive the lane's outputs
+
+def with_drivers(netlist):
+    cells = (ANTENNA / "cells.lef").read_text()
+    diodes = pin_antenna.diode_areas(cells)
+    loads = pin_antenna.block_loads(netlist, (ANTENNA / "block.def").read_text(), diodes)
+    return pin_antenna.annotate((ANTENNA / "abstract.lef").read_text(), loads, pin_antenna.gate_areas(cells),
+                                pin_antenna.input_ports(netlist), diodes, pin_antenna.driver_areas(cells),
+                                pin_antenna.output_ports(netlist))
+
+
+def test_driver_areas_are_outputs_only():
+    drivers = pin_antenna.driver_areas((ANTENNA / "cells.lef").read_text())
+    assert drivers == {("sky130_fd_sc_hd__nand2_1", "Y"): 0.4455}
+
+
+def test_output_carries_its_driver_diffusion():
+    text = with_drivers((ANTENNA / "block.v").read_text())
+    assert "ANTENNADIFFAREA 0.4455 ;" in pin_block(text, "ready")
+    assert "ANTENNAGATEAREA" not in pin_block(text, "ready")
+    # inputs keep their own figures
+    assert "ANTENNADIFFAREA 0.4347 ;" in pin_block(text, "mode[0]")
+    assert "ANTENNADIFFAREA" not in pin_block(text, "mode[1]")
+
+
+def test_output_driven_by_a_cell_without_diffusion_gets_none():
+    netlist = (ANTENNA / "block.v").read_text().replace("sky130_fd_sc_hd__nand2_1 _2_", "sky130_fd_sc_hd__buf_1 _2_")
+    text = with_drivers(netlist)
+    assert "ANTENNADIFFAREA" not in pin_block(text, "ready")
+
+
+def test_output_missing_from_the_netlist_raises():
+    netlist = (ANTENNA / "block.v").read_text().replace(" output ready;\n", "")
+    with pytest.raises(ValueError):
+        with_drivers(netlist)
