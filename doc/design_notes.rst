@@ -1224,6 +1224,74 @@ The flow inside CI
    the flow's 28 minutes and the lane's 51 among them, and stays over its budget
    (``ci_cpu_budget``).
 
+Antenna nets closed with diodes at the sinks
+   The eight attempts above left 32 to 38 nets over the antenna rule. Most of them were met2 to met4
+   pieces that reach a small gate before their driver, so only diffusion at the sink protects
+   them. The runs below took the top again from the block and the top's placement of one run
+   (4 threads, one run a work folder), then two whole runs. Counts are nets over the rule after
+   detailed routing.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 4 48 48
+
+      * - Run
+        - Change
+        - Result
+      * - 1
+        - Every output pin of the lane's abstract carries the diffusion of its driver in the
+          block's netlist (``flow/pin_antenna.py``, 140 pins with diffusion)
+        - 41 nets, 0 design-rule errors; setup +0.194, hold +0.043 ns (RTL of 23a04dc)
+      * - 2
+        - 1, and a diode beside every top-level cell input on a net longer than 70 µm or driven by
+          a lane, before global route (``flow/sink_diodes.tcl``, 4 577 diodes on 1 808 nets)
+        - 11 nets. Nine had their diode in reach and still passed its raised ratio (2 900 to 7 900
+          against 2 770 to 5 180), on met3 and met4 pieces of up to about 600 µm
+      * - 3
+        - 2, with wires cut at 400 µm by ``repair_design`` in the same hook (597 buffers)
+        - 0 nets, but 23 design-rule errors after 15 iterations and 39 of the new buffers
+          unpowered at the row ends beside the right column (PSM-0069 in the final report)
+      * - 4
+        - 2, with the cut after the flow's own resizing (``flow/wire_length.tcl``, 603 buffers on
+          399 nets), legalised by the flow's detailed placement
+        - 5 nets, 0 design-rule errors. All five failed the plain 400, on met1 (3), met2 and met3
+          pieces that the router joined to the sink below its diode; setup +0.228 ns
+      * - 5
+        - ``repair_antennas -jumper_only`` after detailed routing, on the database of 4
+        - nothing inserted, 5 nets
+      * - 6
+        - One diode repair after detailed routing, on the database of 4
+        - 5 diodes, 6 more iterations, 0 nets and 0 design-rule errors; 1 061 CPU s beside another
+          run
+      * - 7
+        - Signal routing from met2 up (``MIN_ROUTING_LAYER``)
+        - stopped: it reached the block as well, whose routing still held 20 errors after 6
+          iterations
+      * - 8
+        - The whole flow of 4 and 6 (``signoff sim``, RTL of 48a3b7d), then its top again from
+          global route with diodes only on nets longer than 300 µm or driven by a lane (2 549
+          diodes)
+        - 1 net left after the repair pass, against 0 with 70 µm (5 179 diodes)
+      * - 9
+        - The same, with 70 µm and without the second repair with 20 % margin after global route
+          (``flow/antenna_margin.tcl``)
+        - 17 pins left after the first detailed route, 0 nets and 0 design-rule errors after the
+          repair pass; setup +0.060, hold +0.045 ns
+
+   The flow now keeps 1, 2 with the cut of 4, and one repair pass after detailed routing
+   (``MAX_REPAIR_ANTENNAS_ITER_DRT`` = 1), which the stock flow runs only when nets are left. The
+   margin repair after global route, the first of the eight attempts, is gone (run 9). The first
+   whole run of the flow with the margin repair still in (``signoff sim signoff/lane.toml flow``
+   on 48a3b7d, nothing else on the host) left 12 pins after the first detailed route, took 12
+   diodes and ended with 0 nets and 0 design-rule errors, setup +0.060 ns and hold +0.045 ns, for
+   4 410 CPU s and 1 670 s of wall time. Its detailed routing of the top took 2 742 CPU s, of which
+   the repair pass (pin access again and four iterations) took about 500. Runs 8 and 9 ran side by
+   side and took 2 395 and 2 120 CPU s there. So the antenna rule is met for about twice the
+   routing CPU of the 37-net flow (1 183 CPU s in all on 1cd8cdf), which ``ci_cpu_budget`` in
+   ``signoff/pending`` counts. Chaining the lanes' read data from lane to lane would take the 256
+   long read nets and their 1 035 sink diodes out of the middle column, which may cut the routing
+   effort, and was not tried.
+
 Second planted circuit fault and the Rin bench's load
    The circuits held one planted fault (``slicer_trim_sign``) where the specification asks for
    two. The second, ``tests/faults/tx_source_count.patch``, gives ``tx_drv``'s source mirror XMP

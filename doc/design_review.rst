@@ -419,3 +419,101 @@ The plan's changes for T2, T3, T4 and T7 were reviewed by reading, before any of
        droop run and the duty deck of the later repairs are not built yet.
      - ``.ci/run``'s count of CI's CPU minutes, recorded in the README (``ci_cpu_budget`` in
        ``signoff/pending``).
+
+Review of the flow and the sampling rows
+----------------------------------------
+
+The committed flow, the pipelined logic and the first parts of the sampling-instant repair were read
+as a design (netlists, RTL, constraints and benches), with short sub-deck runs where a figure was in
+doubt and one test of OpenROAD's antenna checker on two placed blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The sampling rows are met only through the lane deck's numerical error. With its step cap
+       lowered from 25 ps to 5 ps, the same deck puts slicers A and B 0.045 to 0.110 UI early at
+       every corner, against +0.008 to +0.053 UI as printed.
+     - serious
+     - Time the slicer clocks in a deck whose edges sit within 0.01 UI of a converged run, beside
+       the lane deck's eye centre.
+     - Not built yet (``review_lane_tolerance``). ``sampling_error_a``, ``sampling_error_b`` and
+       ``phase_agreement`` stand in ``signoff/pending``.
+   * - F2
+     - Converged, training places the sampler early, because the model's clock decks were fitted
+       against the unconverged lane and its line deck is 10 to 11 ps late alone.
+     - serious
+     - Cap the model's clock decks at 5 ps or less, fit the front delay against a converged
+       transistor clock path, retrain and compare.
+     - Not built yet (``review_lane_tolerance``, ``phase_agreement``).
+   * - F3
+     - The margin at the trained instants leaves out drift after training, takes one sigma of duty
+       error where the worst of 16 lanes governs, a 0.05 UI guard below the converged placement
+       error, the model's step where the deskew bench measures 12 to 19 ps, and the sigma of clk's
+       high time rather than of the clk-to-clkb spacing.
+     - moderate
+     - Those terms, with a drift term or the plain statement that the figure holds only at the
+       training conditions.
+     - Not built yet (``review_margin_terms``).
+   * - F4
+     - The slicer clocks' edge scatter (1.5 to 6.4 ps rms with no noise source) is solver error,
+       and clkb's is not reported.
+     - minor
+     - Print both clocks' edges from the converged clock deck of F1.
+     - Not built yet (``review_lane_tolerance``).
+   * - F5
+     - The header of the planted fault ``tx_source_count`` claimed nearly twice the current, where
+       the bench measures 1.5 to 1.9 times.
+     - minor
+     - Header corrected.
+     - ``tests/faults/tx_source_count.patch`` (``tx_peak_current`` at every corner).
+   * - F6
+     - OpenROAD's antenna checker counts the diffusion of a macro's output pin when the abstract
+       gives it, and most nets left over the rule after detailed routing are pieces that reach a
+       small gate before their driver, which only a diode at the sink protects.
+     - serious
+     - Every output of the lane's abstract carries its driver's diffusion
+       (``flow/pin_antenna.py``), long wires are buffered after placement
+       (``flow/wire_length.tcl``), and a diode stands beside every top-level sink of a net longer
+       than 70 µm or driven by a lane, before global route (``flow/sink_diodes.tcl``).
+     - Locked row ``flow_routing`` (bench ``flow``), and ``tests/test_flow.py`` for the abstract's
+       pins.
+   * - F7
+     - ``hold``, an asynchronous clear of every lane's receive side, was a combinational decode of
+       several state bits that move together.
+     - serious
+     - ``hold`` is a flop decoded from the next state, in the same word as before.
+     - The logic bench and the model bench's training rows; the old and new sequencer compared on
+       1.68 million random cycles.
+   * - F8
+     - The gearbox's same-edge hold check from ``word_q`` is false and could draw hold buffers into
+       the setup window, and its header said nothing depends on the two clock trees.
+     - moderate
+     - A multicycle hold exception from ``word_q`` to ``clk2x`` (``-end``, one ``clk2x`` period),
+       with its reason in ``flow/span_ctrl.sdc``, and the header corrected.
+     - Locked rows ``flow_setup`` and ``flow_hold``.
+   * - F9
+     - A register write could put the full-rate code beyond the 128 codes that full rate trains.
+     - moderate
+     - The write is refused and ``full_rejected`` (bit 14 of the lane's full-code register) is set.
+     - Logic-bench case ``register_range``.
+   * - F10
+     - The forced load after reset came two words before the first calibration count instead of
+       three, a slack of about 1e30 at an unconstrained corner would pass the flow bench, and the
+       register map and modes were written twice.
+     - minor
+     - ``force_load`` a word earlier, slack above the longest clock period refused, and one package
+       ``rtl/span_pkg.sv``.
+     - Logic-bench case ``calibration_settle``, ``tests/test_flow.py`` and
+       ``tests/test_datasheet.py``.
+   * - F11
+     - A delay line locked to the clock period would double its step at 1 Gb/s.
+     - moderate
+     - Lock a fixed 1 ns at both rates, codes 128 to 255 on the same control.
+     - Not built yet (``review_clock_supply``).

@@ -67,8 +67,5 @@ export DETAILED_ROUTE_END_ITERATION  = 15
 export SKIP_ANTENNA_REPAIR_POST_DRT  = 0
 export MAX_REPAIR_ANTENNAS_ITER_DRT  = 1
 
-# antenna repair with margin before detailed routing
-export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
-
 # slack at each corner for the bench
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
