@@ -666,7 +666,8 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
     controller_lines = [
         "span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench "
         "`flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell "
-        "counts include tap and fill cells, and each area is that of the die. The flow, block and "
+        "counts include tap cells and antenna diodes but no fill cells, and each area is that of the "
+        "die. The flow, block and "
         f"top together, took {controller['cpu_s']:.0f} CPU s and {controller['wall_s']:.0f} s of wall "
         "time on at most 4 threads in that run.", ""]
     controller_lines += table(["Block", "Cells", "Area"],

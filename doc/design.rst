@@ -273,6 +273,9 @@ above 127. Either way the receive logic of every lane is held in reset for 8 wor
 change, released through a 4-stage synchroniser on its own ``rx_clk``. Lanes with no valid code
 for the new rate are then swept at that rate alone, and the others keep their codes.
 
+A written 2 Gb/s code above 127 is refused and leaves the code as it was, with ``full_rejected``
+set in the lane's full-code register until the next accepted write or a retrain.
+
 A retrain (bit 2 of CONTROL) from ACTIVE or FAIL clears the status and valid bits of every lane and
 starts again from offset calibration. FAIL is left only that way.
 
@@ -293,8 +296,11 @@ out to 16 lanes or gathers from them has a register at each end. Each lane regis
 sequencer's sweep code and strobes on entry and its target before the compare, counts its error-free
 run code by code rather than subtracting codes, and registers its checks a word before they are
 counted. The sequencer registers its 16-lane reductions, so it ignores the at-target reduction for
-3 words after a new code. The gearbox registers each word on ``clk`` and picks its bytes with
-``clk2x`` registers alone, so no transfer depends on the two clock trees arriving together. The reset
+3 words after a new code, and drives the lanes' ``hold``, which clears each lane's receive side
+asynchronously, from a flop. The gearbox registers each word on ``clk`` and a ``clk2x`` flop takes
+it a whole ``clk2x`` period later, never at the edge that coincides with ``clk``, so the constraints
+move that hold check back a period, and its setup is 4 ns less the ``clk`` tree's latency over the
+``clk2x`` tree's. The reset
 pin is released on ``clk`` through ``span_reset_sync``. The register port registers its inputs,
 each lane reads its own registers and registers the word, and ``span_regs`` picks one lane's word,
 so a write takes effect one ``clk`` edge after its strobe and ``reg_rdata`` follows a read strobe by
@@ -305,6 +311,13 @@ times, in two columns of 8 with the sequencer, the register port, the PRBS sourc
 between them. Each lane faces the die edge with its receive words and its codes for the analog lane
 (``dly_code``, ``dly_load``, the trims and ``la_gain``), whose ports sit on the die edge beside it,
 and faces the middle with its controller pins.
+
+The top's long nets reach small gates, so the antenna rule is met with diffusion at the sinks. Each
+lane carries a diode on every data input and its abstract gives each pin its gate area and diode,
+and each output its driver's diffusion. In the top, wires are buffered at 400 µm after placement,
+and a diode is placed before global route beside every cell input on a net longer than 70 µm or
+driven by a lane. One repair pass after detailed routing takes the few nets whose sink piece the
+router joined below its diode.
 
 Link model
 ----------

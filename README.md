@@ -28,10 +28,10 @@ and the transmit gearbox.
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from the clean-clone CI run of commit 7984269 (`bash .ci/run`, its values and bench
-logs). That commit put each slicer's sampling instant and die A's launch skew into the model, so
-the trained delay codes, the eyes' sampling marks and the margin differ from earlier runs; the
-circuits are those of the runs of ccdf193 and ce0d840.
+below comes from the clean-clone CI run of commit 8de65a0 (`bash .ci/run`, its values and bench
+logs). That commit changed only the controller and its flow, and every analog and model figure
+and plot came out as in the run of 7984269, which put each slicer's sampling instant and die A's
+launch skew into the model; the circuits are those of the runs of ccdf193 and ce0d840.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -59,8 +59,8 @@ stands in [signoff/pending](signoff/pending).
 | Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.75 pJ/bit | | | | extracted layout |
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.84 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
-| Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 14 cases, 0 unknown | | | | RTL on the model |
-| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 37 violations (antenna nets; 0 design-rule errors), setup +0.196 ns, hold +0.043 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
+| Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 16 cases, 0 unknown | | | | RTL on the model |
+| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 0 violations, setup +0.060 ns, hold +0.045 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 
 `rx_afe` ([layout](doc/rx_afe_layout.png)) is 139.2 by 98.4 µm (13 687 µm²) with 1080 fF of
 extracted wiring. In the same run `signoff run signoff/rx_afe.toml` gave SIGNOFF PASS: no DRC error
@@ -91,7 +91,16 @@ stand in `signoff/pending`. The RGC is sized for 0.9 mA of far-die current, the 
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
 die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
-The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate in the stock OpenROAD flow, worse of the lane block's run and the top's, and its detailed routing ends with no design-rule error, but 37 nets of the top still break the antenna rule, so `flow_routing` stays in `signoff/pending` after eight recorded attempts (doc/design_notes.rst). The lane block is 1975 cells on 34016 µm², an antenna diode on each data input included, and the top 16523 cells (tap and fill cells included) and 16 lanes on a die of 1.37 mm² ([layout](doc/controller_layout.png)). The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
+The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate in the
+stock OpenROAD flow, worse of the lane block's run and the top's, and its detailed routing ends
+with no design-rule error and no net over the antenna rule. Each output pin of the lane's
+abstract carries the diffusion of its driver, wires are buffered at 400 µm, and a diode stands
+beside every top-level input on a net longer than 70 µm or driven by a lane. In that run the
+first detailed route still left 17 pins whose piece the router joined to the sink below its
+diode, and the one repair pass after it took them (doc/design_notes.rst, Antenna nets closed
+with diodes at the sinks). The lane block is 1965 cells on 33 882 µm², an antenna diode on each
+data input included, and the top 21 229 cells (tap cells and 5 329 antenna diodes included, fill
+cells not) and 16 lanes on a die of 1.37 mm² ([layout](doc/controller_layout.png)). The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
 by up to 2.7 times after three attempts, because the delay line's own random rise and fall
 imbalance needs the duty correction that the specification leaves to a later release.
 
@@ -104,23 +113,22 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The clean-clone CI run of commit 7984269, with the flow in it, took 2621 s of wall time on 8 cores
-and 271 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
+The clean-clone CI run of commit 8de65a0, with the flow in it, took 3499 s of wall time on 8 cores
+and 349 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
 the 30 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
-(`ci_cpu_budget` in `signoff/pending`). Most of the rise from the 1763 s and 187 minutes of
-bf84acd's run is the host: the lane deck at ss_n40C_1v71 took the same 59 947 ngspice iterations
-in both runs and 697 s against 508 s, the unchanged slicer aperture bench 158 to 166 CPU s a
-corner against 104 to 118, and the flow 1961 against 1540 CPU s. What 7984269 adds is about 20
-to 40 CPU s to each run of the model bench (the slicers' instant search and die A's launch),
-which runs twelve times in CI. CI is one job; its parts took:
+(`ci_cpu_budget` in `signoff/pending`). Against the 2621 s and 271 minutes of 7984269's run, the
+flow now takes 3570 CPU s against 1961, for the antenna diodes and the repair pass after detailed
+routing, and the host ran about 1.2 times slower: the unchanged lane deck took 1002 to 1271 CPU s
+a corner against 834 to 1086, the slicer aperture bench 185 to 224 against 158 to 166, and the
+model bench 269 to 296 against 200 to 236. CI is one job; its parts took:
 
 | Part | Wall time | CPU |
 |---|---|---|
-| venv, pytest (352 tests), layout and extraction | about 1 minute | |
-| `signoff run signoff/crossed.toml` | under 10 s | |
-| `signoff run signoff/lane.toml`, every row | 2077 s | lane 834 to 1086 s a corner, flow 1961 s, model 200 to 236 s a corner, slicer aperture 158 to 166 s a corner |
-| the same, its four planted faults | 453 s | the longest reruns the model bench at every corner |
-| `signoff run signoff/rx_afe.toml` | about 25 s | |
+| venv, pytest (371 tests), layout and extraction | about 1 minute | |
+| `signoff run signoff/crossed.toml` | about 10 s | |
+| `signoff run signoff/lane.toml`, every row | 2953 s | lane 1002 to 1271 s a corner, flow 3570 s, deskew table 794 to 1008 s and its events deck 140 to 215 s a corner, model 269 to 296 s a corner, slicer aperture 185 to 224 s a corner |
+| the same, its four planted faults | 426 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/rx_afe.toml` | about 30 s | |
 
 The lane bench's 585 to 789 CPU s a corner in bf84acd's run compare with 3293 to 3846 s for the first lane. The
 gains come from comparing bits at the slicer outputs, with `rx_deser` proven on a bench of its
@@ -131,11 +139,14 @@ built yet. The count moves with the host's load and speed: without the flow, the
 counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
 run. `.ci/run` prints its wall time and its children's CPU time.
 
-The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 1961 CPU s and
-1046 s of wall time inside the CI run of 7984269 on today's slower host (1540 s and 773 s in that of
-bf84acd), and 1183 CPU s and 543 s in a run of its own (`signoff sim`, commit 1cd8cdf), within its
-budget of 30 CPU minutes and 15 minutes in the runs on the faster host and over it in this one. It starts about 14 minutes into the lane configuration, when signoff reaches its rows,
-and ends last.
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 3570 CPU s and
+1619 s of wall time inside the CI run of 8de65a0, and 4410 CPU s and 1670 s in a run of its own on
+48a3b7d, which still held the margin repair after global route (`signoff sim`), against its budget
+of 30 CPU minutes and 15 minutes. The flow that left 37 nets over the antenna rule cost 1961 CPU s
+in the CI run of 7984269 and 1183 CPU s in a run of its own (commit 1cd8cdf). Detailed routing of
+the top takes most of it, about twice what it took without the diodes, and its repair pass about
+500 CPU s. The flow starts about 22 minutes into the lane configuration, when signoff reaches its
+rows, and ends last.
 
 ## Running it
 

@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of commit 7984269, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of commit 8de65a0, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -85,7 +85,7 @@ The register port is synchronous on clk. Every register is 16 bits, and a lane's
 | 0x04 | 2 Gb/s codes valid | read | `valid_full` [15:0], a bit a lane |
 | 0x05 | 1 Gb/s codes valid | read | `valid_half` [15:0], a bit a lane |
 | 0x80 + 8 × lane + 0 | slicer trims | read, write | `trim_a` [5:0], `trim_b` [13:8] |
-| 0x80 + 8 × lane + 1 | 2 Gb/s delay code | read, write | `code_full` [7:0], `valid_full` [15] (a write sets it) |
+| 0x80 + 8 × lane + 1 | 2 Gb/s delay code | read, write | `code_full` [7:0], `full_rejected` [14] (set when a write of a code above 127 is refused, cleared by the next write taken and by offset calibration), `valid_full` [15] (a write taken sets it) |
 | 0x80 + 8 × lane + 2 | 1 Gb/s delay code | read, write | `code_half` [7:0], `valid_half` [15] (a write sets it) |
 | 0x80 + 8 × lane + 3 | LA gain | read, write | `la_gain` [1:0] |
 | 0x80 + 8 × lane + 4 | applied delay code | read | `dly_code` [7:0] |
@@ -116,12 +116,12 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
-span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap and fill cells, and each area is that of the die. The flow, block and top together, took 1961 CPU s and 1046 s of wall time on at most 4 threads in that run.
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 3570 CPU s and 1619 s of wall time on at most 4 threads in that run.
 
 | Block | Cells | Area |
 |---|---|---|
-| span_lane_unit, one lane | 1975 | 34016 µm² |
-| span_ctrl, 16 lanes | 16523 and 16 lanes | 1372800 µm² |
+| span_lane_unit, one lane | 1965 | 33882 µm² |
+| span_ctrl, 16 lanes | 21229 and 16 lanes | 1372800 µm² |
 
 ## Results by corner
 
@@ -148,18 +148,18 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | wake_full | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
 | wake_half | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
 | margin | ≥ 0.25 (stretch) | UI | model, fitted on the extracted layout | model | 0.5776 | 0.5609 | 0.5758 | 0.5575 | estimate with 5 ps rms jitter and 1 mV rms noise, at lane 0's trained instants with a duty error, half a delay step and 0.05 UI of phase error (README, Results) |
-| logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 14 cases |
-| logic_cases | ≥ 8 | cases | RTL on the model | logic | 14 |  |  |  |  |
+| logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 16 cases |
+| logic_cases | ≥ 8 | cases | RTL on the model | logic | 16 |  |  |  |  |
 | logic_reset | ≤ 0 | outputs | RTL on the model | logic | 0 |  |  |  |  |
-| flow_routing (pending) | ≤ 0 | violations | flow | flow | 37 |  |  |  |  |
-| flow_setup | ≥ 0 | ns | flow | flow | 0.196 |  |  |  |  |
-| flow_hold | ≥ 0 | ns | flow | flow | 0.043 |  |  |  |  |
+| flow_routing | ≤ 0 | violations | flow | flow | 0 |  |  |  |  |
+| flow_setup | ≥ 0 | ns | flow | flow | 0.06 |  |  |  |  |
+| flow_hold | ≥ 0 | ns | flow | flow | 0.045 |  |  |  |  |
 | flow_derate | ≥ 5 | % | flow | flow | 5 |  |  |  |  |
 | lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.81 | 19.93 | 11.89 | 9.23 |  |
 | sampling_error_a | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0437 | 0.0172 | -0.0121 | 0.0334 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
 | sampling_error_b (pending) | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0532 | 0.0439 | 0.0082 | 0.0297 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
 | phase_agreement (pending) | ≤ 0.05 | UI | extracted layout | lane | 0.0557 | 0.0424 | 0.011 | 0.0498 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 910 | 834 | 892 | 1086 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1078 | 1002 | 1071 | 1271 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
@@ -198,7 +198,6 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 
 | Item | Status |
 |---|---|
-| `lane:spec:flow_routing` | unmet after eight recorded attempts |
 | `lane:spec:sampling_error_b` | unmet after three recorded attempts |
 | `lane:spec:phase_agreement` | unmet after the same three recorded attempts |
 | `lane:spec:clock_duty` | unmet after three attempts |
@@ -208,4 +207,5 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 | `deskew_cpu` | over budget |
 | `ci_cpu_budget` | over budget |
 | `review_clock_supply` | not built yet |
+| `review_margin_terms` | not built yet |
 | `review_duty_correction` | not built yet |
