@@ -1224,6 +1224,14 @@ The flow inside CI
    the flow's 28 minutes and the lane's 51 among them, and stays over its budget
    (``ci_cpu_budget``).
 
+Gearbox hold exception moved a clk period
+   The first form of the gearbox's exception, ``set_multicycle_path -hold 1`` from ``word_q`` to
+   ``clk2x``, moved the hold check back by one period of the launch clock, 8 ns, because a hold
+   multicycle counts launch edges unless told otherwise. OpenSTA on the top's placed netlist showed
+   a required time of -7.70 ns at ``u_gearbox.high_q[108]``. The capture edge that last takes
+   ``word_q`` is one ``clk2x`` period back, so the exception now carries ``-end`` and the same report
+   gives -3.70 ns. Setup from ``word_q`` stays at 4 ns, and ``run_q`` keeps its same-edge check.
+
 Antenna nets closed with diodes at the sinks
    The eight attempts above left 32 to 38 nets over the antenna rule. Most of them were met2 to met4
    pieces that reach a small gate before their driver, so only diffusion at the sink protects
