@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import lane as bench  # noqa: E402
+import decks  # noqa: E402
+import lane  # noqa: E402
 from measure import compare  # noqa: E402
 
 IDLE_S = 16e-9
@@ -19,18 +20,18 @@ SAVES = ["v(clk)", "v(clkb)", "i(vdata)", "v(xrx.lap)", "v(xrx.lan)"]
 
 
 def main():
-    env = bench.environment()
+    env = decks.environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
-    (directory / "kit_cells.spice").write_text(bench.kit_cells_text())
+    (directory / "kit_cells.spice").write_text(decks.kit_cells_text())
     vdd = float(env["SIGNOFF_VDD"])
 
     steps = {"tx_en": ((IDLE_S, 0), (WAKE_S, 1)), "rx_en": ((IDLE_S, 0), (WAKE_S, 1))}
-    clock_start = bench.settled_clock_start(env, bench.INTERIM_CODES, directory)
-    deck, _ = bench.lane_deck(env, bench.INTERIM_CODES, RUN_S, SAVES, bench.METHOD, enable_steps=steps,
+    clock_start = lane.settled_clock_start(env, lane.INTERIM_CODES, directory)
+    deck, _ = lane.lane_deck(env, lane.INTERIM_CODES, RUN_S, SAVES, decks.METHOD, enable_steps=steps,
                               clock_start=clock_start)
-    data, figures = bench.run_ngspice(deck, "clock_idle", directory)
+    data, figures = decks.run_ngspice(deck, "clock_idle", directory)
     time_s = data["time"]
 
     # receive clock edges and pulses
@@ -49,8 +50,8 @@ def main():
     before = rising_s[(rising_s > IDLE_S - WINDOW_S) & (rising_s < IDLE_S)]
     end = rising_s[rising_s > RUN_S - WINDOW_S]
     if before.size < 3 or end.size < 3:
-        raise bench.LaneError("too few clock edges before idle or at the end of the run")
-    period_s = bench.CLOCK_PERIOD_S
+        raise decks.BenchError("too few clock edges before idle or at the end of the run")
+    period_s = lane.CLOCK_PERIOD_S
     reference_s = np.angle(np.mean(np.exp(2j * np.pi * before / period_s))) / (2 * np.pi) * period_s
     deviation_s = (rising_s[rising_s > IDLE_S] - reference_s + period_s / 2) % period_s - period_s / 2
     excursion_s = np.abs(deviation_s).max()
@@ -81,6 +82,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.LaneError, ValueError) as error:
+    except (decks.BenchError, ValueError) as error:
         print(f"clock idle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import lane as bench  # noqa: E402
+import decks  # noqa: E402
 from measure import compare, energy, prbs, slicer  # noqa: E402
 
 BIT_RATE_HZ = 2e9
@@ -38,7 +38,7 @@ def buffer_deck(env):
     return "\n".join([f"lerwick-span rx_ckbuf delay at {env['SIGNOFF_CORNER']}",
                       f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                       ".include kit_cells.spice", f"Vclock vdd_clk 0 {vdd}", f"Vbench vbench 0 {vdd}", "Vss vss 0 0",
-                      bench.driven("ckin", bench.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)),
+                      decks.driven("ckin", decks.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)),
                       "Xbuffer ckin clk clkb vdd_clk vss rx_ckbuf",
                       f"Cclk clk vss {CLOCK_LOAD}", f"Cclkb clkb vss {CLOCK_LOAD}",
                       ".save v(ckin) v(clk)", f".tran 1p {BUFFER_RUN_S:.4e}", ".end"]) + "\n"
@@ -47,11 +47,11 @@ def buffer_deck(env):
 def buffer_delay_s(env, directory):
     """Rising ckin to rising clk, the last edge of the short run."""
     vdd = float(env["SIGNOFF_VDD"])
-    data, _ = bench.run_ngspice(buffer_deck(env), "buffer", directory, timed=False)
+    data, _ = decks.run_ngspice(buffer_deck(env), "buffer", directory, timed=False)
     ckin_s = compare.clock_edges_s(data["time"], data["v(ckin)"], vdd, edge="rising")
     clk_s = compare.clock_edges_s(data["time"], data["v(clk)"], vdd, edge="rising")
     if ckin_s.size < 2 or clk_s.size < 2:
-        raise bench.LaneError("rx_ckbuf's short run gave too few clock edges")
+        raise decks.BenchError("rx_ckbuf's short run gave too few clock edges")
     return float(clk_s[-1] - ckin_s[ckin_s < clk_s[-1]][-1])
 
 
@@ -65,14 +65,14 @@ def deser_deck(env, stop_s, data_delay_s):
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              ".include kit_cells.spice",
-             f".include {bench.ROOT / 'circuits' / 'rx_deser.spice'}"]
+             f".include {decks.ROOT / 'circuits' / 'rx_deser.spice'}"]
 
     # supplies
     lines += [f"Vdeser vdd_deser 0 {vdd}", f"Vslicer vdd_slicer 0 {vdd}", f"Vclock vdd_clk 0 {vdd}",
               f"Vbench vbench 0 {vdd}", "Vss vss 0 0"]
 
     # clock into rx_ckbuf
-    lines.append(bench.driven("ckin", bench.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)))
+    lines.append(decks.driven("ckin", decks.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)))
     lines.append("Xbuffer ckin clk clkb vdd_clk vss rx_ckbuf")
 
     # LA output as the slicers see it
@@ -81,7 +81,7 @@ def deser_deck(env, stop_s, data_delay_s):
     lines.append(f"Rlap lap_ideal lap {SLICER_SOURCE_OHM}\nRlan lan_ideal lan {SLICER_SOURCE_OHM}")
     for slicer_name in ("a", "b"):
         for bit in range(6):
-            lines.append(bench.static_bit(f"trim{slicer_name}{bit}", 0, vdd).strip())
+            lines.append(decks.static_bit(f"trim{slicer_name}{bit}", 0, vdd).strip())
     trims = {name: " ".join(f"trim{name}{bit}" for bit in range(6)) for name in ("a", "b")}
     lines.append(f"Xslicer_a lap lan clk {trims['a']} qa qa_b vdd_slicer vss rx_slicer")
     lines.append(f"Xslicer_b lap lan clkb {trims['b']} qb qb_b vdd_slicer vss rx_slicer")
@@ -98,7 +98,7 @@ def deser_deck(env, stop_s, data_delay_s):
     lines.append(".save " + " ".join(SAVES))
     # With KLU the direct operating point does not converge on this deck, so we go
     # straight to gmin stepping.
-    lines.append(f".options method={bench.METHOD} acct klu noopiter")
+    lines.append(f".options method={decks.METHOD} acct klu noopiter")
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -106,7 +106,7 @@ def deser_deck(env, stop_s, data_delay_s):
 
 def scaled_pwl(pattern, common_v, swing_v, delay_s):
     """The pattern as common_v +- swing_v, each bit held for a UI from delay_s on."""
-    text = bench.pwl_bits(pattern, UI_S, delay_s, 1.0)
+    text = decks.pwl_bits(pattern, UI_S, delay_s, 1.0)
     values = text[4:-1].split()
     points = []
     for t, level in zip(values[0::2], values[1::2]):
@@ -115,16 +115,16 @@ def scaled_pwl(pattern, common_v, swing_v, delay_s):
 
 
 def main():
-    env = bench.environment()
+    env = decks.environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
-    (directory / "kit_cells.spice").write_text(bench.kit_cells_text())
+    (directory / "kit_cells.spice").write_text(decks.kit_cells_text())
     vdd = float(env["SIGNOFF_VDD"])
 
     delay_s = buffer_delay_s(env, directory)
     data_delay_s = (delay_s + UI_S / 2) % UI_S
-    data, figures = bench.run_ngspice(deser_deck(env, RUN_S, data_delay_s), "deser", directory)
+    data, figures = decks.run_ngspice(deser_deck(env, RUN_S, data_delay_s), "deser", directory)
     time_s = data["time"]
 
     # words against the bits each slicer actually gave, where rx_deser's input latches take them
@@ -133,8 +133,8 @@ def main():
     edges_s = compare.clock_edges_s(time_s, data["v(wclk)"], vdd, edge="rising")
     words = words[edges_s[: len(words)] >= FIRST_WORD_S]
     if len(words) < WORDS:
-        raise bench.LaneError(f"{len(words)} words from {FIRST_WORD_S * 1e9:.1f} ns, {WORDS} expected; "
-                              f"the word clock did not start where the divider was set")
+        raise decks.BenchError(f"{len(words)} words from {FIRST_WORD_S * 1e9:.1f} ns, {WORDS} expected; "
+                               f"the word clock did not start where the divider was set")
     a_words, b_words = compare.slicer_streams(words)
     a_bits, b_bits = slicer.slicer_bits(time_s, data["v(clk)"], data["v(qa)"], data["v(qb)"], vdd, 0.0)
     errors_a, start_a = slicer.stream_errors(a_words, a_bits)
@@ -144,8 +144,8 @@ def main():
     # The slicers' own bits against the pattern only say whether the bench's data timing suits
     # this corner, so they are reported and judge nothing.
     try:
-        alignment = compare.find_alignment(a_bits[start_a:], b_bits[start_b:], bench.PATTERN)
-        slicer_errors, _ = compare.count_errors(a_bits[start_a:], b_bits[start_b:], bench.PATTERN, alignment)
+        alignment = compare.find_alignment(a_bits[start_a:], b_bits[start_b:], decks.PATTERN)
+        slicer_errors, _ = compare.count_errors(a_bits[start_a:], b_bits[start_b:], decks.PATTERN, alignment)
     except ValueError:
         slicer_errors = None
     first_s = edges_s[edges_s >= FIRST_WORD_S][0]
@@ -168,6 +168,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.LaneError, ValueError) as error:
+    except (decks.BenchError, ValueError) as error:
         print(f"deser bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,11 +2,7 @@
 """Transistor lane at one corner on trained codes: lane.py model | lane [--interim-codes]."""
 
 import argparse
-import os
 import pathlib
-import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -14,28 +10,24 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import compare, energy, eye, prbs, rawfile, slicer, timing  # noqa: E402
+import link_model  # noqa: E402
+from decks import (FORWARD_DELAY_S, METHOD, NEIGHBOUR_SEEDS, PATTERN, TERMINATION_V, BenchError,  # noqa: E402
+                   cpu_seconds, deser_load, driven, environment, kit_cells_text, netlist_sources,
+                   pulse_clock, pwl_bits, run_ngspice, sources_label, static_bit)
+from measure import compare, energy, eye, prbs, slicer, timing  # noqa: E402
 
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
 CLOCK_PERIOD_S = 2 * UI_S
 WORD_S = 4e-9                   # tx_ser8 takes 8 bits every 4 ns
-PATTERN = prbs.prbs7(127)
-NEIGHBOUR_SEEDS = (0x1D, 0x62)  # own PRBS7 phases for the two neighbours
 NEIGHBOUR_CURRENT_A = 0.5e-3
-EDGE_S = 40e-12                 # ideal edge behind each bench driver
-CODE_RESISTANCE = "1k"          # source impedance of static code bits
-TERMINATION_V = 0.5             # neighbours' far-end and clock trace terminations
 
 PARENTS = ["tx_ser8", "tx_lane", "rx_afe", "rx_la", "rx_dline", "rx_core"]
 CHANNEL = ["chan_section", "chan_10mm", "pad_esd"]
-KIT_CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 
 # serialiser clocking (tx_ser8): ck1 rises at t = 0 + n ns, ck2 and ck4 rise with it
 # every 2 and 4 ns; d0..d7 change this long after a ck4 rising edge
 SER_DATA_DELAY_S = 0.5e-9
-# forwarded clock: a quarter period behind ck1, so its edges fall mid-bit
-FORWARD_DELAY_S = 0.25e-9
 
 # rx_dline's code latches power up in no defined state, so the code is loaded once, for
 # two word clocks, as soon as the forwarded clock runs.
@@ -59,20 +51,6 @@ SETTLED_WINDOW = 16
 # code, no trim and the LA gain's reset value. No lane row may be judged on them.
 INTERIM_CODES = {"dly": 64, "trim_a": 0, "trim_b": 0, "la_gain": 2}
 
-# Trap, because at the default tolerances it needs a fifth fewer iterations than gear, and
-# gear puts the slicer clock further from the converged answer (39 ps late against trap's
-# 26 ps, with reltol 1e-4 as the reference, tt_025C_1v80). Bits and eyes agree.
-METHOD = "trap"
-
-# rx_deser's clock pins, counted by the phase in which each latch is transparent, less the
-# two input latches that the bench places for real
-DESER_LATCHES_OPEN_ON_CLK = 19
-DESER_LATCHES_OPEN_ON_CLKB = 19
-
-
-class LaneError(RuntimeError):
-    pass
-
 
 # ngspice's defaults, which the lane deck runs at
 TOLERANCE_DEFAULTS = {"reltol": 1e-3, "trtol": 7.0, "vntol": 1e-6, "abstol": 1e-12, "chgtol": 1e-14}
@@ -84,90 +62,15 @@ def tighter_tolerances(settings):
     for setting in settings:
         name, _, value = setting.partition("=")
         if name not in TOLERANCE_DEFAULTS:
-            raise LaneError(f"unknown tolerance '{name}' in '{setting}'")
+            raise BenchError(f"unknown tolerance '{name}' in '{setting}'")
         try:
             number = float(value)
         except ValueError as error:
-            raise LaneError(f"tolerance '{setting}' has no number") from error
+            raise BenchError(f"tolerance '{setting}' has no number") from error
         if not 0 < number < TOLERANCE_DEFAULTS[name]:
-            raise LaneError(f"{name} {number:g} is not tighter than the default {TOLERANCE_DEFAULTS[name]:g}")
+            raise BenchError(f"{name} {number:g} is not tighter than the default {TOLERANCE_DEFAULTS[name]:g}")
         found[name] = number
     return found
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError("run through signoff; missing " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def kit_cells_text():
-    """The kit's inverters for the bench drivers, their parallel fingers merged with m."""
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    blocks = []
-    for cell in KIT_CELLS:
-        match = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(cell), text, re.S | re.M)
-        if not match:
-            raise LaneError(f"{cell} not found in {library}")
-        blocks.append(merged_fingers(match.group(0)))
-    return "\n\n".join(blocks) + "\n"
-
-
-def merged_fingers(cell_text):
-    """One device line for each set of fingers with the same model, size, gate and channel ends."""
-    lines = cell_text.splitlines()
-    groups = {}
-    for line in lines[1:-1]:
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            raise LaneError(f"unexpected line in a kit cell: {line}")
-        drain, gate, source, body, model = words[1:6]
-        key = (model, gate, body, frozenset((drain, source)), tuple(words[6:]))
-        groups.setdefault(key, []).append(words)
-    merged = [lines[0]]
-    for index, fingers in enumerate(groups.values()):
-        words = fingers[0]
-        merged.append(" ".join([f"X{index}"] + words[1:] + [f"m={len(fingers)}"]))
-    merged.append(lines[-1])
-    return "\n".join(merged)
-
-
-def pwl_bits(bits, period_s, delay_s, vdd, edge_s=EDGE_S):
-    points = [(0.0, vdd * bits[0])]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            t = delay_s + index * period_s
-            points.append((t, vdd * bits[index - 1]))
-            points.append((t + edge_s, vdd * bits[index]))
-    return "pwl(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
-
-
-def pulse_clock(period_s, delay_s, vdd, invert=False):
-    low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    width = period_s / 2 - EDGE_S
-    return f"pulse({low} {high} {delay_s:.4e} {EDGE_S:.3e} {EDGE_S:.3e} {width:.4e} {period_s:.4e})"
-
-
-def driven(node, source):
-    """An ideal edge behind a kit inverter pair, so the block sees real edges and drive."""
-    return (f"V{node} {node}_ideal 0 {source}\n"
-            f"X{node}_1 {node}_ideal vss vss vbench vbench {node}_mid sky130_fd_sc_hd__inv_2\n"
-            f"X{node}_2 {node}_mid vss vss vbench vbench {node} sky130_fd_sc_hd__inv_4\n")
-
-
-def static_bit(node, value, vdd, steps=()):
-    """A code bit behind its source resistance; steps = ((time, value), ...) change it during the run."""
-    if not steps:
-        source = f"{vdd * value}"
-    else:
-        points = [(0.0, value)]
-        for t, new in steps:
-            points += [(t, points[-1][1]), (t + EDGE_S, new)]
-        source = "pwl(" + " ".join(f"{t:.4e} {vdd * level:.4g}" for t, level in points) + ")"
-    return f"V{node} {node}_ideal 0 {source}\nR{node} {node}_ideal {node} {CODE_RESISTANCE}\n"
 
 
 def neighbour_current(node, seed, bits):
@@ -193,25 +96,6 @@ def delay_code_lines(code, vdd):
     text = "".join(static_bit(f"dly{bit}", (code >> bit) & 1, vdd) for bit in range(8))
     text += static_bit("load", 0, vdd, ((LOAD_RISE_S, 1), (LOAD_FALL_S, 0)))
     return text, " ".join(f"dly{bit}" for bit in range(8)) + " load"
-
-
-def deser_load():
-    """rx_deser as the slicers and rx_ckbuf see it.
-
-    The two input latches are real. The other latches on clk and clkb are grouped with m,
-    half of each group holding a one and half a zero, so the clock pins carry their mean
-    gate charge. rx_deser runs on its own supply here and is proven in its own bench.
-    """
-    open_on_clk = DESER_LATCHES_OPEN_ON_CLK
-    open_on_clkb = DESER_LATCHES_OPEN_ON_CLKB
-    return "\n".join([
-        "Xdeser_a qa clkb clk deser_a deser_ab vdd_deser vss cmos_latch",
-        "Xdeser_b qb clkb clk deser_b deser_bb vdd_deser vss cmos_latch",
-        f"Xdeser_clk1 vdd_deser clk clkb deser_c1 deser_c1b vdd_deser vss cmos_latch m={open_on_clk - open_on_clk // 2}",
-        f"Xdeser_clk0 vss clk clkb deser_c0 deser_c0b vdd_deser vss cmos_latch m={open_on_clk // 2}",
-        f"Xdeser_clkb1 vdd_deser clkb clk deser_b1 deser_b1b vdd_deser vss cmos_latch m={open_on_clkb - open_on_clkb // 2}",
-        f"Xdeser_clkb0 vss clkb clk deser_b0 deser_b0b vdd_deser vss cmos_latch m={open_on_clkb // 2}",
-    ])
 
 
 def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
@@ -336,80 +220,27 @@ def settled_clock_start(env, codes, directory):
     return start
 
 
-ACCOUNTING = {
-    "iterations": r"^Transient iterations\s*=\s*(\d+)",
-    "timepoints": r"^Transient timepoints\s*=\s*(\d+)",
-    "rejected": r"^Rejected timepoints\s*=\s*(\d+)",
-    "expansion_s": r"^Subckt and Param expansion time\s*=\s*([\d.]+)",
-    "parsing_s": r"^Netlist parsing time\s*=\s*([\d.]+)",
-    "transient_s": r"^Transient analysis time\s*=\s*([\d.]+)",
-    "total_s": r"^Total elapsed time \(seconds\)\s*=\s*([\d.]+)",
-}
-
-
-def accounting(log_text):
-    """ngspice's own figures for the run (.options acct); a missing one raises."""
-    found = {}
-    for name, pattern in ACCOUNTING.items():
-        match = re.search(pattern, log_text, re.M)
-        if not match:
-            raise LaneError(f"ngspice accounting has no '{name}' line")
-        found[name] = float(match.group(1))
-    return found
-
-
-def run_ngspice(deck_text, name, directory, timed=True):
-    directory = pathlib.Path(directory).resolve()
-    deck = directory / f"{name}.sp"
-    raw = directory / f"{name}.raw"
-    log = directory / f"{name}.log"
-    deck.write_text(deck_text)
-    if raw.exists():
-        raw.unlink()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or not raw.exists() or re.search(r"^\s*Error", text, re.M):
-        raise LaneError(f"ngspice failed on {deck.name}, see {log}")
-    return rawfile.read_raw(raw), accounting(text) if timed else None
-
-
 SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(clkb)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
-
-
-def link_model():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import link_model as module
-    return module
 
 
 def trained_codes(env, directory):
     """Lane 0's codes from the model bench's training at this corner, and the model's own
     figures: its eye width, the slicers' sampling instants after their clocks, and where lane 0
     samples against the model eye's centre."""
-    model = link_model()
     (directory / "model").mkdir(exist_ok=True)
-    result = model.run_model(env, directory / "model")
+    result = link_model.run_model(env, directory / "model")
     lane0 = result["training"]["lanes"][0]
     codes = {"dly": int(lane0["dly_full"]), "trim_a": int(lane0["trim_a_code"]),
              "trim_b": int(lane0["trim_b_code"]), "la_gain": int(lane0["la_gain"])}
     if not 0 <= codes["dly"] < 128 or not 0 <= codes["la_gain"] < 4:
-        raise LaneError(f"trained codes out of range: {codes}")
+        raise BenchError(f"trained codes out of range: {codes}")
     for name in ("trim_a", "trim_b"):
         if not 0 <= codes[name] < 64:
-            raise LaneError(f"trained codes out of range: {codes}")
+            raise BenchError(f"trained codes out of range: {codes}")
     parameters = result["parameters"]
     return codes, {"width_ui": result["eye"].width_ui,
                    "instants_s": (parameters.sampling_instant_a_s, parameters.sampling_instant_b_s),
                    "errors_ui": result["sampling_errors_ui"]}
-
-
-def cpu_seconds():
-    """CPU time of this bench so far, its ngspice runs included."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def lane_figures(data, vdd):
@@ -420,7 +251,7 @@ def lane_figures(data, vdd):
     # bits at the slicer outputs
     a_bits, b_bits = slicer.slicer_bits(time_s, data["v(clk)"], data["v(qa)"], data["v(qb)"], vdd, SETTLE_S)
     if min(len(a_bits), len(b_bits)) < BITS_PER_SLICER:
-        raise LaneError(f"the run gave {len(a_bits)} and {len(b_bits)} slicer bits, need {BITS_PER_SLICER} each")
+        raise BenchError(f"the run gave {len(a_bits)} and {len(b_bits)} slicer bits, need {BITS_PER_SLICER} each")
     a_bits, b_bits = a_bits[:BITS_PER_SLICER], b_bits[:BITS_PER_SLICER]
     alignment = compare.find_alignment(a_bits, b_bits, PATTERN)
     errors, bits = compare.count_errors(a_bits, b_bits, PATTERN, alignment)
@@ -491,8 +322,7 @@ def lane(env, directory, interim, tolerances=None):
     data, cost = run_ngspice(deck, "lane", directory)
     figures = lane_figures(data, vdd)
     opening = figures["eye"]
-    fitting = link_model()
-    sources = fitting.sources_label(*fitting.netlist_sources(env["SIGNOFF_NETLIST"]))
+    sources = sources_label(*netlist_sources(env["SIGNOFF_NETLIST"]))
     print(f"netlist: {sources}")
     # each slicer's sampling instant as a time within the UI, for the eye plot to mark
     instants_s = model["instants_s"] if model is not None else (0.0, 0.0)
@@ -545,13 +375,13 @@ def main(argv):
     (directory / ".spiceinit").write_text("set num_threads=1\n")
     (directory / "kit_cells.spice").write_text(kit_cells_text())
     if arguments.bench == "model":
-        return link_model().main()
+        return link_model.main()
     return lane(env, directory, arguments.interim_codes, tighter_tolerances(arguments.tolerance))
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (LaneError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

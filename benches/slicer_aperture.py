@@ -3,7 +3,7 @@
 
 Slicer A (rising edge of clk) sees its data from rx_la and its clock from rx_ckbuf, with
 slicer B on the same LA output (100 mV apart, see the deck) and clkb, and rx_deser's latches
-on q and on both clocks as the lane bench lumps them (lane.deser_load). A data step is moved
+on q and on both clocks as the lane bench lumps them (decks.deser_load). A data step is moved
 against the clock edge until the decision flips, by bisection over a fixed count of runs, all
 in one ngspice session that sets the circuit up once.
 
@@ -22,16 +22,12 @@ mid-supply crossing at its clock pin, positive when the data crosses after the c
   sampling aperture of clocked comparators" (Symposium on VLSI Circuits, 2008).
 """
 
-import os
 import pathlib
-import selectors
-import subprocess
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import lane as bench  # noqa: E402
+import decks  # noqa: E402
 from measure import aperture, rawfile  # noqa: E402
 
 CLOCK_PERIOD_S = 1e-9           # 2 Gb/s, one decision a slicer a period
@@ -82,78 +78,6 @@ STEPS = 12
 CALIBRATION_AT_S = 0.0          # steps start on the source edges
 
 SAVES = ["v(clk)", "v(pa)", "v(na)", "v(qa)"]
-# a safety limit for a hung simulator; the whole bench takes about two minutes
-SESSION_TIMEOUT_S = 900
-
-
-class Session:
-    """One ngspice process in pipe mode: the deck is set up once, each run is an alter and a tran."""
-
-    def __init__(self, deck_path, log_path):
-        self.log = open(log_path, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck_path)], cwd=deck_path.parent,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, bufsize=0)
-        self.selector = selectors.DefaultSelector()
-        self.selector.register(self.process.stdout, selectors.EVENT_READ)
-        self.pending = b""
-        self.count = 0
-        self.deadline = time.monotonic() + SESSION_TIMEOUT_S
-
-    def run(self, commands):
-        """Send commands and return ngspice's output up to a marker echoed after them."""
-        self.count += 1
-        marker = f"slicer-aperture-done-{self.count}"
-        self.process.stdin.write(("\n".join(commands + [f"echo {marker}"]) + "\n").encode())
-        self.process.stdin.flush()
-        lines = []
-        # The pipe is read in raw chunks, since a buffered reader can hold lines that the
-        # selector no longer reports.
-        while True:
-            while b"\n" not in self.pending:
-                remaining = self.deadline - time.monotonic()
-                if remaining <= 0 or not self.selector.select(timeout=remaining):
-                    raise bench.LaneError(f"ngspice gave no answer within {SESSION_TIMEOUT_S} s")
-                chunk = os.read(self.process.stdout.fileno(), 65536)
-                if not chunk:
-                    raise bench.LaneError("ngspice ended before its run finished; see aperture.log")
-                self.pending += chunk
-            raw_line, self.pending = self.pending.split(b"\n", 1)
-            line = raw_line.decode(errors="replace")
-            self.log.write(line + "\n")
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        text = "\n".join(lines)
-        check_output(text)
-        return text
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write(b"quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.write(self.pending.decode(errors="replace"))
-        if self.process.stdout:
-            self.log.write(self.process.stdout.read().decode(errors="replace"))
-        self.log.close()
-
-
-def check_output(text):
-    """ngspice's complaints that void a run."""
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or "aborted" in lowered or "timestep too small" in lowered \
-                or "no such vector" in lowered or "not found" in lowered:
-            raise bench.LaneError(f"ngspice: {line.strip()}")
-
-
-def pwl_vector(points):
-    return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
 
 
 def steps_wave(start_v, changes):
@@ -189,10 +113,9 @@ def deck(env, starts, small_ramp_s):
     vdd = float(env["SIGNOFF_VDD"])
     la_input, pins = waves(starts, small_ramp_s)
     g0, g1 = LA_GAIN
-    pwl = lambda points: "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"  # noqa: E731
     lines = [f"lerwick-span rx_slicer sampling instant and aperture at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             ".include kit_cells.spice", f".include {bench.ROOT / 'circuits' / 'rx_la.spice'}"]
+             ".include kit_cells.spice", f".include {decks.ROOT / 'circuits' / 'rx_la.spice'}"]
 
     # supplies, as in the lane
     lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vdeser vdd_deser 0 {vdd}",
@@ -205,23 +128,23 @@ def deck(env, starts, small_ramp_s):
 
     # rx_sdc2's output as an ideal differential source behind its load resistance
     lines += [f"Vcm first_cm 0 {vdd - FIRST_STAGE_BELOW_VDD_V}",
-              f"Vdinp first_p first_cm {pwl(la_input)}",
-              f"Vdinn first_cm first_n {pwl(la_input)}",
+              f"Vdinp first_p first_cm {decks.pwl_text(la_input)}",
+              f"Vdinn first_cm first_n {decks.pwl_text(la_input)}",
               f"Rfirst_p first_p mid1p {FIRST_STAGE_OHM}", f"Rfirst_n first_n mid1n {FIRST_STAGE_OHM}",
               f"Vg0 g0 0 {vdd * g0}", f"Vg1 g1 0 {vdd * g1}", f"Ven en 0 {vdd}",
               "Xla mid1p mid1n lap lan g0 g1 en vss nbias vdd_data vss rx_la"]
 
     # slicer A's pins: the LA output plus half the small step's offset on each side
-    lines += [f"Vpos pa lap {pwl(pins)}", f"Vneg lan na {pwl(pins)}"]
+    lines += [f"Vpos pa lap {decks.pwl_text(pins)}", f"Vneg lan na {decks.pwl_text(pins)}"]
 
     # clock: an ideal edge behind the kit's inverters into rx_ckbuf, as the deser bench drives it
-    lines.append(bench.driven("ckin", bench.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)).strip())
+    lines.append(decks.driven("ckin", decks.pulse_clock(CLOCK_PERIOD_S, 0.0, vdd)).strip())
     lines.append("Xbuffer ckin clk clkb vdd_clk vss rx_ckbuf")
 
     # both slicers at trim code 0, B on the same LA output as in rx_core
     for name in ("a", "b"):
         for bit in range(6):
-            lines.append(bench.static_bit(f"trim{name}{bit}", 0, vdd).strip())
+            lines.append(decks.static_bit(f"trim{name}{bit}", 0, vdd).strip())
     trims = {name: " ".join(f"trim{name}{bit}" for bit in range(6)) for name in ("a", "b")}
     lines.append(f"Xslicer_a pa na clk {trims['a']} qa qa_b vdd_data vss rx_slicer")
     # While the LA output rests balanced for the small steps, slicer B would decide on an
@@ -236,10 +159,10 @@ def deck(env, starts, small_ramp_s):
     lines.append(f"Xslicer_b pb nb clkb {trims['b']} qb qb_b vdd_data vss rx_slicer")
 
     # rx_deser on qa, qb, clk and clkb, as the lane bench loads them
-    lines.append(bench.deser_load())
+    lines.append(decks.deser_load())
 
     lines.append(".save " + " ".join(SAVES))
-    lines.append(f".options method={bench.METHOD} acct klu noopiter")
+    lines.append(f".options method={decks.METHOD} acct klu noopiter")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -258,7 +181,7 @@ class Bench:
     def start(self, starts, small_ramp_s):
         path = self.directory / "aperture.sp"
         path.write_text(deck(self.env, starts, small_ramp_s))
-        self.session = Session(path, self.directory / "aperture.log")
+        self.session = decks.Session(path, self.directory / "aperture.log")
 
     def simulate(self, starts, small_ramp_s):
         """One transient with the steps starting at `starts` (s, from the run's start); its vectors."""
@@ -267,10 +190,10 @@ class Bench:
         self.runs += 1
         if raw.exists():
             raw.unlink()
-        self.session.run([f"alter @vdinp[pwl] = {pwl_vector(la_input)}",
-                          f"alter @vdinn[pwl] = {pwl_vector(la_input)}",
-                          f"alter @vpos[pwl] = {pwl_vector(pins)}",
-                          f"alter @vneg[pwl] = {pwl_vector(pins)}",
+        self.session.run([f"alter @vdinp[pwl] = {decks.pwl_vector(la_input)}",
+                          f"alter @vdinn[pwl] = {decks.pwl_vector(la_input)}",
+                          f"alter @vpos[pwl] = {decks.pwl_vector(pins)}",
+                          f"alter @vneg[pwl] = {decks.pwl_vector(pins)}",
                           f"tran 1p {RUN_S:.4e} 0 5p",
                           f"write {raw.name} " + " ".join(SAVES),
                           "destroy all"])
@@ -308,13 +231,13 @@ class Bench:
 
 def read_run(raw):
     if not raw.exists():
-        raise bench.LaneError(f"ngspice wrote no {raw.name}")
+        raise decks.BenchError(f"ngspice wrote no {raw.name}")
     data = rawfile.read_raw(raw)
     missing = [name for name in ["time"] + SAVES if name not in data]
     if missing:
-        raise bench.LaneError(f"{raw.name} lacks " + ", ".join(missing))
+        raise decks.BenchError(f"{raw.name} lacks " + ", ".join(missing))
     if data["time"][-1] < RUN_S * 0.999:
-        raise bench.LaneError(f"{raw.name} stops at {data['time'][-1] * 1e9:.3f} ns, short of {RUN_S * 1e9:.1f} ns")
+        raise decks.BenchError(f"{raw.name} stops at {data['time'][-1] * 1e9:.3f} ns, short of {RUN_S * 1e9:.1f} ns")
     return data
 
 
@@ -336,25 +259,25 @@ def la_swing(time_s, pins_v, edge_s):
     before = pins_v[(time_s > edge_s - 0.5e-9) & (time_s < edge_s - 0.1e-9)]
     after = pins_v[(time_s > edge_s + 1.4e-9) & (time_s < edge_s + 1.8e-9)]
     if before.size == 0 or after.size == 0:
-        raise bench.LaneError("no settled LA levels around the rising step")
+        raise decks.BenchError("no settled LA levels around the rising step")
     return float(before.mean()), float(after.mean())
 
 
 def edge_2080_s(time_s, signal_v, start_s, levels):
     low, high = levels
     if not high - low > 0:
-        raise bench.LaneError(f"no rising swing ({low:.3f} to {high:.3f} V)")
+        raise decks.BenchError(f"no rising swing ({low:.3f} to {high:.3f} V)")
     t20 = aperture.crossing_s(time_s, signal_v, low + 0.2 * (high - low), "rising", start_s, start_s + 0.5e-9)
     t80 = aperture.crossing_s(time_s, signal_v, low + 0.8 * (high - low), "rising", start_s, start_s + 0.5e-9)
     return t80 - t20
 
 
 def main():
-    env = bench.environment()
+    env = decks.environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text("set num_threads=1\n")
-    (directory / "kit_cells.spice").write_text(bench.kit_cells_text())
+    (directory / "kit_cells.spice").write_text(decks.kit_cells_text())
 
     runner = Bench(env, directory)
     try:
@@ -385,13 +308,13 @@ def main():
     print(f"la_edge_ps = {edge_s * 1e12:.2f}")
     print(f"la_swing_mv = {(high - low) / 2 * 1e3:.1f}")
     print(f"clk_edge_ps = {clock_edge_s * 1e12:.2f}")
-    print(f"cpu_s = {bench.cpu_seconds():.0f}")
+    print(f"cpu_s = {decks.cpu_seconds():.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.LaneError, ValueError) as error:
+    except (decks.BenchError, ValueError) as error:
         print(f"slicer_aperture bench failed: {error}", file=sys.stderr)
         sys.exit(1)

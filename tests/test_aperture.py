@@ -10,7 +10,7 @@ from measure import aperture
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import decks  # noqa: E402
 import slicer_aperture as bench  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -162,7 +162,7 @@ def test_garbled_waveforms_raise(trial):
 # ngspice's output
 
 def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(lane.LaneError, match="wrote no"):
+    with pytest.raises(decks.BenchError, match="wrote no"):
         bench.read_run(tmp_path / "run00.raw")
 
 
@@ -176,7 +176,7 @@ def short_raw(tmp_path):
 
 
 def test_run_that_stops_short_fails(short_raw):
-    with pytest.raises(lane.LaneError, match="stops at 2.000 ns"):
+    with pytest.raises(decks.BenchError, match="stops at 2.000 ns"):
         bench.read_run(short_raw)
 
 
@@ -195,21 +195,21 @@ def test_garbled_raw_header_fails(short_raw):
 
 
 def test_ngspice_complaints_fail():
-    with pytest.raises(lane.LaneError):
-        bench.check_output("Initial Transient Solution\nError: no such vector v(qa)\n")
-    with pytest.raises(lane.LaneError):
-        bench.check_output("doAnalyses: TRAN:  Timestep too small; time = 1e-09\ntran simulation(s) aborted\n")
-    bench.check_output("Initial Transient Solution\nNo. of Data Rows : 314\n")
+    with pytest.raises(decks.BenchError):
+        decks.check_output("Initial Transient Solution\nError: no such vector v(qa)\n")
+    with pytest.raises(decks.BenchError):
+        decks.check_output("doAnalyses: TRAN:  Timestep too small; time = 1e-09\ntran simulation(s) aborted\n")
+    decks.check_output("Initial Transient Solution\nNo. of Data Rows : 314\n")
 
 
 def test_session_runs_twice_with_an_altered_source(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text((CASES / "aperture_rc.sp").read_text())
-    session = bench.Session(deck, tmp_path / "rc.log")
+    session = decks.Session(deck, tmp_path / "rc.log")
     try:
         times = []
         for start_s in (1e-9, 2e-9):
-            session.run([f"alter @vin[pwl] = {bench.pwl_vector([(0, 0), (start_s, 0), (start_s + 10 * PS, 1)])}",
+            session.run([f"alter @vin[pwl] = {decks.pwl_vector([(0, 0), (start_s, 0), (start_s + 10 * PS, 1)])}",
                          "tran 5p 4n", "write rc.raw v(out)", "destroy all"])
             data = bench.rawfile.read_raw(tmp_path / "rc.raw")
             times.append(aperture.crossing_s(data["time"], data["v(out)"], 0.5, "rising", 0, 4e-9))
@@ -223,9 +223,9 @@ def test_session_runs_twice_with_an_altered_source(tmp_path):
 def test_session_on_a_broken_deck_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text((CASES / "aperture_broken.sp").read_text())
-    session = bench.Session(deck, tmp_path / "broken.log")
+    session = decks.Session(deck, tmp_path / "broken.log")
     try:
-        with pytest.raises(lane.LaneError):
+        with pytest.raises(decks.BenchError):
             session.run(["tran 5p 1n"])
     finally:
         session.close()

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import decks  # noqa: E402
 import lane  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -23,21 +24,21 @@ X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 
 
 def test_accounting_reads_a_trap_run():
-    figures = lane.accounting((CASES / "ngspice_acct.log").read_text())
+    figures = decks.accounting((CASES / "ngspice_acct.log").read_text())
     assert figures == {"iterations": 62961, "timepoints": 14110, "rejected": 707, "expansion_s": 51.543,
                        "parsing_s": 14.3777, "transient_s": 637.558, "total_s": 697.192}
 
 
 def test_accounting_without_a_line_raises():
     text = (CASES / "ngspice_acct.log").read_text().replace("Rejected timepoints", "Dropped timepoints")
-    with pytest.raises(lane.LaneError, match="rejected"):
-        lane.accounting(text)
-    with pytest.raises(lane.LaneError):
-        lane.accounting("")
+    with pytest.raises(decks.BenchError, match="rejected"):
+        decks.accounting(text)
+    with pytest.raises(decks.BenchError):
+        decks.accounting("")
 
 
 def test_fingers_merge_by_channel_ends_not_their_order():
-    lines = lane.merged_fingers(INV_4).splitlines()
+    lines = decks.merged_fingers(INV_4).splitlines()
     assert lines[0] == INV_4.splitlines()[0] and lines[-1] == ".ends"
     devices = sorted(line.split()[5] + " " + line.split()[-1] for line in lines[1:-1])
     assert devices == ["sky130_fd_pr__nfet_01v8 m=4", "sky130_fd_pr__pfet_01v8_hvt m=4"]
@@ -45,17 +46,17 @@ def test_fingers_merge_by_channel_ends_not_their_order():
 
 def test_fingers_of_other_sizes_stay_apart():
     text = INV_4.replace("X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u", "X7 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u")
-    counts = sorted(line.split()[-1] for line in lane.merged_fingers(text).splitlines()[1:-1])
+    counts = sorted(line.split()[-1] for line in decks.merged_fingers(text).splitlines()[1:-1])
     assert counts == ["m=1", "m=3", "m=4"]
 
 
 def test_unexpected_cell_line_raises():
-    with pytest.raises(lane.LaneError, match="unexpected line"):
-        lane.merged_fingers(INV_4.replace("X3 Y A", "R3 Y A"))
+    with pytest.raises(decks.BenchError, match="unexpected line"):
+        decks.merged_fingers(INV_4.replace("X3 Y A", "R3 Y A"))
 
 
 def test_code_bit_steps_hold_then_move():
-    text = lane.static_bit("load", 0, 1.8, ((3e-9, 1), (11e-9, 0)))
+    text = decks.static_bit("load", 0, 1.8, ((3e-9, 1), (11e-9, 0)))
     source = text.splitlines()[0]
     assert source.startswith("Vload load_ideal 0 pwl(")
     values = source[source.index("(") + 1:-1].split()
@@ -83,5 +84,5 @@ def test_sampling_print_signs_each_slicer(capsys):
 def test_tolerances_must_be_known_and_tighter():
     assert lane.tighter_tolerances(["reltol=1e-4", "trtol=1"]) == {"reltol": 1e-4, "trtol": 1.0}
     for bad in (["reltol=1e-2"], ["reltol=1e-3"], ["gmin=1e-15"], ["reltol="], ["reltol=abc"], ["trtol=-1"]):
-        with pytest.raises(lane.LaneError):
+        with pytest.raises(decks.BenchError):
             lane.tighter_tolerances(bad)
