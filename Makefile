@@ -40,18 +40,21 @@ check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# one bench at one corner while designing
+# one bench at one corner while designing: the lane runs, its eye plot is written and its
+# figures printed, and the target ends with the run's verdict
 lane: venv layout
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
-	$(PYTHON) benches/plot_eye.py $(RUN).lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+	signoff sim signoff/lane.toml lane --corner $(CORNER); status=$$?; \
+	$(PYTHON) benches/plot_eye.py $(RUN).lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png || exit 1; exit $$status
 
-# The lane at ss_n40C_1v71 with reltol 1e-4, to show how far the deck's own numerical error
-# moves the sampling errors; about three times the lane's CPU. The configuration is a copy of
-# signoff/lane.toml with that option and a longer time-out, kept in build/.
+# The lane at ss_n40C_1v71 with its clock-only deck at reltol 1e-5 and a 2 ps step cap, to show
+# how far the deck's own numerical error moves the sampling errors; about four times the clock
+# deck's CPU. The configuration is a copy of signoff/lane.toml with those options and a longer
+# time-out, kept in build/.
 lane-tight: venv layout
 	mkdir -p build
-	sed -e 's|benches/lane.py lane"|benches/lane.py lane --tolerance reltol=1e-4"|' -e 's|^minutes = 40$$|minutes = 150|' \
-		signoff/lane.toml > build/lane_tight.toml
+	sed -e 's|benches/lane.py lane"|benches/lane.py lane --clock-tolerance reltol=1e-5 --clock-step-cap 2e-12"|' \
+		-e 's|^minutes = 60$$|minutes = 120|' signoff/lane.toml > build/lane_tight.toml
+	grep -q -- '--clock-step-cap 2e-12' build/lane_tight.toml
 	signoff sim build/lane_tight.toml lane --corner ss_n40C_1v71
 
 model: venv layout

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import decks  # noqa: E402
 import lane  # noqa: E402
+import lane_clock  # noqa: E402
 from measure import compare  # noqa: E402
 
 IDLE_S = 16e-9
@@ -28,7 +29,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     steps = {"tx_en": ((IDLE_S, 0), (WAKE_S, 1)), "rx_en": ((IDLE_S, 0), (WAKE_S, 1))}
-    clock_start = lane.settled_clock_start(env, lane.INTERIM_CODES, directory)
+    clock_start = lane_clock.settled_clock_start(env, directory)
     deck, _ = lane.lane_deck(env, lane.INTERIM_CODES, RUN_S, SAVES, decks.METHOD, enable_steps=steps,
                               clock_start=clock_start)
     data, figures = decks.run_ngspice(deck, "clock_idle", directory)

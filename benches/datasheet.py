@@ -594,9 +594,12 @@ def basis_of(row, values, run_folder):
         jitter = span([entry["jitter_rms_ps"] for entry in assumed], 3)
         noise = span([entry["noise_rms_mv"] for entry in assumed], 3)
         return (f"estimate with {jitter} ps rms jitter and {noise} mV rms noise, at lane 0's trained instants "
-                "with a duty error, half a delay step and 0.05 UI of phase error (README, Results)")
+                "with 3.42 sigma of the clk-to-clkb spacing's mismatch spread (worst of 16 lanes in 99 % of "
+                "links), half the deskew bench's largest step and 0.05 UI of phase error; at the training "
+                "conditions only, with no drift of supply or temperature after training (README, Results)")
     if figure in ("lane.sampling_error_a_ui", "lane.sampling_error_b_ui", "lane.phase_agreement_ui"):
-        return "lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes)"
+        return ("slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the "
+                "lane deck (design notes)")
     if figure == "logic.failures":
         return f"of {cell(counts('logic_cases'))} cases"
     return ""

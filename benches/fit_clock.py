@@ -1,93 +1,56 @@
-"""The model's fit of the forwarded clock's front end: the receive current of die A's clock
-through the channel model, and its delay from the RGC input to rx_c2c's output."""
+"""The model's fit of the forwarded clock's front end, from the lane's own clock deck.
 
-import numpy as np
+The front deck that came before drove rx_afe from a B-source current computed from the
+channel model, with no pad and no driver, and its line deck drove rx_dline from a kit
+inverter's clean edge; together with the lane deck's 25 ps step cap the model and the
+transistors then disagreed by 0.07 to 0.11 UI on where the slicers sample. Here the clock
+runs through die A's clock driver, both pads, the clock trace and die B's clock path into the
+slicers and rx_deser's load, on the deck that the lane bench times its clocks on
+(benches/lane_clock.py, a 5 ps step cap), at line code 0. Two figures come from it:
 
-# decks first: it puts the repository's root on sys.path, for the packages below
-from decks import CLOCK_FIRST_EDGE_S, CLOCK_PERIOD_S, CLOCK_TOLERANCE, BenchError, bias_lines, crossing_times_s, header
-from fit_receive import RESPONSE_STEP_S
-from model import link
+    front = (rx_c2c's rising output - die A's rising clock current into the trace) + ramp / 2
 
-# forwarded clock's front end
-FRONT_STOP_S = 13.1e-9
-FRONT_SETTLE_S = 9.5e-9
-# With a 10 ps step cap the front end's delay comes out 0.3 ps later than with steps near 1 ps,
-# and with 3 ps it is within 0.05 ps at tt_025C_1v80 and ff_n40C_1v89.
-FRONT_STEP_S = 3e-12
+where ramp is the model's driver ramp, because the model's clock current (like its data
+current) starts its ramp at the symbol boundary and crosses its mean half a ramp later; and
 
+    line correction = (clk - rx_c2c's output at code 0) - line deck at code 0
 
-# forwarded clock: front end to rx_c2c, then rx_dline and rx_ckbuf (fit_line)
+the time that rx_c2c's slower edge and the real loads add to the line deck's clean-edge
+delay, taken as the same at every code, since only the first cell sees the input's edge. The
+deck also gives the spacing from clk's rise to clkb's rise at code 0, which sets slicer B
+against slicer A; the model takes the line deck's clk high time, moved by that spacing's
+difference from it at code 0.
+"""
 
-def clock_receive_current(tx, channel_step, stop_s):
-    """Current into the clock RGC for a 1 GHz clock from die A, first rising edge at 0.25 ns."""
-    quarter = CLOCK_PERIOD_S / 4
-    count = int(np.ceil(stop_s / quarter)) + 1
-    symbols = [0.0] + [1.0 if (k - 1) % 4 < 2 else -1.0 for k in range(1, count)]
-    samples = int(round(stop_s / link.FINE_STEP_S))
-    drive = link.drive_waveform_a(symbols, tx["tx_current_a"], tx["tx_edge_s"] / 0.6, quarter, samples)
-    impulse = np.diff(channel_step, prepend=0.0)
-    current = np.convolve(drive, impulse)[:samples]
-    time_s = np.arange(samples) * link.FINE_STEP_S
-    keep = slice(0, samples, int(round(RESPONSE_STEP_S / link.FINE_STEP_S)))
-    return time_s[keep], current[keep]
+from decks import CLOCK_PERIOD_S, BenchError
+import lane_clock
+
+# codes of the fit's clock deck: line code 0, no trim (the instant deck's trim too)
+FIT_CODES = {"dly": 0, "trim_a": 0, "trim_b": 0}
 
 
-def clock_current_source(time_s, current_a):
-    """The receive current as a B source, eight points a line.
-
-    An I source's pwl puts a breakpoint on every point, 5 ps apart here, and ngspice cuts its
-    step after each one, which gave the front deck about 11 700 timepoints. The B source's pwl
-    is the same piecewise-linear current and sets no breakpoints, so the deck's step cap takes
-    over from them.
-    """
-    points = [(0.0, 0.0)] + [(t, i) for t, i in zip(time_s, current_a) if t > 0]
-    pairs = [f"{t:.6e}, {i:.6g}" for t, i in points]
-    rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-    return ["Bclock 0 in i=pwl(time,"] + [f"+ {row}," for row in rows[:-1]] + [f"+ {rows[-1]})"]
+def wrapped_s(value_s, period_s=CLOCK_PERIOD_S):
+    """A time wrapped to half a period either side of zero."""
+    return float((value_s / period_s + 0.5) % 1.0 * period_s - period_s / 2)
 
 
-def front_deck(env, clock_time_s, clock_current_a):
-    """The forwarded clock from the RGC input to rx_c2c's output, loaded by rx_dline's input.
-
-    The input is the receive current of a 1 GHz clock computed from the channel model. It
-    starts from zero, the level the AC coupling settles to with a symmetric clock, so the
-    coupling needs no settling time.
-    """
+def clock_path_fit(env, directory, common_mode_v, swing_v, ramp_s, line_code0_s):
+    """Front delay and line correction from the clock deck at code 0, with the deck's cost."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = header(env, "forwarded-clock front end, RGC input to rx_c2c", parents=["rx_afe"])
-    lines += bias_lines(vdd)
-    lines += clock_current_source(clock_time_s, clock_current_a)
-    lines += ["Xafe in c1p c1n vref nbias pbias vdd 0 rx_afe",
-              "Xsdc2 c1p c1n c2p c2n nbias vdd vdd 0 rx_sdc2",
-              "Xcoupling c2p c2n c3p c3n vdd 0 rx_acc",
-              "Xla1 c3p c3n c4p c4n 0 vdd vdd 0 nbias vdd 0 rx_la_stage",
-              "Xla2 c4p c4n c5p c5n 0 vdd vdd 0 nbias vdd 0 rx_la_stage",
-              "Xc2c c5p c5n ck ckb vdd 0 rx_c2c",
-              "* rx_dline's input: its first cell and its retiming clock",
-              "Xload_cell ck n1 0 vdd 0 rx_dcell",
-              "Xload_clock ck lck lckb vdd 0 rx_dclk"]
-    lines += [CLOCK_TOLERANCE]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(ck)",
-              f"tran 2p {FRONT_STOP_S:.6e} 0 {FRONT_STEP_S:.0e}", "wrdata front.txt v(ck)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-
-def front_delay_rising_s(time_s, clock_v, vdd):
-    """Rising clock edge at die A's pad to the rising edge at rx_c2c's output, within one period.
-
-    The front end is analog and shorter than a period at every corner, so its delay is the
-    phase of its rising edges against die A's rising edges. The AC coupling of rx_acc and
-    rx_c2c starts from the levels of zero input, and at ss_n40C_1v71 the phase still moves
-    by 10 ps a period after 5 ns, so only edges after FRONT_SETTLE_S count.
-    """
-    edges_s, rising = crossing_times_s(time_s, clock_v, vdd / 2)
-    late = edges_s[rising & (edges_s > FRONT_SETTLE_S)]
-    if late.size < 3:
-        raise BenchError("fewer than three rising edges at rx_c2c's output")
-    phase = (late - CLOCK_FIRST_EDGE_S) % CLOCK_PERIOD_S
-    if np.ptp(phase) > 10e-12:
-        raise BenchError(f"rx_c2c's rising edges move by {np.ptp(phase) * 1e12:.1f} ps")
-    return float(np.mean(phase))
-
+    if not ramp_s > 0:
+        raise BenchError(f"driver ramp {ramp_s:g} s is not positive")
+    start = lane_clock.settled_clock_start(env, directory)
+    deck = lane_clock.clock_deck(env, FIT_CODES, start, lane_clock.slicer_inputs_v(common_mode_v, swing_v))
+    data, cost = lane_clock.run_clock_deck(deck, directory, FIT_CODES["dly"], vdd, start)
+    front_raw_s, line_raw_s = lane_clock.path_delays_s(data, vdd)
+    clocks = lane_clock.clock_figures(data, vdd)
+    front_s = front_raw_s + ramp_s / 2
+    # the line deck's delay is whole, the clock deck's within a period
+    correction_s = wrapped_s(line_raw_s - line_code0_s)
+    if abs(correction_s) > 0.25 * CLOCK_PERIOD_S:
+        raise BenchError(f"the clock deck's line at code 0 differs from the line deck's by {correction_s * 1e12:.0f} ps")
+    ui = CLOCK_PERIOD_S / 2
+    spacing_s = ui + ((clocks["clkb_phase_ui"] - clocks["clk_phase_ui"] + 0.5) % 1.0 - 0.5) * ui
+    return {"front_s": front_s, "clk_to_clkb_s": spacing_s, "front_current_to_ck_s": front_raw_s, "line_correction_s": correction_s,
+            "clock_deck_clk_phase_ui": clocks["clk_phase_ui"], "clock_deck_clkb_phase_ui": clocks["clkb_phase_ui"],
+            "clock_deck_cpu_s": cost["total_s"]}

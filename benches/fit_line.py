@@ -15,6 +15,10 @@ LINE_TOP_CODES = (255, 224, 192, 160, 128)
 # we ran, which is enough to pick the right period when we look for the top code's edges.
 LINE_CHAIN_RATIO = 1.15
 CELL_STOP_S = 2.5e-9
+# Step cap of the line and cell decks, as of the lane's clock deck. The step cap, not reltol,
+# sets how late a chain of inverters comes out: a 25 ps cap put the lane's slicer clock 68 ps
+# late against 5 ps at ss_n40C_1v71 (benches/lane_clock.py).
+LINE_STEP_S = 5e-12
 
 
 # rx_dline and rx_ckbuf on a clean 1 GHz clock
@@ -88,7 +92,7 @@ def line_deck(env, code, stop_s):
     lines += [CLOCK_TOLERANCE]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(src) v(clk)",
-              f"tran 2p {stop_s:.6e} 0 10p", f"wrdata line_{code}.txt v(src) v(clk)", ".endc", ".end"]
+              f"tran 2p {stop_s:.6e} 0 {LINE_STEP_S:.0e}", f"wrdata line_{code}.txt v(src) v(clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -171,7 +175,7 @@ def cell_deck(env):
     saves = " ".join(f"v({name}2) v({name}3)" for name, _, _ in cell_chains())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"save {saves}",
-              f"tran 2p {CELL_STOP_S:.6e} 0 10p", f"wrdata cells.txt {saves}", ".endc", ".end"]
+              f"tran 2p {CELL_STOP_S:.6e} 0 {LINE_STEP_S:.0e}", f"wrdata cells.txt {saves}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -16,6 +16,9 @@ from decks import (FORWARD_DELAY_S, METHOD, NEIGHBOUR_SEEDS, PATTERN, TERMINATIO
                    pulse_clock, pwl_bits, run_ngspice, sources_label, static_bit)
 from measure import compare, energy, eye, prbs, slicer, timing  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import lane_clock  # noqa: E402
+
 BIT_RATE_HZ = 2e9
 UI_S = 1.0 / BIT_RATE_HZ
 CLOCK_PERIOD_S = 2 * UI_S
@@ -28,11 +31,6 @@ CHANNEL = ["chan_section", "chan_10mm", "pad_esd"]
 # serialiser clocking (tx_ser8): ck1 rises at t = 0 + n ns, ck2 and ck4 rise with it
 # every 2 and 4 ns; d0..d7 change this long after a ck4 rising edge
 SER_DATA_DELAY_S = 0.5e-9
-
-# rx_dline's code latches power up in no defined state, so the code is loaded once, for
-# two word clocks, as soon as the forwarded clock runs.
-LOAD_RISE_S = 3e-9
-LOAD_FALL_S = 11e-9
 
 # The comparison starts once the slicer clock has settled at every corner (lane.settled_ns
 # reports it), and takes 128 bits from each slicer, two PRBS7 periods in all.
@@ -91,13 +89,6 @@ def tx_words(bits_sent):
     return serial, serial.reshape(-1, 8)
 
 
-def delay_code_lines(code, vdd):
-    """The line's code pins, set from the start and taken on one load strobe once the clock runs."""
-    text = "".join(static_bit(f"dly{bit}", (code >> bit) & 1, vdd) for bit in range(8))
-    text += static_bit("load", 0, vdd, ((LOAD_RISE_S, 1), (LOAD_FALL_S, 0)))
-    return text, " ".join(f"dly{bit}" for bit in range(8)) + " load"
-
-
 def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     """Deck head, bench sources, codes, die A and the package, as lines."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -125,7 +116,7 @@ def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     text += driven("fckb", pulse_clock(1e-9, FORWARD_DELAY_S, vdd, invert=True))
 
     # codes and enables
-    code_text, _ = delay_code_lines(codes["dly"], vdd)
+    code_text, _ = lane_clock.delay_code_lines(codes["dly"], vdd)
     text += code_text
     for slicer_name in ("a", "b"):
         for bit in range(6):
@@ -159,7 +150,7 @@ def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=
     """The whole lane; clock_start holds rx_core's nodes that start at given levels."""
     vdd = float(env["SIGNOFF_VDD"])
     lines, serial = bench_and_die_a(env, "lane", codes, stop_s, enable_steps)
-    _, code_nodes = delay_code_lines(codes["dly"], vdd)
+    _, code_nodes = lane_clock.delay_code_lines(codes["dly"], vdd)
 
     # die B up to the slicers, loaded by rx_deser
     lines.append("Xrx rx_pad_data rx_pad_clk " + code_nodes + " " +
@@ -177,47 +168,6 @@ def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=
     lines.append(f".tran 5p {stop_s:.4e} 0 25p")
     lines.append(".end")
     return "\n".join(lines) + "\n", serial
-
-
-def coupling_deck(env, codes, initial=None):
-    """Operating point of die B's clock path up to rx_c2c, the clock held in its state at t = 0."""
-    lines, _ = bench_and_die_a(env, "clock path operating point", codes, 1e-9)
-    lines.append("Xbias vss nbias pbias vref vdd_data vss bias_gen")
-    lines.append("Xclock_afe rx_pad_clk c1p c1n vref nbias pbias vdd_clk vss rx_afe")
-    lines.append("Xclock_sdc2 c1p c1n c2p c2n nbias vdd_clk vdd_clk vss rx_sdc2")
-    lines.append("Xclock_coupling c2p c2n c3p c3n vdd_clk vss rx_acc")
-    lines.append("Xclock_la1 c3p c3n c4p c4n vss vdd_clk vdd_clk vss nbias vdd_clk vss rx_la_stage")
-    lines.append("Xclock_la2 c4p c4n c5p c5n vss vdd_clk vdd_clk vss nbias vdd_clk vss rx_la_stage")
-    lines.append("Xclock_c2c c5p c5n ck ck_b vdd_clk vss rx_c2c")
-    # .ic only holds in a transient's operating point, so that is what the second pass runs
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items()))
-        lines += [".tran 1p 2p", ".end"]
-    else:
-        lines += [".op", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def settled_clock_start(env, codes, directory):
-    """Levels at t = 0 of the clock path's two AC couplings as if the clock had run for long.
-
-    With the clock running, a coupling capacitor holds the mean of its input less the mean
-    of its output, and the input's mean is the midpoint of its two static levels. At t = 0
-    the input still sits at one static level, so the output starts half the static
-    differential away from its own bias (rx_acc's divider, rx_c2c's trip point). The first
-    operating point gives rx_acc's levels, and a second one, with those held, gives the
-    LA output that rx_c2c sees at t = 0.
-    """
-    data, _ = run_ngspice(coupling_deck(env, codes), "coupling_acc", directory, timed=False)
-    half_v = float(data["v(c2p)"][0] - data["v(c2n)"][0]) / 2
-    divider_v = float(data["v(xclock_coupling.vcm)"][0])
-    start = {"c3p": divider_v + half_v, "c3n": divider_v - half_v}
-
-    data, _ = run_ngspice(coupling_deck(env, codes, start), "coupling_c2c", directory, timed=False)
-    half_v = float(data["v(c5p)"][0] - data["v(c5n)"][0]) / 2
-    start["xclock_c2c.gp"] = float(data["v(xclock_c2c.gp)"][0]) + half_v
-    start["xclock_c2c.gn"] = float(data["v(xclock_c2c.gn)"][0]) - half_v
-    return start
 
 
 SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(clkb)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
@@ -286,7 +236,8 @@ def print_sampling(figures, model):
 
     A slicer samples its sampling instant after its clock's mid-supply crossing at its pin; the
     instants come from the model bench's instant deck at this corner (rx_slicer on rx_ckbuf's
-    clocks, trim code 0), which the lane bench runs as part of the model's fit.
+    clocks, trim code 0), which the lane bench runs as part of the model's fit. The clocks'
+    phases come from the clock-only deck (benches/lane_clock.py), the eye centre from the lane.
     """
     centre_s = figures["eye"].centre_s
     lane_errors = [timing.instant_offset_ui(phase, instant, centre_s, UI_S)
@@ -302,7 +253,7 @@ def print_sampling(figures, model):
     print(f"phase_agreement_ui = {timing.worst_phase_difference_ui(model['errors_ui'], lane_errors):.4f}")
 
 
-def lane(env, directory, interim, tolerances=None):
+def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tolerances=None):
     vdd = float(env["SIGNOFF_VDD"])
     if interim:
         codes, model = dict(INTERIM_CODES), None
@@ -313,7 +264,8 @@ def lane(env, directory, interim, tolerances=None):
           f"la_gain {codes['la_gain']}")
 
     method = METHOD
-    clock_start = settled_clock_start(env, codes, directory)
+    clock_step_s = clock_step_s or lane_clock.STEP_CAP_S
+    clock_start = lane_clock.settled_clock_start(env, directory)
     print("clock path starts settled: " + ", ".join(f"{node} {value:.4f} V" for node, value in clock_start.items()))
     deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start, tolerances=tolerances)
     if tolerances:
@@ -324,6 +276,44 @@ def lane(env, directory, interim, tolerances=None):
     opening = figures["eye"]
     sources = sources_label(*netlist_sources(env["SIGNOFF_NETLIST"]))
     print(f"netlist: {sources}")
+
+    simulated_bits = RUN_S * BIT_RATE_HZ
+    alignment = figures["alignment"]
+    print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}; "
+          f"slicer clock within {SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({SETTLED_WINDOW} edges) "
+          f"from {figures['settled_s'] * 1e9:.1f} ns")
+    print(f"ngspice ({method}): {cost['iterations']:.0f} iterations, {cost['timepoints']:.0f} timepoints, "
+          f"{cost['rejected']:.0f} rejected; {cost['expansion_s'] + cost['parsing_s']:.0f} s of set-up, "
+          f"{cost['transient_s']:.0f} s of transient, {cost['total_s']:.0f} s in all for "
+          f"{simulated_bits:.0f} simulated bits")
+
+    # the slicer clocks, timed on the clock-only deck at a 5 ps step cap
+    lane_phases = figures["clock_phases"]
+    levels = lane_clock.la_levels_v(data["time"], data["v(xrx.lap)"], data["v(xrx.lan)"], SETTLE_S, figures["t_stop"])
+    clock_text = lane_clock.clock_deck(env, codes, clock_start, lane_clock.slicer_inputs_v(*levels),
+                                       step_cap_s=clock_step_s, tolerances=clock_tolerances)
+    clock_data, clock_cost = lane_clock.run_clock_deck(clock_text, directory, codes["dly"], vdd, clock_start)
+    clock = lane_clock.clock_figures(clock_data, vdd)
+    front_s, line_s = lane_clock.path_delays_s(clock_data, vdd)
+    figures["clock_phases"] = (clock["clk_phase_ui"], clock["clkb_phase_ui"])
+    figures["clock_error_ui"] = timing.sampling_offset_ui(clock["clk_phase_ui"], opening.centre_s, UI_S)
+    tight = "".join(f", {name} {value:g}" for name, value in (clock_tolerances or {}).items())
+    print(f"clock deck ({method}, {clock_step_s * 1e12:g} ps step cap{tight}): {clock_cost['iterations']:.0f} "
+          f"iterations, {clock_cost['total_s']:.0f} s; die A's clock current to rx_c2c's output "
+          f"{front_s * 1e12:.1f} ps, on through the line and rx_ckbuf to clk {line_s * 1e12:.1f} ps (within a period)")
+    for name, index in (("clk", 0), ("clkb", 1)):
+        moved = ((lane_phases[index] - figures["clock_phases"][index] + 0.5) % 1.0 - 0.5) * UI_S
+        print(f"{name}: edge scatter {clock[name + '_rise_scatter_s'] * 1e12:.2f} ps rms rising, "
+              f"{clock[name + '_fall_scatter_s'] * 1e12:.2f} ps falling, about a straight line over "
+              f"{lane_clock.TIMED_PERIODS} periods; the lane deck (25 ps cap) puts its rising edge "
+              f"{moved * 1e12:+.1f} ps from the clock deck's")
+    print(f"clock edge {figures['clock_error_ui']:+.3f} UI from the eye centre; in the lane deck itself "
+          f"{timing.sampling_offset_ui(lane_phases[0], opening.centre_s, UI_S):+.3f} UI, its rising edges "
+          f"{figures['clock_scatter_s'][0] * 1e12:.2f} ps rms about a straight line")
+    print(f"clk_rise_scatter_ps = {clock['clk_rise_scatter_s'] * 1e12:.3f}")
+    print(f"clk_fall_scatter_ps = {clock['clk_fall_scatter_s'] * 1e12:.3f}")
+    print(f"clkb_rise_scatter_ps = {clock['clkb_rise_scatter_s'] * 1e12:.3f}")
+    print(f"clkb_fall_scatter_ps = {clock['clkb_fall_scatter_s'] * 1e12:.3f}")
     # each slicer's sampling instant as a time within the UI, for the eye plot to mark
     instants_s = model["instants_s"] if model is not None else (0.0, 0.0)
     marks_s = [(phase * UI_S + instant) % UI_S for phase, instant in zip(figures["clock_phases"], instants_s)]
@@ -332,17 +322,6 @@ def lane(env, directory, interim, tolerances=None):
                         sampling_marks="sampling instants" if model is not None else "clock crossings",
                         sources=sources, corner=env["SIGNOFF_CORNER"])
 
-    simulated_bits = RUN_S * BIT_RATE_HZ
-    alignment = figures["alignment"]
-    print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}; "
-          f"clock edge {figures['clock_error_ui']:+.3f} UI from the eye centre; slicer clock within "
-          f"{SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({SETTLED_WINDOW} edges) from "
-          f"{figures['settled_s'] * 1e9:.1f} ns; rising edges {figures['clock_scatter_s'][0] * 1e12:.2f} ps rms about "
-          f"a straight line, {figures['clock_scatter_s'][1] * 1e12:.2f} ps about the mean phase")
-    print(f"ngspice ({method}): {cost['iterations']:.0f} iterations, {cost['timepoints']:.0f} timepoints, "
-          f"{cost['rejected']:.0f} rejected; {cost['expansion_s'] + cost['parsing_s']:.0f} s of set-up, "
-          f"{cost['transient_s']:.0f} s of transient, {cost['total_s']:.0f} s in all for "
-          f"{simulated_bits:.0f} simulated bits")
     print(f"errors = {figures['errors']}")
     print(f"bits = {figures['bits']}")
     print(f"eye_width_ui = {opening.width_ui:.4f}")
@@ -368,6 +347,10 @@ def main(argv):
     parser.add_argument("--tolerance", action="append", default=[], metavar="NAME=VALUE",
                         help="a tighter ngspice tolerance (reltol, trtol, vntol, abstol, chgtol), for a check "
                              "of the deck's numerical error; may be repeated")
+    parser.add_argument("--clock-tolerance", action="append", default=[], metavar="NAME=VALUE",
+                        help="a tighter ngspice tolerance for the clock-only deck; may be repeated")
+    parser.add_argument("--clock-step-cap", type=float, default=None, metavar="SECONDS",
+                        help=f"the clock-only deck's step cap, at most {lane_clock.STEP_CAP_S:g} s")
     arguments = parser.parse_args(argv)
     env = environment()
     directory = pathlib.Path(env["SIGNOFF_DIR"])
@@ -376,7 +359,11 @@ def main(argv):
     (directory / "kit_cells.spice").write_text(kit_cells_text())
     if arguments.bench == "model":
         return link_model.main()
-    return lane(env, directory, arguments.interim_codes, tighter_tolerances(arguments.tolerance))
+    cap = arguments.clock_step_cap
+    if cap is not None and not 0 < cap <= lane_clock.STEP_CAP_S:
+        raise BenchError(f"clock step cap {cap:g} s is not within (0, {lane_clock.STEP_CAP_S:g}] s")
+    return lane(env, directory, arguments.interim_codes, tighter_tolerances(arguments.tolerance),
+                cap, tighter_tolerances(arguments.clock_tolerance))
 
 
 if __name__ == "__main__":

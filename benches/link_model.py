@@ -9,6 +9,7 @@ import json
 import pathlib
 import resource
 import sys
+from statistics import NormalDist
 
 import numpy as np
 
@@ -18,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from channel import measure as channel_measure  # noqa: E402
 from decks import (NEIGHBOUR_SEEDS, BenchError, Runner, environment, kit_cells_text, netlist_sources,  # noqa: E402
                    sources_label)
-from fit_clock import FRONT_STOP_S, clock_receive_current, front_delay_rising_s, front_deck  # noqa: E402
+from fit_clock import clock_path_fit  # noqa: E402
 from fit_line import line_delays  # noqa: E402
 from fit_receive import (CHANNEL_POINTS, RESPONSE_STEP_S, channel_deck, channel_network, pulse_deck,  # noqa: E402
                          pulse_error_pct, receive_deck, receive_responses, thinned_transfer)
@@ -36,15 +37,26 @@ SEED = 2026
 OFFSET_SIGMA_V = {"ss": 14e-3, "tt": 18e-3, "ff": 18e-3}
 MARGIN_JITTER_S = 5e-12
 # The margin is taken at the trained sampling instants, each moved by these errors of either
-# sign. The slicer clocks' duty error moves slicer B against slicer A: one sigma of the
-# clock_duty bench's 16 mismatch samples of clk's high-time error (the rms of their
-# magnitudes), 33.9 ps at ss_125C_1v71 and 26.7 ps at ss_n40C_1v71 in the clean-clone CI run
-# of commit bf84acd (schematic clock path, extracted rx_afe). That bench runs at the slow
-# corners only, so tt and ff take the larger figure.
-DUTY_SIGMA_S = {"ss_n40C_1v71": 26.7e-12}
-DUTY_SIGMA_OTHER_S = 33.9e-12
-# the distance from the eye centre that the lane bench's sampling_error rows allow a slicer
+# sign. The slicers' placement comes from the model's clock path, fitted to the lane's clock
+# deck (5 ps step cap), and carries the systematic spacing of clkb's rise after clk's; the
+# phase error that the sampling rows allow guards it.
 PHASE_ERROR_UI = 0.05
+# Slicer B moves against slicer A by the mismatch spread of the spacing from clk's rise to
+# clkb's rise: its standard deviation over the clock_duty bench's 16 mismatch samples, taken
+# from the bench's clk_up and clkb_up measures, 28.8 ps at ss_125C_1v71 and 25.6 ps at
+# ss_n40C_1v71 in the clean-clone CI run of commit 8de65a0 (schematic clock path, extracted
+# rx_afe, code 64; clk's high time spreads by 28.7 and 25.6 ps there). That bench runs at the
+# slow corners only, so tt and ff take the larger figure. It is taken k times, k for the worst
+# of 16 lanes in 99 % of links: each lane within k sigma with probability 0.99 ** (1 / 16),
+# two-sided, k = 3.42.
+DUTY_SIGMA_S = {"ss_n40C_1v71": 25.6e-12}
+DUTY_SIGMA_OTHER_S = 28.8e-12
+LINK_YIELD = 0.99
+# Half the deskew bench's largest step, over every code of both rates, guards both slicers:
+# 11.72, 14.45, 18.97 and 12.43 ps at ff_n40C_1v89, ss_125C_1v71, ss_n40C_1v71 and
+# tt_025C_1v80 in the same run.
+DESKEW_STEP_MAX_S = {"ff_n40C_1v89": 11.72e-12, "ss_125C_1v71": 14.45e-12, "ss_n40C_1v71": 18.97e-12,
+                     "tt_025C_1v80": 12.43e-12}
 TRAINING_KEYS = ("training_failures", "wake_full_cycles", "wake_half_cycles", "lanes", "lane0_errors_per_code")
 
 UI_S = link.UI_FULL_S
@@ -94,16 +106,24 @@ def fit_corner(env, directory):
     rin = responses["rin"]
     figures["rin_ohm_1ghz"] = float(channel_measure.value_at(responses["frequency"], rin, 1e9).real)
 
-    # forwarded clock: front end, line at both ends of its range, cell steps
-    clock_time_s, clock_current = clock_receive_current(tx, responses["channel_step"], FRONT_STOP_S)
-    runner.run("front", front_deck(env, clock_time_s, clock_current))
-    _, front = runner.table("front.txt", 2)
-    front_s = front_delay_rising_s(front[:, 0], front[:, 1], vdd)
+    # forwarded clock: line at both ends of its range and cell steps, then the front and the
+    # line's input edge on the lane's clock deck
     line = line_delays(env, runner)
     codes, top, line_s, high_s = line["codes"], line["top"], line["line_s"], line["high_s"]
+    swing_v = float(np.max(np.abs(la_output_v)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    clock = clock_path_fit(env, directory, receive["la_common_mode_v"], swing_v, tx["tx_edge_s"] / 0.6, line_s[0])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.cpu_s["clock"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    front_s = clock["front_s"]
+    # slicer B's edge: the line deck's high time, moved to the clock deck's spacing at code 0
+    spacing_correction_s = clock["clk_to_clkb_s"] - high_s[0]
     # The clock path counts from half a UI after die A's data edge, so die A's skew is in it.
-    delay_s = [skew_s + front_s + value for value in line["table_s"]]
+    delay_s = [skew_s + front_s + clock["line_correction_s"] + value for value in line["table_s"]]
     figures.update({"launch_skew_s": skew_s, "front_delay_s": front_s, "line_code0_s": line_s[0],
+                    "line_correction_s": clock["line_correction_s"],
+                    "front_current_to_ck_s": clock["front_current_to_ck_s"],
+                    "clk_to_clkb_code0_s": clock["clk_to_clkb_s"], "spacing_correction_s": spacing_correction_s,
                     "line_top_code": top, "line_top_s": line_s[top], "cell_step_s": line["steps"]["cell"],
                     "line_scale": line["scale"], "clock_high_code0_s": high_s[0], "clock_high_top_s": high_s[top]})
 
@@ -111,7 +131,6 @@ def fit_corner(env, directory):
     runner.run("slicer", slicer_deck(env, receive["la_common_mode_v"]))
     slicer = slicer_figures(runner, vdd)
     figures.update(slicer)
-    swing_v = float(np.max(np.abs(la_output_v)))
     instants, flips, runner.cpu_s["instant"] = sampling_instants_s(env, directory, receive["la_common_mode_v"],
                                                                    swing_v)
     figures.update({f"instant_{name}_s": value for name, value in instants.items()})
@@ -142,8 +161,10 @@ def fit_corner(env, directory):
         rin_ohm_1ghz=figures["rin_ohm_1ghz"],
         trim_step_v=slicer["trim_step_v"], slicer_offset_v=slicer["slicer_offset_v"],
         delay_codes=codes, delay_s=rounded(delay_s, 7), clock_top_code=top,
-        clock_high_codes=[0, top], clock_high_s=[high_s[0], high_s[top]],
-        delay_source=f"8-bit rx_dline: whole line at codes 0 and {top}, one cell and each fine select in a chain",
+        clock_high_codes=[0, top],
+        clock_high_s=[high_s[0] + spacing_correction_s, high_s[top] + spacing_correction_s],
+        delay_source=(f"8-bit rx_dline: whole line at codes 0 and {top}, one cell and each fine select in a chain; "
+                      "front and the line's input edge from the lane's clock deck at code 0"),
         clock_path_delay_full_s=delay_s[0], clock_path_delay_half_s=delay_s[0],
         data_path_delay_s=data_delay_s,
         sampling_instant_a_s=instants["a"], sampling_instant_b_s=instants["b"],
@@ -220,12 +241,25 @@ def timing_margin(parameters):
                           jitter_rms_s=MARGIN_JITTER_S)
 
 
-def margin_assumptions(parameters, corner):
-    """Errors of the trained instants, in UI: slicer B's duty error, and for both slicers half the
-    largest delay step at 2 Gb/s and the phase error that the sampling rows allow."""
-    steps_s = np.diff(np.asarray(parameters.delay_s[:128], dtype=float))
-    return {"duty_ui": DUTY_SIGMA_S.get(corner, DUTY_SIGMA_OTHER_S) / UI_S,
-            "half_step_ui": float(steps_s.max()) / 2 / UI_S,
+def worst_lane_k(lanes=LANES, link_yield=LINK_YIELD):
+    """Sigmas within which all of a link's lanes lie with the given probability, two-sided normal."""
+    if not 0 < link_yield < 1 or lanes < 1:
+        raise BenchError(f"no k for {lanes} lanes at a yield of {link_yield}")
+    per_lane = link_yield ** (1.0 / lanes)
+    return NormalDist().inv_cdf(1 - (1 - per_lane) / 2)
+
+
+def margin_assumptions(corner):
+    """Errors of the trained instants, in UI: slicer B's duty error (k sigma of its mismatch
+    spread), and for both slicers half the deskew bench's largest step and the phase error that
+    the sampling rows allow. The figure holds at the training conditions: drift of the clock
+    path with supply and temperature after training is not in it."""
+    if corner not in DESKEW_STEP_MAX_S:
+        raise BenchError(f"no deskew step is stated for corner {corner}")
+    k = worst_lane_k()
+    sigma_s = DUTY_SIGMA_S.get(corner, DUTY_SIGMA_OTHER_S)
+    return {"duty_ui": k * sigma_s / UI_S, "duty_k": k, "duty_sigma_s": sigma_s,
+            "half_step_ui": DESKEW_STEP_MAX_S[corner] / 2 / UI_S,
             "phase_ui": PHASE_ERROR_UI}
 
 
@@ -268,7 +302,7 @@ def run_model(env, directory):
         float(training.get("cpu_s") or 0.0)
     (directory / "training.json").write_text(json.dumps(training, indent=1, default=plain) + "\n")
     errors = sampling_errors_ui(parameters, int(training["lanes"][0]["dly_full"]), opening)
-    assumed = margin_assumptions(parameters, env["SIGNOFF_CORNER"])
+    assumed = margin_assumptions(env["SIGNOFF_CORNER"])
     margin_ui = trained_margin_ui(tub, errors, assumed)
     np.savez_compressed(directory / "bathtub.npz", phase_ui=tub.phase_ui, error_rate=tub.error_rate,
                         width_ui=tub.margin_ui, jitter_rms_s=tub.jitter_rms_s, noise_rms_v=tub.noise_rms_v,
@@ -286,8 +320,10 @@ def print_figures(result):
           f"edge {figures['tx_edge_s'] * 1e12:.1f} ps, {figures['tx_capacitance_f'] * 1e15:.1f} fF; "
           f"Rin {figures['rin_ohm_1ghz']:.1f} ohm at 1 GHz; trim step {parameters.trim_step_v * 1e3:.3f} mV, "
           f"own offset {parameters.slicer_offset_v * 1e3:+.2f} mV; clock path {parameters.delay_s[0] * 1e9:.3f} "
-          f"to {parameters.delay_s[-1] * 1e9:.3f} ns over codes 0 to {parameters.clock_top_code}, clk high "
-          f"{parameters.clock_high_s[0] * 1e12:.0f} to {parameters.clock_high_s[-1] * 1e12:.0f} ps; data path "
+          f"to {parameters.delay_s[-1] * 1e9:.3f} ns over codes 0 to {parameters.clock_top_code} (front "
+          f"{figures['front_delay_s'] * 1e12:.1f} ps and line input {figures['line_correction_s'] * 1e12:+.1f} ps from "
+          f"the clock deck), clkb's rise {parameters.clock_high_s[0] * 1e12:.1f} to "
+          f"{parameters.clock_high_s[-1] * 1e12:.1f} ps after clk's; data path "
           f"{parameters.data_path_delay_s * 1e12:.0f} ps; die A's clock {figures['launch_skew_s'] * 1e12:+.1f} ps from "
           f"quadrature; wake settles in {figures['wake_settle_s'] * 1e9:.0f} ns, "
           f"bias lines to 1 % in {figures['bias_settle_1pct_s'] * 1e9:.0f} ns")
@@ -315,8 +351,10 @@ def print_figures(result):
     assumed = result["margin_assumed"]
     print(f"margin at the trained instants: lane 0's slicers at {result['sampling_errors_ui'][0]:+.3f} and "
           f"{result['sampling_errors_ui'][1]:+.3f} UI from the eye centre, slicer B moved by a duty error of "
-          f"{assumed['duty_ui']:.3f} UI either way, both by half the largest delay step ({assumed['half_step_ui']:.3f} "
-          f"UI) and the phase error that the lane's sampling rows allow ({assumed['phase_ui']:.3f} UI)")
+          f"{assumed['duty_ui']:.3f} UI either way ({assumed['duty_k']:.2f} times {assumed['duty_sigma_s'] * 1e12:.1f} "
+          f"ps, the worst of {LANES} lanes in {LINK_YIELD:.0%} of links), both by half the deskew bench's largest "
+          f"step ({assumed['half_step_ui']:.3f} UI) and the phase error that the lane's sampling rows allow "
+          f"({assumed['phase_ui']:.3f} UI); at the training conditions, with no drift after training")
     print(f"margin_1e12_ui = {result['margin_ui']:.4f}")
     print(f"eye_width_1e12_ui = {result['bathtub'].margin_ui:.4f}")
     print(f"wake_settle_ns = {figures['wake_settle_s'] * 1e9:.1f}")

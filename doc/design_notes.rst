@@ -180,6 +180,33 @@ Deserialiser input timing at ss_125C_1v71 (fixed)
    arrives one clock later, in the same word clock as slicer B's byte. The bench counts no error
    at any of the four corners.
 
+Slicer outputs rise later than they fall (open, bears on slicer B)
+   Each slicer's output rises 59 to 98 ps later than it falls, because the NOR SR latch pulls
+   up through two series p devices. In the lane deck of the clean-clone CI run of 8de65a0 (trap,
+   25 ps step cap, so each figure may be some picoseconds off) ``qa`` and ``qb`` crossed
+   mid-supply these times after their own clock's rising crossing, over the 128 compared bits:
+
+   ==============  ===========  ===========
+   corner           rising       falling
+   ==============  ===========  ===========
+   tt_025C_1v80     257-260 ps   188-191 ps
+   ss_125C_1v71     338-341 ps   256-258 ps
+   ss_n40C_1v71     319-324 ps   220-224 ps
+   ff_n40C_1v89     196-201 ps   139-141 ps
+   ==============  ===========  ===========
+
+   For slicer A it does not bear: ``sa0`` opens when ``clk`` falls and closes on the next rising
+   edge, so a rising ``qa`` at ss_125C_1v71 is there 160 ps before the latch opens and about
+   660 ps before it closes. For slicer B it does: ``qb`` follows ``clkb``'s rise, about half a
+   period after ``clk``'s, and ``sb0`` closes on the next ``clk`` rise, so a rising ``qb`` at
+   ss_125C_1v71 reaches ``sb0`` about 160 ps before it closes, against about 240 ps for a
+   falling one, and every picosecond that ``clkb`` rises late of half a period comes off that
+   (28 ps at code 30 of ss_n40C_1v71 on the lane's clock deck). The ``rx_deser`` bench, whose
+   slicers are clocked by ``rx_ckbuf`` as in the lane, counts no error in 96 bits at
+   ss_125C_1v71, and the lane none in 256, so the set-up holds today; it is the tightest point
+   of ``rx_deser``, and a duty corrector that moves ``clkb`` later must keep it. No bench yet
+   measures this set-up margin directly.
+
 Offset bench
 ------------
 

@@ -1,5 +1,5 @@
-# The bench modules import one another as a tree: decks <- fit_* <- link_model <- lane, and
-# slicer_aperture and deser on decks alone
+# The bench modules import one another as a tree: decks <- lane_clock <- fit_* <- link_model <- lane,
+# and slicer_aperture and deser on decks alone
 
 import ast
 import subprocess
@@ -20,6 +20,7 @@ NOT_LOADED = {
     "link_model": {"lane", "slicer_aperture"},
     "slicer_aperture": {"lane", "link_model"},
     "deser": {"lane", "link_model", "slicer_aperture"},
+    "lane_clock": {"lane", "link_model", "slicer_aperture"} | set(FITS),
 }
 
 
@@ -82,4 +83,5 @@ def test_decks_imports_no_bench_module():
     assert imports_of("decks") == set()
     assert imports_of("slicer_aperture") <= {"decks"} | set(FITS)
     for fit in FITS:
-        assert imports_of(fit) <= {"decks"} | set(FITS)
+        assert imports_of(fit) <= {"decks", "lane_clock"} | set(FITS)
+    assert imports_of("lane_clock") <= {"decks"}
