@@ -596,6 +596,18 @@ Forced load a word late
    before and after these four repairs, from commit 23a04dc: trims −1 and −1, delay codes 73 and
    73, wake in 3 word clocks at both rates, and the same error count at every code of lane 0.
 
+Reference missed an eye whose edge meets the range end (logic bench)
+   On the nominal model refitted to the lane's clock deck, ``skew_full`` failed on lane 10: the
+   controller trained code 25, the centre of the run that its own sweep found bounded by errors,
+   and the case's direct sweep of the same lane gave only code 78. Lane 10 is lane 0 moved by
+   4 UI, and its first eye now starts exactly at code 0: the direct sweep found codes 0 to 49
+   clean, a run not bounded below, where the controller's own sweep found code 0 in error (its
+   own-sweep check passed). The reference took edge noise of ``CENTRE_TOLERANCE`` codes at
+   an eye's edges inside the range but not at a range end. It now also takes the centres of
+   its flags with up to that many codes at either end marked bad (``eye_centres`` in
+   ``benches/logic/reference.py``, with a short test), so code 25 and code 78 both count. The
+   controller and its own-sweep check are unchanged.
+
 Controller missed timing at ss_100C_1v60
    A flat OpenROAD run of the controller (sky130hd, 8 ns ``clk``, 5 % derate) missed before
    placement by 3.6 ns from ``sweep_code`` into each lane's run-length registers, by 2.8 ns into

@@ -293,11 +293,11 @@ given.
        the model's fit finds both slicers' instants (rows ``model_sampling_instant_a`` and
        ``_b``) and samples there; the model's clock path carries die A's launch skew and
        ``rx_deser``'s load; the lane bench's rows ``sampling_error_a``, ``sampling_error_b`` and
-       ``phase_agreement`` at every corner. ``sampling_error_b`` and ``phase_agreement`` miss at
-       tt_025C_1v80 and stand in ``signoff/pending``. Runs at tighter tolerances at
-       ss_n40C_1v71 showed the lane deck's clock 0.07 to 0.10 UI late at its defaults; the
-       tighter deck is not built yet (``review_lane_tolerance``). See doc/design_notes.rst,
-       Sampling instants in the lane and the model.
+       ``phase_agreement`` at every corner, judged since F1 on the slicer clocks of the lane's
+       clock-only deck (``benches/lane_clock.py``, 5 ps step cap) against the lane deck's eye
+       centre. See doc/design_notes.rst, Sampling instants in the lane and the model, and
+       Sampling rows on a converged clock; the figures of the clean-clone CI run are in the
+       README.
    * - T2
      - Every code of ``rx_dline`` passes about 106 inverters, so the clock reaches the slicers 4.6
        to 6.3 ns after the pad against 0.26 to 0.38 ns for the data. 18 mV on the line's supply
@@ -322,13 +322,10 @@ given.
        half a step, the early side is 0.19 UI at ss_n40C_1v71.
      - moderate
      - The bathtub is evaluated at each slicer's trained instant with a duty draw and half a step.
-     - The locked stretch row ``margin`` now reads the margin at lane 0's trained instants:
-       slicer B moved by one sigma of the ``clock_duty`` bench's 16 samples of either sign, both
-       guarded by half the largest delay step and the 0.05 UI that the sampling rows allow
-       (``model/margin.py``, ``margin_at_instants_ui``). The old figure stands beside it as
-       ``model_eye_width_1e12``. ``signoff sim`` runs of the model bench before the clean-clone
-       CI run of this commit gave 0.578, 0.561, 0.576 and 0.558 UI against widths of 0.838,
-       0.826, 0.818 and 0.848 UI (tt, ss_125C_1v71, ss_n40C_1v71, ff_n40C_1v89).
+     - The locked stretch row ``margin`` reads the margin at lane 0's trained instants
+       (``model/margin.py``, ``margin_at_instants_ui``), with the terms of F3; the old figure
+       stands beside it as ``model_eye_width_1e12``. The model bench at every corner in CI; the
+       figures are in the README.
    * - T5
      - Only one planted fault lives in a circuit (``slicer_trim_sign``), where the specification
        asks for two.
@@ -443,15 +440,25 @@ doubt and one test of OpenROAD's antenna checker on two placed blocks.
      - serious
      - Time the slicer clocks in a deck whose edges sit within 0.01 UI of a converged run, beside
        the lane deck's eye centre.
-     - Not built yet (``review_lane_tolerance``). ``sampling_error_a``, ``sampling_error_b`` and
-       ``phase_agreement`` stand in ``signoff/pending``.
+     - The lane bench times ``clk`` and ``clkb`` on a clock-only deck (``benches/lane_clock.py``:
+       die A's clock driver, pads, the clock trace, die B's clock path into the slicers and
+       ``rx_deser``'s load, with the lane deck's netlist, codes, load strobe and starting levels)
+       at a 5 ps step cap, and the rows ``sampling_error_a``, ``sampling_error_b`` and
+       ``phase_agreement`` are judged on it. ``make lane-tight`` (reltol 1e-5, 2 ps cap) at
+       ss_n40C_1v71 moved the sampling errors by at most 0.005 UI (doc/design_notes.rst,
+       Sampling rows on a converged clock). The lane bench at every corner in CI.
    * - F2
      - Converged, training places the sampler early, because the model's clock decks were fitted
        against the unconverged lane and its line deck is 10 to 11 ps late alone.
      - serious
      - Cap the model's clock decks at 5 ps or less, fit the front delay against a converged
        transistor clock path, retrain and compare.
-     - Not built yet (``review_lane_tolerance``, ``phase_agreement``).
+     - The model's fit runs the same clock deck at code 0 for die A's clock current to
+       ``rx_c2c``'s output (the front delay, in place of the B-source front deck), the line's
+       input edge against the line deck and the spacing from ``clk``'s rise to ``clkb``'s; the
+       line and cell decks run at a 5 ps cap (``benches/fit_clock.py``, ``benches/fit_line.py``).
+       The model was retrained at every corner and the transistor lane run on the new codes
+       (row ``phase_agreement``, the lane bench at every corner in CI).
    * - F3
      - The margin at the trained instants leaves out drift after training, takes one sigma of duty
        error where the worst of 16 lanes governs, a 0.05 UI guard below the converged placement
@@ -460,13 +467,22 @@ doubt and one test of OpenROAD's antenna checker on two placed blocks.
      - moderate
      - Those terms, with a drift term or the plain statement that the figure holds only at the
        training conditions.
-     - Not built yet (``review_margin_terms``).
+     - The margin takes the model's placement fitted to the converged clock path, guarded by
+       the 0.05 UI of the sampling rows; half the deskew bench's largest step at the corner; slicer
+       B moved by 3.42 sigma of the clk-to-clkb spacing's spread over the ``clock_duty`` bench's
+       16 mismatch samples (the worst of 16 lanes in 99 % of links); and the README and the
+       datasheet state that it holds at the training conditions only, with no drift after
+       training (``benches/link_model.py``, ``margin_assumptions``; the model bench at every
+       corner in CI).
    * - F4
      - The slicer clocks' edge scatter (1.5 to 6.4 ps rms with no noise source) is solver error,
        and clkb's is not reported.
      - minor
      - Print both clocks' edges from the converged clock deck of F1.
-     - Not built yet (``review_lane_tolerance``).
+     - The lane bench prints the rising and falling edge scatter of ``clk`` and ``clkb`` on the
+       clock deck (rows ``clk_rise_scatter`` to ``clkb_fall_scatter``, reported), beside how far
+       the lane deck's own clock lies from it (46 to 59 ps late at tt_025C_1v80 and the slow
+       corners in the ``signoff sim`` runs recorded in doc/design_notes.rst).
    * - F5
      - The header of the planted fault ``tx_source_count`` claimed nearly twice the current, where
        the bench measures 1.5 to 1.9 times.

@@ -97,6 +97,14 @@ def test_eye_centres_accept_either_whole_eye():
     assert reference.error_free_runs(flags("..x..")) == [(0, 2, False), (3, 2, False)]
 
 
+def test_eye_centres_take_an_eye_whose_edge_meets_the_range_end():
+    # an eye that starts at code 0 may find code 0 in error, and is then bounded like the other
+    assert reference.eye_centres(flags("." * 10 + "x" + "." * 9 + "x"), tolerance=1) == [5, 15]
+    assert reference.eye_centres(flags("x" + "." * 9 + "x" + "." * 10), tolerance=1) == [5, 15]
+    # with no edge noise allowed, the bounded eye alone
+    assert reference.eye_centres(flags("." * 10 + "x" + "." * 9 + "x"), tolerance=0) == [15]
+
+
 def test_trim_codes():
     assert harness.trim_value(0x05) == 5
     assert harness.trim_value(0x25) == -5

@@ -115,8 +115,21 @@ def eye_centres(flags, tolerance):
     """Centres of the runs that a correct search may pick, given edge noise of `tolerance` codes.
 
     The eye repeats every UI along the code axis, so two whole eyes of about the same length
-    can both lie inside the range, and noise at their edges decides which is longer.
+    can both lie inside the range, and noise at their edges decides which is longer. An eye
+    whose edge falls within `tolerance` codes of an end of the range may also find that end
+    code in error, and its run is then bounded, so the centres of the flags with up to
+    `tolerance` codes at either end marked bad count too.
     """
+    flags = list(flags)
+    centres = set()
+    for low in range(min(tolerance, len(flags)) + 1):
+        for high in range(min(tolerance, len(flags) - low) + 1):
+            noisy = [True] * low + flags[low:len(flags) - high] + [True] * high
+            centres.update(_centres(noisy, tolerance))
+    return sorted(centres)
+
+
+def _centres(flags, tolerance):
     runs = error_free_runs(flags)
     if not runs:
         return []
