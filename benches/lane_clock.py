@@ -49,6 +49,7 @@ LOAD_FALL_S = 11e-9
 TIMED_FROM_S = 16e-9
 TIMED_PERIODS = 10
 STOP_S = TIMED_FROM_S + TIMED_PERIODS * CLOCK_PERIOD_S + 0.5e-9
+RSHUNT_OHM = 1e12
 SAVES = (["v(clk)", "v(clkb)", "v(xrx.ck)", "i(vsense_clk)"] + [f"v(xrx.xdelay.q{bit})" for bit in range(8)] +
          [f"v(xrx.{node})" for node in ("c3p", "c3n", "xclock_c2c.gp", "xclock_c2c.gn")])
 
@@ -134,7 +135,10 @@ def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, t
     lines.append(".ic " + " ".join(f"v(xrx.{node})={value:.5f}" for node, value in clock_start.items()))
     lines.append(".save " + " ".join(SAVES))
     extra = "".join(f" {name}={value:g}" for name, value in (tolerances or {}).items())
-    lines.append(f".options method={METHOD} acct klu noopiter" + extra)
+    # A 1 Tohm shunt from every node, of the order of ngspice's own gmin: without it the operating
+    # point failed at ff_n40C_1v89 on code 0 (gmin and source stepping both), and ngspice's
+    # fallback to a transient operating point drops the starting levels.
+    lines.append(f".options method={METHOD} acct klu noopiter rshunt={RSHUNT_OHM:g}" + extra)
     lines.append(f".tran 1p {STOP_S:.4e} 0 {step_cap_s:.3g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"

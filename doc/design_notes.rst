@@ -1485,8 +1485,9 @@ The lane's sampling errors carry the deck's numerical error
    over the four corners). CI cannot carry that within its budget while the clock passes the
    whole fixed line, so the lane keeps its default tolerances, its sampling rows stand in
    ``signoff/pending`` with the figures of this table, and the tighter deck waits for the short
-   line, which cuts both the inverter count and the cost. ``make lane-tight`` reruns the
-   reltol 1e-4 case.
+   line, which cuts both the inverter count and the cost. (Superseded: the slicer clocks are now
+   timed on a clock-only deck at a 5 ps step cap, and ``make lane-tight`` reruns that deck at
+   reltol 1e-5 with a 2 ps cap; see Sampling rows on a converged clock.)
 
 Sampling rows on the lane as CI runs it
    With both model repairs (the slicer instants, and die A's launch skew with ``rx_deser``'s
@@ -1511,5 +1512,84 @@ Sampling rows on the lane as CI runs it
    samples 0.01 to 0.03 UI later than slicer A at three corners, ``clk``'s high time at these
    codes. Against the converged deck the slicers would sample about 0.07 to 0.10 UI earlier than
    these figures, early of the eye centre. The rows are judged on the figures that the lane
-   prints; ``sampling_error_b`` and ``phase_agreement`` miss at tt_025C_1v80 and stand in
-   ``signoff/pending``, and the tighter deck stands there as ``review_lane_tolerance``.
+   prints; ``sampling_error_b`` and ``phase_agreement`` missed at tt_025C_1v80. (Superseded by
+   Sampling rows on a converged clock, below.)
+
+Sampling rows on a converged clock
+----------------------------------
+
+The lane deck's clock, timed against a converged deck
+   The lane deck runs trap at ngspice's default tolerances with a 25 ps step cap, and the step
+   that holds each slicer-clock crossing is the whole cap at the slow corners. The step cap, not
+   reltol, sets the error: a chain of inverters is stepped over at 25 ps. A 5 ps cap on the whole
+   lane costs 2.2 times its iterations, so the clock is timed instead on a deck of its own path
+   (``benches/lane_clock.py``): die A's fck/fckb behind the same kit inverters, ``tx_lane``'s
+   bias and clock driver, both pads, the 10 mm clock trace with its two quiet neighbours, and
+   die B's bias and clock path instance for instance as ``rx_core`` has it, into slicers A and B
+   and ``rx_deser``'s clock load, with the lane deck's netlist, codes, load strobe and starting
+   levels. The slicers' inputs sit at the LA output's common mode, one side up by half its
+   swing. On the codes of the lane in the clean-clone CI run of 8de65a0 at ss_n40C_1v71 (dly 30,
+   trims 33 and 33), with 50 ns runs timed over 30 to 50 ns, ``clk``'s and ``clkb``'s rising
+   crossings came at these phases within the UI (the deck run by a script outside the bench, on
+   that run's own header and netlist, one ngspice thread a run):
+
+   ================================  ===========  ===========  =======================
+   deck                               clk (ps)     clkb (ps)    ngspice (s, 50 ns run)
+   ================================  ===========  ===========  =======================
+   the lane deck itself, 25 ps cap    388.2        398.3        (the whole lane)
+   clock deck, 25 ps cap              403.0        430.1        126
+   clock deck, 5 ps cap               335.4        360.8        264
+   clock deck, reltol 1e-5, 2 ps      332.7        358.0        544
+   ================================  ===========  ===========  =======================
+
+   At a 5 ps cap the clocks lie 2.7 and 2.8 ps (0.005 UI) from the converged run; at 25 ps they
+   lie 53 to 70 ps late in the lane and in the clock deck alike, and ``rx_c2c``'s output moved by
+   under 1 ps between the caps, so the error is the line's and ``rx_ckbuf``'s. The edges
+   scatter by 0.05 ps rms at a 5 ps cap, against 2.2 to 3.7 ps in the lane deck. The clock deck
+   times ten periods from 16 ns in a 26.5 ns run (about 155 s of ngspice); over that span it
+   put ``clk`` 1.9 ps earlier than over 30 to 50 ns, the slow settling of ``rx_acc``'s coupling.
+
+Clock deck's operating point dropped its starting levels
+   The first clock deck left ``rx_deser``'s two input latches with their data pins on no node,
+   because the slicers' outputs sat inside the wrapper subcircuit. The operating point then
+   failed to a singular matrix, ngspice fell back to a transient operating point, which ignores
+   ``.ic``, and ``rx_c2c``'s output drifted by 140 ps over 40 ns as its coupling settled. The
+   slicers' outputs are now ports of the wrapper. The line's code latches were then started
+   from ``.ic`` at the code, as the model's line deck starts them, to save the load strobe's
+   11 ns; at ff_n40C_1v89 that broke the operating point the same way (gmin and source stepping
+   failed), the latches came up on another code and the slicer clock came out 0.35 UI from the
+   eye centre. The clock deck now takes the code on the lane's own load strobe, and its runner
+   fails the bench if ngspice starts a transient operating point, if a coupling node does not
+   start at its level, or if the line does not hold the code at the end of the run.
+
+The model's clock path fitted to the clock deck
+   Against the clock deck the model's front deck, which drove ``rx_afe`` from a B-source current
+   computed from the channel model with no pad and no driver, was 46 ps late at ss_n40C_1v71
+   (776.8 ps against 730.6 ps from die A's clock current to ``rx_c2c``'s output, with half the
+   model's driver ramp added, as its own current crosses its mean half a ramp after the symbol
+   boundary). The line deck at a 10 ps cap was 8.4 ps longer than at 5 ps (5.273 against
+   5.265 ns at code 0), and the clock deck's line, from ``rx_c2c``'s slower edge and the real
+   loads, another 18.3 ps shorter than the line deck's clean-edge line. The model's fit now runs
+   the clock deck at code 0 (``benches/fit_clock.py``) in place of the front deck, takes the
+   front delay and that line correction from it, and the spacing from ``clk``'s rise to
+   ``clkb``'s rise for slicer B, which moves the line deck's ``clk`` high time by the difference
+   at code 0; the line and cell decks run at a 5 ps cap. In all, the model's clock path came
+   72 ps earlier at ss_n40C_1v71, and training moved lane 0 to codes 77, 61, 74 and 40 (tt,
+   ss_125C_1v71, ss_n40C_1v71, ff_n40C_1v89), from 73, 100, 30 and 33; two of them moved by
+   about a UI, to the equivalent eye one UI along. The model bench's CPU rose by about 140 s a
+   corner for the clock deck, less the 11 s of the front deck.
+
+Sampling errors on the converged clock
+   ``signoff sim`` runs of the lane bench on the work tree after e015b04 (clock deck with its
+   code latches from ``.ic``, models refitted as above) gave, as slicer A, slicer B and the
+   model's phase agreement: +0.010, +0.012 and 0.022 UI at tt_025C_1v80; +0.015, +0.028 and
+   0.015 UI at ss_125C_1v71; -0.020, +0.040 and 0.029 UI at ss_n40C_1v71, all met. The run at
+   ff_n40C_1v89 was void (the operating point entry above). Against the clock deck the lane
+   deck's own clock was 46 to 59 ps late at the three corners. ``make lane-tight`` at
+   ss_n40C_1v71 on the same tree, the clock deck at reltol 1e-5 with a 2 ps cap, gave -0.025,
+   +0.036 and 0.024 UI: the printed sampling errors moved by 0.005 UI at most, inside the 0.01
+   UI asked. At ss_n40C_1v71 slicer B samples 0.060 UI later than slicer A on the lane and
+   0.058 UI on the model, ``clkb`` rising 29 ps late of half a period after ``clk`` at code 74,
+   which is what the duty corrector is for (``review_duty_correction``); the model trains the
+   pair about that spread. The clean-clone CI figures, on the clock deck with the load strobe,
+   are in the README and the datasheet.

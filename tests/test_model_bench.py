@@ -251,6 +251,7 @@ def test_clock_deck_starts_the_code_and_caps_the_step():
         assert f"Vdly{bit} dly{bit}_ideal 0 {1.8 * value}" in deck
     assert "Vload load_ideal 0 pwl(0.0000e+00 0 3.0000e-09 0 3.0400e-09 1.8" in deck
     assert ".tran 1p " in deck and deck.split(".tran 1p ")[1].split()[2] == "5e-12"
+    assert "noopiter rshunt=1e+12" in deck
     assert "Vtrima0 trima0_ideal 0 1.8" in deck and "Vtrimb1 trimb1_ideal 0 0" in deck
     tight = lane_clock.clock_deck(env, codes, {}, (1.7, 1.3), step_cap_s=2e-12, tolerances={"reltol": 1e-5})
     assert tight.split(".tran 1p ")[1].split()[2] == "2e-12" and "reltol=1e-05" in tight
