@@ -1558,9 +1558,16 @@ Clock deck's operating point dropped its starting levels
    from ``.ic`` at the code, as the model's line deck starts them, to save the load strobe's
    11 ns; at ff_n40C_1v89 that broke the operating point the same way (gmin and source stepping
    failed), the latches came up on another code and the slicer clock came out 0.35 UI from the
-   eye centre. The clock deck now takes the code on the lane's own load strobe, and its runner
-   fails the bench if ngspice starts a transient operating point, if a coupling node does not
-   start at its level, or if the line does not hold the code at the end of the run.
+   eye centre. The clock deck now takes the code on the lane's own load strobe. Without the
+   latches' ``.ic`` the operating point still failed at ff_n40C_1v89 on code 0 and trims 0, the
+   model fit's clock deck, while it held on the lane's code 40 and trims 33; ``.nodeset`` on the
+   latches, 100 gmin steps, a gmin of 1e-11, an iteration limit of 500, ngspice's direct
+   iteration, reltol 1e-4, merged kit-cell fingers and a shunt of 1 Gohm did not help. A shunt
+   of 1 Tohm from every node (``rshunt``), of the order of ngspice's own gmin, gave an operating point at every corner on code 0 and at ff_n40C_1v89
+   and tt_025C_1v80 on codes 10, 33, 64, 100 and 127, and moved ``clk`` and ``clkb`` by under
+   0.01 ps in a whole run at ss_n40C_1v71. The clock deck runs with it, and its runner fails the
+   bench if ngspice starts a transient operating point, if a coupling node does not start at its
+   level, or if the line does not hold the code at the end of the run.
 
 The model's clock path fitted to the clock deck
    Against the clock deck the model's front deck, which drove ``rx_afe`` from a B-source current
@@ -1584,12 +1591,13 @@ Sampling errors on the converged clock
    code latches from ``.ic``, models refitted as above) gave, as slicer A, slicer B and the
    model's phase agreement: +0.010, +0.012 and 0.022 UI at tt_025C_1v80; +0.015, +0.028 and
    0.015 UI at ss_125C_1v71; -0.020, +0.040 and 0.029 UI at ss_n40C_1v71, all met. The run at
-   ff_n40C_1v89 was void (the operating point entry above). Against the clock deck the lane
-   deck's own clock was 46 to 59 ps late at the three corners. ``make lane-tight`` at
-   ss_n40C_1v71 on the same tree, the clock deck at reltol 1e-5 with a 2 ps cap, gave -0.025,
-   +0.036 and 0.024 UI: the printed sampling errors moved by 0.005 UI at most, inside the 0.01
-   UI asked. At ss_n40C_1v71 slicer B samples 0.060 UI later than slicer A on the lane and
-   0.058 UI on the model, ``clkb`` rising 29 ps late of half a period after ``clk`` at code 74,
-   which is what the duty corrector is for (``review_duty_correction``); the model trains the
-   pair about that spread. The clean-clone CI figures, on the clock deck with the load strobe,
-   are in the README and the datasheet.
+   ff_n40C_1v89 was void (the operating point entry above). The same runs on commit cff6589,
+   with the code on the load strobe, gave the same figures to 0.0001 UI. Against the clock deck
+   the lane deck's own clock was 46 to 59 ps late at the three corners. ``make lane-tight`` at
+   ss_n40C_1v71 on cff6589, the clock deck at reltol 1e-5 with a 2 ps cap, gave -0.025, +0.036
+   and 0.024 UI: the printed sampling errors moved by 0.005 UI at most, inside the 0.01 UI
+   asked, for 334 s of ngspice against 197 s. At ss_n40C_1v71 slicer B samples 0.060 UI later
+   than slicer A on the lane and 0.058 UI on the model, ``clkb`` rising 29 ps late of half a
+   period after ``clk`` at code 74, which is what the duty corrector is for
+   (``review_duty_correction``); the model trains the pair about that spread. The clean-clone
+   CI figures are in the README and the datasheet.
