@@ -28,10 +28,11 @@ and the transmit gearbox.
 ## Results
 
 The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner. Every figure
-below comes from the clean-clone CI run of commit 8de65a0 (`bash .ci/run`, its values and bench
-logs). That commit changed only the controller and its flow, and every analog and model figure
-and plot came out as in the run of 7984269, which put each slicer's sampling instant and die A's
-launch skew into the model; the circuits are those of the runs of ccdf193 and ce0d840.
+below comes from the clean-clone CI run of commit 14e5950 (`bash .ci/run`, its values and bench
+logs). Since the run of 8de65a0 the slicer clocks are timed on a clock-only deck at a 5 ps step
+cap, the model's clock path is fitted to that deck and every corner was trained again; the
+circuits are those of the runs of ccdf193 and ce0d840, and the controller and its flow those of
+8de65a0.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -42,10 +43,11 @@ stands in [signoff/pending](signoff/pending).
 |---|---|---|---|---|---|---|
 | PRBS7 errors in 256 bits (`prbs_corners`) | 0 | 0 | 0 | 0 | 0 | extracted layout |
 | Eye width at the LA output (`eye_width`) | ≥ 0.55 UI | | 0.962 UI | 0.962 UI | | extracted layout |
-| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1109 mV | 632 mV | | extracted layout |
-| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.76 % | 0.52 % | 1.49 % | 2.73 % | model, extracted layout |
-| Where slicers A and B sample against the eye centre at the LA output, positive late (`sampling_error_a`, `sampling_error_b`, project rows) | −0.05 to +0.05 UI | +0.044, +0.053 UI | +0.017, +0.044 UI | −0.012, +0.008 UI | +0.033, +0.030 UI | extracted layout, lane deck at its default tolerances |
-| Model against transistors, where the slicers sample, worse slicer (`phase_agreement`, project row) | ≤ 0.05 UI | 0.056 UI | 0.042 UI | 0.011 UI | 0.050 UI | model, extracted layout |
+| Eye height at the LA output (`eye_height`) | ≥ 120 mV | | 1076 mV | 620 mV | | extracted layout |
+| Model against transistors, eye width (`agreement`) | ≤ 20 % | 0.75 % | 0.50 % | 1.45 % | 2.59 % | model, extracted layout |
+| Where slicers A and B sample against the eye centre at the LA output, positive late (`sampling_error_a`, `sampling_error_b`, project rows) | −0.05 to +0.05 UI | +0.010, +0.012 UI | +0.016, +0.028 UI | −0.020, +0.040 UI | +0.015, −0.003 UI | extracted layout, slicer clocks on the clock-only deck at a 5 ps step cap |
+| Model against transistors, where the slicers sample, worse slicer (`phase_agreement`, project row) | ≤ 0.05 UI | 0.022 UI | 0.015 UI | 0.029 UI | 0.016 UI | model, extracted layout |
+| Edge scatter of `clk` and `clkb` at the slicer pins, rms about a straight line, rising and falling (`clk_rise_scatter` to `clkb_fall_scatter`, reported) | none | 0.05, 0.09; 0.09, 0.05 ps | 0.07, 0.18; 0.18, 0.07 ps | 0.05, 0.05; 0.05, 0.05 ps | 0.10, 0.16; 0.16, 0.10 ps | extracted layout, clock-only deck |
 | Slicers A and B's sampling instants after their clocks' crossings in the model's fit (`model_sampling_instant_a`, `_b`, reported) | none | 57.7, 57.0 ps | 83.9, 83.7 ps | 62.2, 62.3 ps | 39.1, 39.2 ps | schematic |
 | Real part of Rin, DC to 1 GHz (`rin_low`, `rin_high`) | 35 to 65 Ω | 44.6 to 46.4 Ω | 54.0 to 57.8 Ω | 49.6 to 52.4 Ω | 37.8 to 39.1 Ω | extracted layout |
 | Rin at ±0.9 mA of far-die current (`rin_signal_low`, `rin_signal_high`) | 35 to 65 Ω | 43.9 to 48.7 Ω | 54.0 to 60.6 Ω | 48.3 to 62.5 Ω | 37.2 to 40.8 Ω | extracted layout |
@@ -55,9 +57,9 @@ stands in [signoff/pending](signoff/pending).
 | Offset after trim, 16 samples (`offset_trimmed`) | ≤ 12 mV | 3 mV | 3 mV | 3 mV | 3 mV | schematic |
 | Training failures of 16 lanes, both rates (`training`) | 0 | 0 | 0 | 0 | 0 | model |
 | Wake at 2 Gb/s and 1 Gb/s (`wake_full`, `wake_half`) | ≤ 64 word clocks | 3, 3 | 3, 3 | 3, 3 | 3, 3 | model |
-| Timing margin at 1e-12 at the trained instants, estimate (`margin`, stretch), and the bathtub's width beside it (`model_eye_width_1e12`) | ≥ 0.25 UI | 0.578 UI (0.838) | 0.561 UI (0.826) | 0.576 UI (0.818) | 0.558 UI (0.848) | model |
+| Timing margin at 1e-12 at the trained instants, at the training conditions, estimate (`margin`, stretch), and the bathtub's width beside it (`model_eye_width_1e12`) | ≥ 0.25 UI | 0.297 UI (0.838) | 0.277 UI (0.826) | 0.308 UI (0.818) | 0.295 UI (0.848) | model |
 | Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.75 pJ/bit | | | | extracted layout |
-| Forwarded-clock path energy (`clock_energy`) | reported | 13.84 pJ/bit | | | | extracted layout |
+| Forwarded-clock path energy (`clock_energy`) | reported | 13.89 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 16 cases, 0 unknown | | | | RTL on the model |
 | Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 0 violations, setup +0.060 ns, hold +0.045 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
@@ -71,23 +73,28 @@ of its input resistance within 2.4 to 12.1 Ω of 50 Ω from DC to 1 GHz at the f
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
 The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
 1 mV rms noise at the slicer, half a trim step of residual offset and both neighbours with their
-own PRBS7. It is taken at lane 0's trained instants: each slicer where the trained code puts its
-sampling instant, slicer B moved either way by a duty error of one sigma of the `clock_duty`
-bench's 16 samples (33.9 ps, 26.7 ps at ss_n40C_1v71, from the clean-clone CI run of bf84acd),
-and both slicers guarded by half the largest delay step and the 0.05 UI that the sampling rows
-allow; the margin is twice the least distance left to a 1e-12 wall. The bathtub's whole width,
-the row's old figure, stands beside it.
+own PRBS7. It is taken at lane 0's trained instants, each slicer where the model, whose clock path
+is fitted to the lane's converged clock deck, puts its sampling instant at the trained code. Slicer
+B is moved either way by 3.42 sigma of the mismatch spread of the spacing from `clk`'s rise to
+`clkb`'s rise (28.8 ps, 25.6 ps at ss_n40C_1v71, over the `clock_duty` bench's 16 samples in the
+clean-clone CI run of 8de65a0), the worst of 16 lanes in 99 % of links; both slicers are guarded
+by half the deskew bench's largest step at the corner (same run) and by the 0.05 UI that the
+sampling rows allow. The margin is twice the least distance left to a 1e-12 wall. The figure
+holds at the training conditions only: drift of the clock path with supply and temperature after
+training is not in it, and waits for the rebuilt clock path (`review_clock_supply`). The
+bathtub's whole width, the row's old figure, stands beside it.
 
 Each slicer decides some 39 to 84 ps after its clock's mid-supply crossing (the model's instant
 deck; 35 to 78 ps for slicer A driven through the whole LA in `slicer_aperture`), and the model
-now trains on those instants. The lane's sampling rows add that instant to the clock crossing
-that the transistor lane gives at the slicer's pin. They come from the lane deck at ngspice's
-default tolerances, which puts the slicer clock 0.07 to 0.10 UI late against reltol 1e-4 (runs
-at tt_025C_1v80 and ss_n40C_1v71 in doc/design_notes.rst), about as much as the model's own
-clock path is slow against the tighter deck, so the two cancel in part; a tighter lane deck
-costs about 30 CPU minutes more over the four corners, and waits for the short delay line
-(`review_lane_tolerance`). `sampling_error_b` and `phase_agreement` miss at tt_025C_1v80 and
-stand in `signoff/pending`. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
+trains on those instants. The lane's sampling rows add that instant to the crossing of `clk` or
+`clkb` at the slicer's pin, timed on a clock-only deck (`benches/lane_clock.py`: die A's clock
+driver, pads, clock trace and die B's clock path into the slicers and `rx_deser`'s load, with the
+lane deck's netlist, codes, load strobe and starting levels) at a 5 ps step cap, against the eye
+centre of the lane deck. At ss_n40C_1v71 the same deck at reltol 1e-5 with a 2 ps cap moved the
+sampling errors by at most 0.005 UI (`make lane-tight`, doc/design_notes.rst, Sampling rows on a
+converged clock); the lane deck's own clock, at a 25 ps cap, comes some 46 to 59 ps late against
+it. The model's fit runs the same deck at code 0 for its front delay, the line's input edge and
+the spacing of `clkb` after `clk`. The RGC is sized for 0.9 mA of far-die current, the largest that die A gives over the
 locked corners and the crossed ones (ss and ff at 125 °C and 1.71 V with low poly, the locked
 corners with the passives at the other end), and `signoff/crossed.toml` holds Rin, headroom and
 die A's current at the two crossed corners where the earlier RGC missed, on the extracted RGC.
@@ -113,21 +120,24 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
 
-The clean-clone CI run of commit 8de65a0, with the flow in it, took 3499 s of wall time on 8 cores
-and 349 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
+The clean-clone CI run of commit 14e5950, with the flow in it, took 4149 s of wall time on 8 cores
+and 395 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
 the 30 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
-(`ci_cpu_budget` in `signoff/pending`). Against the 2621 s and 271 minutes of 7984269's run, the
-flow now takes 3570 CPU s against 1961, for the antenna diodes and the repair pass after detailed
-routing, and the host ran about 1.2 times slower: the unchanged lane deck took 1002 to 1271 CPU s
-a corner against 834 to 1086, the slicer aperture bench 185 to 224 against 158 to 166, and the
-model bench 269 to 296 against 200 to 236. CI is one job; its parts took:
+(`ci_cpu_budget` in `signoff/pending`). Against the 3499 s and 349 minutes of 8de65a0's run, the
+clock timed on the clock-only deck costs about 175 to 230 CPU s a corner in the lane bench and the
+same deck at code 0 about 205 to 230 s in the model's fit, which runs twice a corner (in the model
+bench and inside the lane bench), with the line and cell decks at a 5 ps cap some 10 to 25 s
+more; the model bench went from 269 to 296 CPU s a corner to 483 to 517, and the clock timing
+adds about 10 CPU minutes a corner in all, against the 5 or so that it was allowed. The planted
+faults took 914 s against 426, since the longest reruns the model bench at every corner. CI is
+one job; its parts took:
 
 | Part | Wall time | CPU |
 |---|---|---|
-| venv, pytest (371 tests), layout and extraction | about 1 minute | |
+| venv, pytest (393 tests), layout and extraction | about 1 minute | |
 | `signoff run signoff/crossed.toml` | about 10 s | |
-| `signoff run signoff/lane.toml`, every row | 2953 s | lane 1002 to 1271 s a corner, flow 3570 s, deskew table 794 to 1008 s and its events deck 140 to 215 s a corner, model 269 to 296 s a corner, slicer aperture 185 to 224 s a corner |
-| the same, its four planted faults | 426 s | the longest reruns the model bench at every corner |
+| `signoff run signoff/lane.toml`, every row | 3121 s | lane 1242 to 1548 s a corner, flow 3826 s, deskew table 685 to 834 s and its events deck 114 to 220 s a corner, model 483 to 517 s a corner, slicer aperture 193 to 208 s a corner |
+| the same, its four planted faults | 914 s | the longest reruns the model bench at every corner |
 | `signoff run signoff/rx_afe.toml` | about 30 s | |
 
 The lane bench's 585 to 789 CPU s a corner in bf84acd's run compare with 3293 to 3846 s for the first lane. The
@@ -139,8 +149,9 @@ built yet. The count moves with the host's load and speed: without the flow, the
 counted 156 minutes on a quiet host and that of ccdf193 204 minutes beside a 4-thread OpenROAD
 run. `.ci/run` prints its wall time and its children's CPU time.
 
-The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 3570 CPU s and
-1619 s of wall time inside the CI run of 8de65a0, and 4410 CPU s and 1670 s in a run of its own on
+The controller's flow (bench `flow`, lane block and top, at most 4 threads) cost 3826 CPU s and
+1758 s of wall time inside the CI run of 14e5950 (3570 CPU s and 1619 s in that of 8de65a0, the
+same flow), and 4410 CPU s and 1670 s in a run of its own on
 48a3b7d, which still held the margin repair after global route (`signoff sim`), against its budget
 of 30 CPU minutes and 15 minutes. The flow that left 37 nets over the antenna rule cost 1961 CPU s
 in the CI run of 7984269 and 1183 CPU s in a run of its own (commit 1cd8cdf). Detailed routing of
@@ -166,8 +177,9 @@ pytest, then `make layout`, then `signoff run` on each configuration in `signoff
 for the lane, `crossed.toml` for the front end at the crossed corners and `rx_afe.toml` for the
 drawn front end), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
-(`CORNER=...`), `make lane-tight` runs the lane at ss_n40C_1v71 at reltol 1e-4 to show the deck's
-own numerical error, `make flow` runs the controller's flow alone, and `make datasheet` writes
+(`CORNER=...`); `make lane` writes the lane's eye plot and prints its figures before it ends with
+the run's verdict. `make lane-tight` runs the lane at ss_n40C_1v71 with its clock-only deck at
+reltol 1e-5 and a 2 ps step cap, to show that deck's own numerical error, `make flow` runs the controller's flow alone, and `make datasheet` writes
 `doc/datasheet.md` from the last whole run.
 
 ## Sign-off
@@ -184,7 +196,7 @@ of the specification that is not built yet.
 |---|---|
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, written by `fit_section.py`, `chan_10mm`, `pad_esd`), its report and its measurement helpers. It is no part of the IP. |
-| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`, the model's block fits in `fit_*.py`, the deck pieces they and `slicer_aperture.py` share in `decks.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the controller's flow (`flow.py`), the plots and the datasheet generator. |
+| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`, the model's block fits in `fit_*.py`, the deck pieces they and `slicer_aperture.py` share in `decks.py`, the clock-only deck that times the slicer clocks in `lane_clock.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the controller's flow (`flow.py`), the plots and the datasheet generator. |
 | `layout/` | Magic Tcl for the drawn `rx_afe` (`rx_afe.tcl`), the finger merge of its extraction and the layout plot. `make layout` builds the GDS and the merged netlists into `build/layout/`. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |

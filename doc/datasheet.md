@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of commit 8de65a0, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of commit 14e5950, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -100,8 +100,8 @@ The controller trains the slicer trims once and a delay code for each rate. Idle
 
 | Mode | Bit rate | Trained codes | Wake time | Energy | Source |
 |---|---|---|---|---|---|
-| full | 2 Gb/s | trims and dly_full, trained after reset | | 8.75 pJ/bit data, 13.8 pJ/bit clock | lane bench, extracted layout, tt_025C_1v80 |
-| half | 1 Gb/s | trims kept, dly_half trained on the first change to this rate and kept | | 11.6 to 17.5 pJ/bit data, 13.8 to 27.7 pJ/bit clock | estimate from the lane and clockidle benches, tt_025C_1v80 |
+| full | 2 Gb/s | trims and dly_full, trained after reset | | 8.75 pJ/bit data, 13.9 pJ/bit clock | lane bench, extracted layout, tt_025C_1v80 |
+| half | 1 Gb/s | trims kept, dly_half trained on the first change to this rate and kept | | 11.6 to 17.5 pJ/bit data, 13.9 to 27.8 pJ/bit clock | estimate from the lane and clockidle benches, tt_025C_1v80 |
 | idle | none | every code frozen | | data supply 7.28 mW at ss_n40C_1v71, clock supply not printed by any bench | clockidle bench, extracted layout, ss_n40C_1v71 |
 | wake to 2 Gb/s | 2 Gb/s | frozen codes, no retraining | 3 word clocks (wake_full) | as full once words flow | model bench, every corner |
 | wake to 1 Gb/s | 1 Gb/s | frozen codes, no retraining | 3 word clocks (wake_half) | as half once words flow | model bench, every corner |
@@ -116,7 +116,7 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
-span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 3570 CPU s and 1619 s of wall time on at most 4 threads in that run.
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 3826 CPU s and 1758 s of wall time on at most 4 threads in that run.
 
 | Block | Cells | Area |
 |---|---|---|
@@ -132,12 +132,12 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | prbs_typical | ≤ 0 | bits | extracted layout | lane | 0 |  |  |  | 256 bits a corner |
 | prbs_corners | ≤ 0 | bits | extracted layout | lane | 0 | 0 | 0 | 0 | 256 bits a corner |
 | prbs_bits | ≥ 254 | bits | extracted layout | lane | 256 | 256 | 256 | 256 |  |
-| eye_width | ≥ 0.55 | UI | extracted layout | lane |  | 0.9619 | 0.9622 |  |  |
-| eye_height | ≥ 120 | mV | extracted layout | lane |  | 1109 | 631.9 |  |  |
+| eye_width | ≥ 0.55 | UI | extracted layout | lane |  | 0.9617 | 0.9618 |  |  |
+| eye_height | ≥ 120 | mV | extracted layout | lane |  | 1076 | 619.8 |  |  |
 | energy | ≤ 36 | pJ/bit | extracted layout | lane | 8.75 |  |  |  |  |
-| clock_energy | reported | pJ/bit | extracted layout | lane | 13.84 |  |  |  |  |
-| agreement | ≤ 20 | % | extracted layout | lane | 0.76 | 0.52 | 1.49 | 2.73 |  |
-| eye_width_stretch | ≥ 0.65 (stretch) | UI | extracted layout | lane |  | 0.9619 | 0.9622 |  |  |
+| clock_energy | reported | pJ/bit | extracted layout | lane | 13.89 |  |  |  |  |
+| agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.5 | 1.45 | 2.59 |  |
+| eye_width_stretch | ≥ 0.65 (stretch) | UI | extracted layout | lane |  | 0.9617 | 0.9618 |  |  |
 | rin_low | ≥ 35 | ohm | extracted layout | rin | 44.56 | 54.04 | 49.56 | 37.84 |  |
 | rin_high | ≤ 65 | ohm | extracted layout | rin | 46.45 | 57.79 | 52.36 | 39.07 |  |
 | deskew_range | ≥ 500 | ps | schematic | deskew | 1197 | 1493 | 1586 | 948.3 |  |
@@ -147,7 +147,7 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | training | ≤ 0 | lanes | model, fitted on the extracted layout | model | 0 | 0 | 0 | 0 | 16 lanes at both rates |
 | wake_full | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
 | wake_half | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
-| margin | ≥ 0.25 (stretch) | UI | model, fitted on the extracted layout | model | 0.5776 | 0.5609 | 0.5758 | 0.5575 | estimate with 5 ps rms jitter and 1 mV rms noise, at lane 0's trained instants with a duty error, half a delay step and 0.05 UI of phase error (README, Results) |
+| margin | ≥ 0.25 (stretch) | UI | model, fitted on the extracted layout | model | 0.2971 | 0.2771 | 0.3081 | 0.2946 | estimate with 5 ps rms jitter and 1 mV rms noise, at lane 0's trained instants with 3.42 sigma of the clk-to-clkb spacing's mismatch spread (worst of 16 lanes in 99 % of links), half the deskew bench's largest step and 0.05 UI of phase error; at the training conditions only, with no drift of supply or temperature after training (README, Results) |
 | logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 16 cases |
 | logic_cases | ≥ 8 | cases | RTL on the model | logic | 16 |  |  |  |  |
 | logic_reset | ≤ 0 | outputs | RTL on the model | logic | 0 |  |  |  |  |
@@ -155,11 +155,15 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | flow_setup | ≥ 0 | ns | flow | flow | 0.06 |  |  |  |  |
 | flow_hold | ≥ 0 | ns | flow | flow | 0.045 |  |  |  |  |
 | flow_derate | ≥ 5 | % | flow | flow | 5 |  |  |  |  |
-| lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.81 | 19.93 | 11.89 | 9.23 |  |
-| sampling_error_a | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0437 | 0.0172 | -0.0121 | 0.0334 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
-| sampling_error_b (pending) | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0532 | 0.0439 | 0.0082 | 0.0297 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
-| phase_agreement (pending) | ≤ 0.05 | UI | extracted layout | lane | 0.0557 | 0.0424 | 0.011 | 0.0498 | lane deck at its default tolerances, whose clock is 0.07 to 0.10 UI late (design notes) |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1078 | 1002 | 1071 | 1271 |  |
+| lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.85 | 12.48 | 12.43 | 9.27 |  |
+| sampling_error_a | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0098 | 0.0155 | -0.0201 | 0.0145 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
+| sampling_error_b | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0117 | 0.028 | 0.0401 | -0.003 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
+| phase_agreement | ≤ 0.05 | UI | extracted layout | lane | 0.0223 | 0.0145 | 0.0286 | 0.0159 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
+| clk_rise_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.046 | 0.1 |  |
+| clk_fall_scatter | reported | ps | extracted layout | lane | 0.086 | 0.181 | 0.05 | 0.158 |  |
+| clkb_rise_scatter | reported | ps | extracted layout | lane | 0.087 | 0.183 | 0.049 | 0.158 |  |
+| clkb_fall_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.046 | 0.101 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1354 | 1242 | 1344 | 1548 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
@@ -198,14 +202,10 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 
 | Item | Status |
 |---|---|
-| `lane:spec:sampling_error_b` | unmet after three recorded attempts |
-| `lane:spec:phase_agreement` | unmet after the same three recorded attempts |
 | `lane:spec:clock_duty` | unmet after three attempts |
-| `review_lane_tolerance` | not built yet |
 | `datasheet_idle_clock` | not measured |
 | `review_crossed_dies` | not built yet |
 | `deskew_cpu` | over budget |
 | `ci_cpu_budget` | over budget |
 | `review_clock_supply` | not built yet |
-| `review_margin_terms` | not built yet |
 | `review_duty_correction` | not built yet |
