@@ -6,7 +6,7 @@ inverter's clean edge; together with the lane deck's 25 ps step cap the model an
 transistors then disagreed by 0.07 to 0.11 UI on where the slicers sample. Here the clock
 runs through die A's clock driver, both pads, the clock trace and die B's clock path into the
 slicers and rx_deser's load, on the deck that the lane bench times its clocks on
-(benches/lane_clock.py, a 5 ps step cap), at line code 0. Two figures come from it:
+(benches/lane_clock.py, a 5 ps step cap), at line code 0. Two delays come from it:
 
     front = (rx_c2c's rising output - die A's rising clock current into the trace) + ramp / 2
 
@@ -51,6 +51,6 @@ def clock_path_fit(env, directory, common_mode_v, swing_v, ramp_s, line_code0_s)
         raise BenchError(f"the clock deck's line at code 0 differs from the line deck's by {correction_s * 1e12:.0f} ps")
     ui = CLOCK_PERIOD_S / 2
     spacing_s = ui + ((clocks["clkb_phase_ui"] - clocks["clk_phase_ui"] + 0.5) % 1.0 - 0.5) * ui
-    return {"front_s": front_s, "clk_to_clkb_s": spacing_s, "front_current_to_ck_s": front_raw_s, "line_correction_s": correction_s,
-            "clock_deck_clk_phase_ui": clocks["clk_phase_ui"], "clock_deck_clkb_phase_ui": clocks["clkb_phase_ui"],
+    return {"front_s": front_s, "clk_to_clkb_s": spacing_s, "front_current_to_ck_s": front_raw_s,
+            "line_correction_s": correction_s, "clock_deck_clk_phase_ui": clocks["clk_phase_ui"], "clock_deck_clkb_phase_ui": clocks["clkb_phase_ui"],
             "clock_deck_cpu_s": cost["total_s"]}

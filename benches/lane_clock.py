@@ -35,7 +35,7 @@ CHANNEL = ["chan_section", "chan_10mm", "pad_esd"]
 # ngspice's step cap over the whole deck. At ss_n40C_1v71 the slicer clock moved by 68 ps
 # between a 25 ps and a 5 ps cap, and rx_c2c's output by under 1 ps: the error is the line's
 # and rx_ckbuf's, whose edges the solver steps over. Against reltol 1e-5 with a 2 ps cap, see
-# doc/design_notes.rst (Clock timed on a converged deck).
+# doc/design_notes.rst (Sampling rows on a converged clock).
 STEP_CAP_S = 5e-12
 # rx_dline's code latches power up in no defined state, so the code is loaded once, for
 # two word clocks, as soon as the forwarded clock runs, in the lane deck and here alike.
@@ -45,7 +45,7 @@ LOAD_RISE_S = 3e-9
 LOAD_FALL_S = 11e-9
 # rx_acc and rx_c2c start from the lane's settled levels, and the lane's slicer clock is within
 # 5 ps of its final phase by 12.5 ns at every corner (its settled_ns). Ten periods from 16 ns
-# are timed; rx_c2c's output still drifts by about 1 ps in them.
+# are timed; rx_c2c's output still drifts by 1 to 2 ps in them.
 TIMED_FROM_S = 16e-9
 TIMED_PERIODS = 10
 STOP_S = TIMED_FROM_S + TIMED_PERIODS * CLOCK_PERIOD_S + 0.5e-9
