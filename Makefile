@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 RUN := build/signoff/lane.sim
 RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv layout test signoff check lane lane-tight model logic flow deskew offset rin plots datasheet clean
+.PHONY: all venv layout test signoff check lane lane-tight lane-supply model logic flow deskew offset rin plots datasheet clean
 
 all: check
 
@@ -56,6 +56,14 @@ lane-tight: venv layout
 		-e 's|^minutes = 60$$|minutes = 120|' signoff/lane.toml > build/lane_tight.toml
 	grep -q -- '--clock-step-cap 2e-12' build/lane_tight.toml
 	signoff sim build/lane_tight.toml lane --corner ss_n40C_1v71
+
+# the lane with die B's supplies stepped by 50 mV halfway through its comparison
+lane-supply: venv layout
+	mkdir -p build
+	sed -e 's|benches/lane.py lane"|benches/lane.py lane --supply-step"|' \
+		-e 's|^minutes = 60$$|minutes = 90|' signoff/lane.toml > build/lane_supply.toml
+	grep -q -- '--supply-step' build/lane_supply.toml
+	signoff sim build/lane_supply.toml lane --corner $(CORNER)
 
 model: venv layout
 	signoff sim signoff/lane.toml model --corner $(CORNER)

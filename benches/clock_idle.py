@@ -17,7 +17,7 @@ IDLE_S = 16e-9
 WAKE_S = 36e-9
 RUN_S = 56e-9
 WINDOW_S = 4e-9                 # edges that set the phase before idle and at the end
-SAVES = ["v(clk)", "v(clkb)", "i(vdata)", "v(xrx.lap)", "v(xrx.lan)"]
+SAVES = ["v(clk)", "v(clkb)", "i(vdata)", "i(vrx_data)", "v(xrx.lap)", "v(xrx.lan)"]
 
 
 def main():
@@ -61,8 +61,9 @@ def main():
     # the data path is parked in idle
     idle = (time_s > IDLE_S + 4e-9) & (time_s < WAKE_S)
     active = (time_s > IDLE_S - 6e-9) & (time_s < IDLE_S)
-    idle_ma = -np.trapezoid(data["i(vdata)"][idle], time_s[idle]) / (time_s[idle][-1] - time_s[idle][0]) * 1e3
-    active_ma = -np.trapezoid(data["i(vdata)"][active], time_s[active]) / (time_s[active][-1] - time_s[active][0]) * 1e3
+    data_current = data["i(vdata)"] + data["i(vrx_data)"]       # die A's and die B's
+    idle_ma = -np.trapezoid(data_current[idle], time_s[idle]) / (time_s[idle][-1] - time_s[idle][0]) * 1e3
+    active_ma = -np.trapezoid(data_current[active], time_s[active]) / (time_s[active][-1] - time_s[active][0]) * 1e3
     la_swing_mv = np.ptp((data["v(xrx.lap)"] - data["v(xrx.lan)"])[idle]) * 1e3
 
     print(f"idle from {IDLE_S * 1e9:.0f} ns to {WAKE_S * 1e9:.0f} ns, tx_en and rx_en low, clk_en high")

@@ -45,6 +45,17 @@ RUN_S = SETTLE_S + BITS_PER_SLICER * CLOCK_PERIOD_S + 2e-9
 SETTLED_TOLERANCE_S = 5e-12
 SETTLED_WINDOW = 16
 
+# Die B's supplies step by 50 mV toward the middle of the supply range halfway through the
+# comparison (up at the slow corners, down at tt and ff), with 5 ns edges. The eye and the
+# sampling instants are taken again once the step has settled.
+DROOP_V = 0.05
+DROOP_EDGE_S = 5e-9
+DROOP_START_S = SETTLE_S + (RUN_S - SETTLE_S) / 2 - DROOP_EDGE_S / 2
+DROOP_SETTLE_S = 10e-9
+
+# the top code at 2 Gb/s, at which the supply's effect on the clock is largest
+TOP_CODE_FULL = 127
+
 # Codes for the idle bench and for cost runs without the model: the old placement's middle
 # code, no trim and the LA gain's reset value. No lane row may be judged on them.
 INTERIM_CODES = {"dly": 64, "trim_a": 0, "trim_b": 0, "la_gain": 2}
@@ -89,8 +100,25 @@ def tx_words(bits_sent):
     return serial, serial.reshape(-1, 8)
 
 
-def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
-    """Deck head, bench sources, codes, die A and the package, as lines."""
+def droop_sign(corner):
+    """+1 where die B's supply steps up (the slow corners, at the bottom of the range), else -1."""
+    if corner.startswith("ss_"):
+        return 1
+    if corner.startswith(("tt_", "ff_")):
+        return -1
+    raise BenchError(f"no supply step defined for corner {corner}")
+
+
+def die_b_supply(vdd, step_v, start_s, edge_s=DROOP_EDGE_S):
+    """Die B's supply: vdd, then a step of step_v over edge_s from start_s (none when step_v is 0)."""
+    if not step_v:
+        return f"{vdd}"
+    return f"pwl(0 {vdd} {start_s:.4e} {vdd} {start_s + edge_s:.4e} {vdd + step_v:.4f})"
+
+
+def bench_and_die_a(env, title, codes, stop_s, enable_steps=None, droop_v=0.0):
+    """Deck head, bench sources, codes, die A and the package, as lines; die B's supplies step by
+    droop_v halfway through the comparison."""
     vdd = float(env["SIGNOFF_VDD"])
     words_sent = int(np.ceil(stop_s / WORD_S)) + 1
     serial, words = tx_words(words_sent * 8)
@@ -101,8 +129,10 @@ def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     lines += [f".include {ROOT / 'channel' / (name + '.spice')}" for name in CHANNEL]
 
-    # supplies
-    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vdeser vdd_deser 0 {vdd}",
+    # supplies, die A's and die B's apart
+    die_b = die_b_supply(vdd, droop_v, DROOP_START_S)
+    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vrx_data vdd_rx_data 0 {die_b}",
+              f"Vrx_clock vdd_rx_clk 0 {die_b}", f"Vdeser vdd_deser 0 {die_b}",
               f"Vbench vbench 0 {vdd}", "Vss vss 0 0", f"Vterm vterm 0 {TERMINATION_V}"]
 
     # serialiser clocks and data
@@ -136,8 +166,10 @@ def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     bits_neighbour = int(stop_s / UI_S) + 2
     lines.append(neighbour_current("nb1_near", NEIGHBOUR_SEEDS[0], bits_neighbour))
     lines.append(neighbour_current("nb2_near", NEIGHBOUR_SEEDS[1], bits_neighbour))
-    for pad in ("tx_pad_data", "tx_pad_clk", "rx_pad_data", "rx_pad_clk", "nb1_near", "nb2_near", "nb1_far", "nb2_far"):
+    for pad in ("tx_pad_data", "tx_pad_clk", "nb1_near", "nb2_near"):
         lines.append(f"Xpad_{pad} {pad} vdd_data vss pad_esd")
+    for pad in ("rx_pad_data", "rx_pad_clk", "nb1_far", "nb2_far"):
+        lines.append(f"Xpad_{pad} {pad} vdd_rx_data vss pad_esd")
     lines.append("Xchannel tx_pad_data rx_pad_data nb1_near nb1_far nb2_near nb2_far vss chan_10mm")
     lines.append("Rnb1_far nb1_far vterm 50\nRnb2_far nb2_far vterm 50")
     lines.append("Xclock_channel tx_pad_clk rx_pad_clk quiet1_near quiet1_far quiet2_near quiet2_far vss chan_10mm")
@@ -146,16 +178,17 @@ def bench_and_die_a(env, title, codes, stop_s, enable_steps=None):
     return lines, serial
 
 
-def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=None, tolerances=None):
+def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=None, tolerances=None,
+              droop_v=0.0):
     """The whole lane; clock_start holds rx_core's nodes that start at given levels."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines, serial = bench_and_die_a(env, "lane", codes, stop_s, enable_steps)
+    lines, serial = bench_and_die_a(env, "lane", codes, stop_s, enable_steps, droop_v)
     _, code_nodes = lane_clock.delay_code_lines(codes["dly"], vdd)
 
     # die B up to the slicers, loaded by rx_deser
     lines.append("Xrx rx_pad_data rx_pad_clk " + code_nodes + " " +
                  " ".join(f"trima{bit}" for bit in range(6)) + " " + " ".join(f"trimb{bit}" for bit in range(6)) +
-                 " g0 g1 rx_en cal qa qb clk clkb vdd_data vdd_clk vss rx_core")
+                 " g0 g1 rx_en cal qa qb clk clkb vdd_rx_data vdd_rx_clk vss rx_core")
     lines.append(deser_load())
 
     if clock_start:
@@ -170,7 +203,8 @@ def lane_deck(env, codes, stop_s, saves, method, enable_steps=None, clock_start=
     return "\n".join(lines) + "\n", serial
 
 
-SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(clkb)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)"]
+SAVES = ["v(xrx.lap)", "v(xrx.lan)", "v(clk)", "v(clkb)", "v(qa)", "v(qb)", "i(vdata)", "i(vclock)",
+         "i(vrx_data)", "i(vrx_clock)"]
 
 
 def trained_codes(env, directory):
@@ -193,12 +227,28 @@ def trained_codes(env, directory):
                    "errors_ui": result["sampling_errors_ui"]}
 
 
-def lane_figures(data, vdd):
-    """Bits, eye, clock settling and energy of a lane run."""
+def eye_over(time_s, v_diff, start_s, stop_s):
+    """Eye at the LA output over a span, threshold 0, each centre judged against the pattern."""
+    opening = eye.eye_opening(time_s, v_diff, UI_S, start_s, stop_s)
+    centre_bits = eye.expected_centre_bits(time_s, v_diff, UI_S, opening, PATTERN)
+    return eye.eye_opening(time_s, v_diff, UI_S, start_s, stop_s, bits=centre_bits)
+
+
+def spans(t_stop, droop_v):
+    """The compared span before die B's supply step and the one after it has settled."""
+    if not droop_v:
+        return (SETTLE_S, t_stop), None
+    return (SETTLE_S, DROOP_START_S), (DROOP_START_S + DROOP_EDGE_S + DROOP_SETTLE_S, t_stop)
+
+
+def lane_figures(data, vdd, droop_v=0.0):
+    """Bits, eye, clock settling and energy of a lane run; the eye and the clock phases again
+    after die B's supply step, where there is one."""
     time_s = data["time"]
     t_stop = time_s[-1] - 1e-9
+    before, after = spans(t_stop, droop_v)
 
-    # bits at the slicer outputs
+    # bits at the slicer outputs, through the step
     a_bits, b_bits = slicer.slicer_bits(time_s, data["v(clk)"], data["v(qa)"], data["v(qb)"], vdd, SETTLE_S)
     if min(len(a_bits), len(b_bits)) < BITS_PER_SLICER:
         raise BenchError(f"the run gave {len(a_bits)} and {len(b_bits)} slicer bits, need {BITS_PER_SLICER} each")
@@ -206,29 +256,35 @@ def lane_figures(data, vdd):
     alignment = compare.find_alignment(a_bits, b_bits, PATTERN)
     errors, bits = compare.count_errors(a_bits, b_bits, PATTERN, alignment)
 
-    # eye at the LA output over the compared span, threshold 0
+    # eye at the LA output
     v_diff = data["v(xrx.lap)"] - data["v(xrx.lan)"]
-    opening = eye.eye_opening(time_s, v_diff, UI_S, SETTLE_S, t_stop)
-    centre_bits = eye.expected_centre_bits(time_s, v_diff, UI_S, opening, PATTERN)
-    opening = eye.eye_opening(time_s, v_diff, UI_S, SETTLE_S, t_stop, bits=centre_bits)
-    clock = timing.clock_phase(time_s, data["v(clk)"], vdd, SETTLE_S, t_stop, UI_S)
-
-    # energy from the two supplies, per bit sent
-    return {
+    opening = eye_over(time_s, v_diff, *before)
+    clock = timing.clock_phase(time_s, data["v(clk)"], vdd, *before, UI_S)
+    steady = time_s <= before[1]            # settling is judged before the supply step
+    figures = {
         "alignment": alignment,
         "errors": errors,
         "bits": bits,
         "eye": opening,
         "v_diff": v_diff,
+        "span": before,
         "t_stop": t_stop,
         "clock_error_ui": timing.sampling_offset_ui(clock, opening.centre_s, UI_S),
-        "clock_scatter_s": timing.edge_scatter_s(time_s, data["v(clk)"], vdd, SETTLE_S, t_stop, CLOCK_PERIOD_S),
-        "clock_phases": (clock, timing.clock_phase(time_s, data["v(clkb)"], vdd, SETTLE_S, t_stop, UI_S)),
-        "settled_s": slicer.clock_settling_s(time_s, data["v(clk)"], vdd, CLOCK_PERIOD_S, SETTLED_TOLERANCE_S,
-                                              window=SETTLED_WINDOW),
-        "energy": energy.energy_per_bit_pj(time_s, -data["i(vdata)"], vdd, BIT_RATE_HZ, SETTLE_S, time_s[-1]),
-        "clock_energy": energy.energy_per_bit_pj(time_s, -data["i(vclock)"], vdd, BIT_RATE_HZ, SETTLE_S, time_s[-1]),
+        "clock_scatter_s": timing.edge_scatter_s(time_s, data["v(clk)"], vdd, *before, CLOCK_PERIOD_S),
+        "clock_phases": (clock, timing.clock_phase(time_s, data["v(clkb)"], vdd, *before, UI_S)),
+        "settled_s": slicer.clock_settling_s(time_s[steady], data["v(clk)"][steady], vdd, CLOCK_PERIOD_S,
+                                              SETTLED_TOLERANCE_S, window=SETTLED_WINDOW),
     }
+    if after:
+        figures["eye_after"] = eye_over(time_s, v_diff, *after)
+        figures["span_after"] = after
+
+    # energy from die A's and die B's supplies, per bit sent, before the step
+    data_current = -(data["i(vdata)"] + data["i(vrx_data)"])
+    clock_current = -(data["i(vclock)"] + data["i(vrx_clock)"])
+    figures["energy"] = energy.energy_per_bit_pj(time_s, data_current, vdd, BIT_RATE_HZ, *before)
+    figures["clock_energy"] = energy.energy_per_bit_pj(time_s, clock_current, vdd, BIT_RATE_HZ, *before)
+    return figures
 
 
 def print_sampling(figures, model):
@@ -253,7 +309,44 @@ def print_sampling(figures, model):
     print(f"phase_agreement_ui = {timing.worst_phase_difference_ui(model['errors_ui'], lane_errors):.4f}")
 
 
-def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tolerances=None):
+def supply_step_figures(env, directory, codes, model, figures, clock_data, clock_start, levels, droop_v,
+                        clock_step_s, clock_tolerances):
+    """The sampling instants after die B's supply step, and the clock-to-data delay's change per mV
+    at the trained code and the top code: the clock from the clock deck, the eye centre from the
+    lane deck."""
+    vdd = float(env["SIGNOFF_VDD"])
+    clock = lane_clock.clock_figures(clock_data, vdd)
+    clock_after = lane_clock.clock_figures(clock_data, vdd, after=True)
+    opening = figures["eye"]
+
+    centres_s = (opening.centre_s, figures["eye_after"].centre_s)
+    sensitivity = {}
+    for code, phases in ((codes["dly"], (clock["clk_phase_ui"], clock_after["clk_phase_ui"])),
+                         (TOP_CODE_FULL, None)):
+        if phases is None:
+            top_codes = dict(codes, dly=code)
+            top_text = lane_clock.clock_deck(env, top_codes, clock_start, lane_clock.slicer_inputs_v(*levels),
+                                             step_cap_s=clock_step_s, tolerances=clock_tolerances, droop_v=droop_v)
+            top_data, _ = lane_clock.run_clock_deck(top_text, directory, code, vdd, clock_start, name="clock_top")
+            phases = (lane_clock.clock_figures(top_data, vdd)["clk_phase_ui"],
+                      lane_clock.clock_figures(top_data, vdd, after=True)["clk_phase_ui"])
+        offsets = [timing.sampling_offset_ui(phase, centre, UI_S) for phase, centre in zip(phases, centres_s)]
+        sensitivity[code] = timing.supply_sensitivity_ui_per_mv(offsets[0], offsets[1], droop_v)
+        print(f"code {code}: clk {offsets[0]:+.3f} UI from the eye centre before the step, {offsets[1]:+.3f} UI after, "
+              f"{sensitivity[code] * 1e3:+.3f} mUI/mV ({sensitivity[code] * UI_S * 1e12:+.3f} ps/mV)")
+    moved_ui = ((centres_s[1] - centres_s[0]) / UI_S + 0.5) % 1.0 - 0.5
+    print(f"the eye centre moved {moved_ui * UI_S * 1e12:+.1f} ps with the step; "
+          f"{figures['errors']} errors over {figures['bits']} bits through it")
+    if model is not None:
+        after = [timing.instant_offset_ui(clock_after[name + "_phase_ui"], instant, centres_s[1], UI_S)
+                 for name, instant in zip(("clk", "clkb"), model["instants_s"])]
+        print(f"after the step slicer A samples {after[0]:+.3f} UI and slicer B {after[1]:+.3f} UI from the eye centre")
+        print(f"sampling_error_a_after_ui = {after[0]:.4f}")
+        print(f"sampling_error_b_after_ui = {after[1]:.4f}")
+    print(f"supply_ui_per_mv = {max(abs(value) for value in sensitivity.values()):.5f}")
+
+
+def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tolerances=None, supply_step=False):
     vdd = float(env["SIGNOFF_VDD"])
     if interim:
         codes, model = dict(INTERIM_CODES), None
@@ -267,12 +360,18 @@ def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tole
     clock_step_s = clock_step_s or lane_clock.STEP_CAP_S
     clock_start = lane_clock.settled_clock_start(env, directory)
     print("clock path starts settled: " + ", ".join(f"{node} {value:.4f} V" for node, value in clock_start.items()))
-    deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start, tolerances=tolerances)
+    droop_v = droop_sign(env["SIGNOFF_CORNER"]) * DROOP_V if supply_step else 0.0
+    if droop_v:
+        print(f"die B's supplies step by {droop_v * 1e3:+.0f} mV from {DROOP_START_S * 1e9:.1f} ns over "
+              f"{DROOP_EDGE_S * 1e9:.0f} ns; the eye and the clocks are taken before it and again from "
+              f"{(DROOP_START_S + DROOP_EDGE_S + DROOP_SETTLE_S) * 1e9:.1f} ns")
+    deck, _ = lane_deck(env, codes, RUN_S, SAVES, method, clock_start=clock_start, tolerances=tolerances,
+                        droop_v=droop_v)
     if tolerances:
         print("tolerances, for a check of the deck's own error: " +
               ", ".join(f"{name} {value:g} (default {TOLERANCE_DEFAULTS[name]:g})" for name, value in tolerances.items()))
     data, cost = run_ngspice(deck, "lane", directory)
-    figures = lane_figures(data, vdd)
+    figures = lane_figures(data, vdd, droop_v)
     opening = figures["eye"]
     sources = sources_label(*netlist_sources(env["SIGNOFF_NETLIST"]))
     print(f"netlist: {sources}")
@@ -289,9 +388,9 @@ def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tole
 
     # the slicer clocks, timed on the clock-only deck at a 5 ps step cap
     lane_phases = figures["clock_phases"]
-    levels = lane_clock.la_levels_v(data["time"], data["v(xrx.lap)"], data["v(xrx.lan)"], SETTLE_S, figures["t_stop"])
+    levels = lane_clock.la_levels_v(data["time"], data["v(xrx.lap)"], data["v(xrx.lan)"], *figures["span"])
     clock_text = lane_clock.clock_deck(env, codes, clock_start, lane_clock.slicer_inputs_v(*levels),
-                                       step_cap_s=clock_step_s, tolerances=clock_tolerances)
+                                       step_cap_s=clock_step_s, tolerances=clock_tolerances, droop_v=droop_v)
     clock_data, clock_cost = lane_clock.run_clock_deck(clock_text, directory, codes["dly"], vdd, clock_start)
     clock = lane_clock.clock_figures(clock_data, vdd)
     front_s, line_s = lane_clock.path_delays_s(clock_data, vdd)
@@ -314,11 +413,15 @@ def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tole
     print(f"clk_fall_scatter_ps = {clock['clk_fall_scatter_s'] * 1e12:.3f}")
     print(f"clkb_rise_scatter_ps = {clock['clkb_rise_scatter_s'] * 1e12:.3f}")
     print(f"clkb_fall_scatter_ps = {clock['clkb_fall_scatter_s'] * 1e12:.3f}")
+
+    if droop_v:
+        supply_step_figures(env, directory, codes, model, figures, clock_data, clock_start, levels, droop_v,
+                            clock_step_s, clock_tolerances)
     # each slicer's sampling instant as a time within the UI, for the eye plot to mark
     instants_s = model["instants_s"] if model is not None else (0.0, 0.0)
     marks_s = [(phase * UI_S + instant) % UI_S for phase, instant in zip(figures["clock_phases"], instants_s)]
     np.savez_compressed(directory / "la_output.npz", time_s=data["time"], v_diff=figures["v_diff"], ui_s=UI_S,
-                        t_start_s=SETTLE_S, t_stop_s=figures["t_stop"], sampling_s=np.array(marks_s),
+                        t_start_s=figures["span"][0], t_stop_s=figures["span"][1], sampling_s=np.array(marks_s),
                         sampling_marks="sampling instants" if model is not None else "clock crossings",
                         sources=sources, corner=env["SIGNOFF_CORNER"])
 
@@ -349,6 +452,9 @@ def main(argv):
                              "of the deck's numerical error; may be repeated")
     parser.add_argument("--clock-tolerance", action="append", default=[], metavar="NAME=VALUE",
                         help="a tighter ngspice tolerance for the clock-only deck; may be repeated")
+    parser.add_argument("--supply-step", action="store_true",
+                        help="step die B's supplies by 50 mV halfway through the comparison and print the "
+                             "sampling instants after it and the clock-to-data delay's change per mV")
     parser.add_argument("--clock-step-cap", type=float, default=None, metavar="SECONDS",
                         help=f"the clock-only deck's step cap, at most {lane_clock.STEP_CAP_S:g} s")
     arguments = parser.parse_args(argv)
@@ -363,7 +469,7 @@ def main(argv):
     if cap is not None and not 0 < cap <= lane_clock.STEP_CAP_S:
         raise BenchError(f"clock step cap {cap:g} s is not within (0, {lane_clock.STEP_CAP_S:g}] s")
     return lane(env, directory, arguments.interim_codes, tighter_tolerances(arguments.tolerance),
-                cap, tighter_tolerances(arguments.clock_tolerance))
+                cap, tighter_tolerances(arguments.clock_tolerance), arguments.supply_step)
 
 
 if __name__ == "__main__":

@@ -49,6 +49,12 @@ LOAD_FALL_S = 11e-9
 TIMED_FROM_S = 16e-9
 TIMED_PERIODS = 10
 STOP_S = TIMED_FROM_S + TIMED_PERIODS * CLOCK_PERIOD_S + 0.5e-9
+# With a step of die B's supply, as the lane has halfway through its comparison, the step
+# follows the timed span and ten more periods are timed once it has settled.
+DROOP_EDGE_S = 5e-9
+DROOP_START_S = STOP_S
+AFTER_FROM_S = DROOP_START_S + DROOP_EDGE_S + 10e-9
+STOP_DROOP_S = AFTER_FROM_S + TIMED_PERIODS * CLOCK_PERIOD_S + 0.5e-9
 RSHUNT_OHM = 1e12
 SAVES = (["v(clk)", "v(clkb)", "v(xrx.ck)", "i(vsense_clk)"] + [f"v(xrx.xdelay.q{bit})" for bit in range(8)] +
          [f"v(xrx.{node})" for node in ("c3p", "c3n", "xclock_c2c.gp", "xclock_c2c.gn")])
@@ -88,7 +94,15 @@ def delay_code_lines(code, vdd):
     return text, " ".join(f"dly{bit}" for bit in range(8)) + " load"
 
 
-def die_a_and_trace(env, title):
+def die_b_supply(vdd, step_v):
+    """Die B's supply: vdd, then a step of step_v over DROOP_EDGE_S after the timed span."""
+    if not step_v:
+        return f"{vdd}"
+    end = DROOP_START_S + DROOP_EDGE_S
+    return f"pwl(0 {vdd} {DROOP_START_S:.4e} {vdd} {end:.4e} {vdd + step_v:.4f})"
+
+
+def die_a_and_trace(env, title, droop_v=0.0):
     """Deck head, supplies, die A's clock source and driver, the pads and the clock trace, as lines."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"lerwick-span {title} at {env['SIGNOFF_CORNER']}",
@@ -98,7 +112,9 @@ def die_a_and_trace(env, title):
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in ("rx_afe", "rx_dline")]
     lines += [f".include {ROOT / 'channel' / (name + '.spice')}" for name in CHANNEL]
     lines += [CLOCK_SOURCE, CLOCK_PATH]
-    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vdeser vdd_deser 0 {vdd}",
+    die_b = die_b_supply(vdd, droop_v)
+    lines += [f"Vdata vdd_data 0 {vdd}", f"Vclock vdd_clk 0 {vdd}", f"Vrx_data vdd_rx_data 0 {die_b}",
+              f"Vrx_clock vdd_rx_clk 0 {die_b}", f"Vdeser vdd_deser 0 {die_b}",
               f"Vbench vbench 0 {vdd}", "Vss vss 0 0", f"Vterm vterm 0 {TERMINATION_V}"]
     text = driven("fck", pulse_clock(CLOCK_PERIOD_S, FORWARD_DELAY_S, vdd))
     text += driven("fckb", pulse_clock(CLOCK_PERIOD_S, FORWARD_DELAY_S, vdd, invert=True))
@@ -106,8 +122,8 @@ def die_a_and_trace(env, title):
     lines.append(text)
     # die A's clock current into the trace is sensed after the pad, as the model's launch deck has it
     lines.append("Xtx fck fckb clk_en tx_pad_clk vdd_data vdd_clk vss lane_clock_tx")
-    for pad in ("tx_pad_clk", "rx_pad_clk"):
-        lines.append(f"Xpad_{pad} {pad} vdd_data vss pad_esd")
+    lines.append("Xpad_tx_pad_clk tx_pad_clk vdd_data vss pad_esd")
+    lines.append("Xpad_rx_pad_clk rx_pad_clk vdd_rx_data vss pad_esd")
     lines.append("Vsense_clk tx_pad_clk trace_clk 0")
     lines.append("Xclock_channel trace_clk rx_pad_clk quiet1_near quiet1_far quiet2_near quiet2_far vss chan_10mm")
     for node in ("quiet1_near", "quiet1_far", "quiet2_near", "quiet2_far"):
@@ -115,13 +131,14 @@ def die_a_and_trace(env, title):
     return lines
 
 
-def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, tolerances=None):
-    """The clock-only deck; slicer_input_v = (lap, lan) held at the slicers' inputs."""
+def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, tolerances=None, droop_v=0.0):
+    """The clock-only deck; slicer_input_v = (lap, lan) held at the slicers' inputs; die B's
+    supplies step by droop_v after the timed span."""
     vdd = float(env["SIGNOFF_VDD"])
     code = codes["dly"]
     if not 0 <= code < 256:
         raise BenchError(f"line code {code} is outside 8 bits")
-    lines = die_a_and_trace(env, "lane clock alone")
+    lines = die_a_and_trace(env, "lane clock alone", droop_v)
     text, code_nodes = delay_code_lines(code, vdd)
     for slicer_name in ("a", "b"):
         for bit in range(6):
@@ -130,7 +147,7 @@ def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, t
     lines.append(f"Vlap lap 0 {slicer_input_v[0]:.5f}\nVlan lan 0 {slicer_input_v[1]:.5f}")
     lines.append("Xrx rx_pad_clk " + code_nodes + " " +
                  " ".join(f"trima{bit}" for bit in range(6)) + " " + " ".join(f"trimb{bit}" for bit in range(6)) +
-                 " lap lan qa qb clk clkb vdd_data vdd_clk vss lane_clock_rx")
+                 " lap lan qa qb clk clkb vdd_rx_data vdd_rx_clk vss lane_clock_rx")
     lines.append(deser_load())
     lines.append(".ic " + " ".join(f"v(xrx.{node})={value:.5f}" for node, value in clock_start.items()))
     lines.append(".save " + " ".join(SAVES))
@@ -139,7 +156,7 @@ def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, t
     # point failed at ff_n40C_1v89 on code 0 (gmin and source stepping both), and ngspice's
     # fallback to a transient operating point drops the starting levels.
     lines.append(f".options method={METHOD} acct klu noopiter rshunt={RSHUNT_OHM:g}" + extra)
-    lines.append(f".tran 1p {STOP_S:.4e} 0 {step_cap_s:.3g}")
+    lines.append(f".tran 1p {STOP_DROOP_S if droop_v else STOP_S:.4e} 0 {step_cap_s:.3g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -147,7 +164,8 @@ def clock_deck(env, codes, clock_start, slicer_input_v, step_cap_s=STEP_CAP_S, t
 def coupling_deck(env, initial=None):
     """Operating point of die B's clock path up to rx_c2c, the clock held in its state at t = 0."""
     lines = die_a_and_trace(env, "clock path operating point")
-    lines += [line.replace(" pad_clk ", " rx_pad_clk ") for line in FRONT]
+    lines += [line.replace(" pad_clk ", " rx_pad_clk ").replace(" vdd_clk", " vdd_rx_clk").replace(" vdd_data", " vdd_rx_data")
+              for line in FRONT]
     # .ic only holds in a transient's operating point, so that is what the second pass runs
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in initial.items()))
@@ -217,17 +235,20 @@ def la_levels_v(time_s, lap_v, lan_v, t_start_s, t_stop_s):
     return float(np.mean(lap_v[keep] + lan_v[keep]) / 2), float(np.percentile(np.abs(lap_v[keep] - lan_v[keep]), 90))
 
 
-def timed_span_s(time_s):
-    t_stop = TIMED_FROM_S + TIMED_PERIODS * CLOCK_PERIOD_S
+def timed_span_s(time_s, after=False):
+    """The timed span, or with after the one that follows die B's supply step."""
+    t_start = AFTER_FROM_S if after else TIMED_FROM_S
+    t_stop = t_start + TIMED_PERIODS * CLOCK_PERIOD_S
     if time_s[-1] < t_stop:
         raise BenchError(f"the clock deck stopped at {time_s[-1] * 1e9:.2f} ns, short of {t_stop * 1e9:.2f} ns")
-    return TIMED_FROM_S, t_stop
+    return t_start, t_stop
 
 
-def clock_figures(data, vdd):
-    """Both clocks' phase within a UI, and their edge scatter, rising and falling, over the timed span."""
+def clock_figures(data, vdd, after=False):
+    """Both clocks' phase within a UI, and their edge scatter, rising and falling, over the timed span
+    (with after, the span after die B's supply step)."""
     time_s = data["time"]
-    start, stop = timed_span_s(time_s)
+    start, stop = timed_span_s(time_s, after)
     figures = {}
     for name in ("clk", "clkb"):
         wave = data[f"v({name})"]
@@ -254,14 +275,14 @@ def phase_s(time_s, wave, start_s, stop_s, period_s, mean=None):
         raise BenchError(f"no clock phase: {error}") from error
 
 
-def path_delays_s(data, vdd):
+def path_delays_s(data, vdd, after=False):
     """Die A's rising clock current into the trace to rx_c2c's rising output (the front) and on
     to clk (the line and rx_ckbuf), each within one period, over the timed span.
 
     The current crosses its own mean; rx_c2c's output and clk cross mid-supply.
     """
     time_s = data["time"]
-    start, stop = timed_span_s(time_s)
+    start, stop = timed_span_s(time_s, after)
     period = CLOCK_PERIOD_S
     launch = phase_s(time_s, data["i(vsense_clk)"], start, stop, period)
     ck = phase_s(time_s, data["v(xrx.ck)"], start, stop, period, mean=vdd / 2)

@@ -69,3 +69,18 @@ def edge_scatter_s(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s) -> tup
     phase = clock_phase(time_s, clock_v, vdd_v, t_start_s, t_stop_s, period_s)
     about_phase_s = (edges_s / period_s - phase + 0.5) % 1.0 * period_s - period_s / 2
     return float(np.std(edges_s - line_s)), float(np.sqrt(np.mean(about_phase_s ** 2)))
+
+
+def supply_sensitivity_ui_per_mv(offset_before_ui, offset_after_ui, step_v) -> float:
+    """Change of a clock-to-data offset per mV of a supply step, in UI/mV, signed.
+
+    The offsets are clock edge minus eye centre in UI, as sampling_offset_ui gives them, before
+    and after a step of step_v; their difference is wrapped to [-0.5, 0.5).
+    """
+    values = np.asarray([offset_before_ui, offset_after_ui, step_v], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an offset or the step is not finite")
+    if abs(step_v) < 1e-4:
+        raise ValueError(f"a supply step of {step_v * 1e3:.3f} mV is too small to divide by")
+    moved = (offset_after_ui - offset_before_ui + 0.5) % 1.0 - 0.5
+    return float(moved / (step_v * 1e3))

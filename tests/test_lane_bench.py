@@ -86,3 +86,26 @@ def test_tolerances_must_be_known_and_tighter():
     for bad in (["reltol=1e-2"], ["reltol=1e-3"], ["gmin=1e-15"], ["reltol="], ["reltol=abc"], ["trtol=-1"]):
         with pytest.raises(decks.BenchError):
             lane.tighter_tolerances(bad)
+
+
+def test_droop_goes_toward_the_middle_of_the_supply_range():
+    assert lane.droop_sign("ss_125C_1v71") == 1
+    assert lane.droop_sign("ss_n40C_1v71") == 1
+    assert lane.droop_sign("ff_n40C_1v89") == -1
+    assert lane.droop_sign("tt_025C_1v80") == -1
+    with pytest.raises(decks.BenchError):
+        lane.droop_sign("nokit_025C_1v80")
+
+
+def test_die_b_supply_steps_after_its_start():
+    assert lane.die_b_supply(1.71, 0.0, 100e-9) == "1.71"
+    text = lane.die_b_supply(1.71, 0.05, 100e-9)
+    assert text == "pwl(0 1.71 1.0000e-07 1.71 1.0500e-07 1.7600)"
+
+
+def test_spans_split_around_the_step():
+    before, after = lane.spans(280e-9, -0.05)
+    assert before == (lane.SETTLE_S, lane.DROOP_START_S)
+    assert after[0] == pytest.approx(lane.DROOP_START_S + lane.DROOP_EDGE_S + lane.DROOP_SETTLE_S)
+    assert after[1] == 280e-9
+    assert lane.spans(280e-9, 0.0) == ((lane.SETTLE_S, 280e-9), None)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.timing import clock_phase, edge_scatter_s, instant_offset_ui, sampling_offset_ui, worst_phase_difference_ui
+from measure.timing import (clock_phase, edge_scatter_s, instant_offset_ui, sampling_offset_ui,
+                            supply_sensitivity_ui_per_mv, worst_phase_difference_ui)
 
 VDD_V = 1.8
 
@@ -110,3 +111,21 @@ def test_edge_scatter_bad_input_fails():
         edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 3.5e-9, 1e-9)
     with pytest.raises(ValueError):
         edge_scatter_s(time_s, clock_v, VDD_V, 2e-9, 18e-9, 0.0)
+
+
+def test_supply_sensitivity_known_answer_and_sign():
+    # clock 0.10 UI later against the data after a 50 mV rise: +0.002 UI/mV
+    assert supply_sensitivity_ui_per_mv(-0.02, 0.08, 0.05) == pytest.approx(0.002)
+    # the same move on a droop is the opposite sign, and an earlier clock is negative
+    assert supply_sensitivity_ui_per_mv(-0.02, 0.08, -0.05) == pytest.approx(-0.002)
+    assert supply_sensitivity_ui_per_mv(0.08, -0.02, 0.05) == pytest.approx(-0.002)
+
+
+def test_supply_sensitivity_wraps_across_the_ui():
+    assert supply_sensitivity_ui_per_mv(0.48, -0.47, 0.025) == pytest.approx(0.05 / 25)
+
+
+@pytest.mark.parametrize("before, after, step", [(0.0, 0.1, 0.0), (np.nan, 0.1, 0.05), (0.0, np.inf, 0.05)])
+def test_supply_sensitivity_bad_input_fails(before, after, step):
+    with pytest.raises(ValueError):
+        supply_sensitivity_ui_per_mv(before, after, step)
