@@ -260,7 +260,10 @@ def lane_figures(data, vdd, droop_v=0.0):
     v_diff = data["v(xrx.lap)"] - data["v(xrx.lan)"]
     opening = eye_over(time_s, v_diff, *before)
     clock = timing.clock_phase(time_s, data["v(clk)"], vdd, *before, UI_S)
-    steady = time_s <= before[1]            # settling is judged before the supply step
+    # Settling is judged before the supply step. That span holds too few edges for the final
+    # phase of 16-edge windows, so a run with the step uses windows of 8.
+    steady = time_s <= before[1]
+    window = SETTLED_WINDOW if not droop_v else SETTLED_WINDOW // 2
     figures = {
         "alignment": alignment,
         "errors": errors,
@@ -273,7 +276,8 @@ def lane_figures(data, vdd, droop_v=0.0):
         "clock_scatter_s": timing.edge_scatter_s(time_s, data["v(clk)"], vdd, *before, CLOCK_PERIOD_S),
         "clock_phases": (clock, timing.clock_phase(time_s, data["v(clkb)"], vdd, *before, UI_S)),
         "settled_s": slicer.clock_settling_s(time_s[steady], data["v(clk)"][steady], vdd, CLOCK_PERIOD_S,
-                                              SETTLED_TOLERANCE_S, window=SETTLED_WINDOW),
+                                              SETTLED_TOLERANCE_S, window=window),
+        "settled_window": window,
     }
     if after:
         figures["eye_after"] = eye_over(time_s, v_diff, *after)
@@ -379,7 +383,7 @@ def lane(env, directory, interim, tolerances=None, clock_step_s=None, clock_tole
     simulated_bits = RUN_S * BIT_RATE_HZ
     alignment = figures["alignment"]
     print(f"alignment: slicer A phase {alignment.phase_a}, slicer B phase {alignment.phase_b}; "
-          f"slicer clock within {SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({SETTLED_WINDOW} edges) "
+          f"slicer clock within {SETTLED_TOLERANCE_S * 1e12:.0f} ps of its final phase ({figures['settled_window']} edges) "
           f"from {figures['settled_s'] * 1e9:.1f} ns")
     print(f"ngspice ({method}): {cost['iterations']:.0f} iterations, {cost['timepoints']:.0f} timepoints, "
           f"{cost['rejected']:.0f} rejected; {cost['expansion_s'] + cost['parsing_s']:.0f} s of set-up, "

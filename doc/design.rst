@@ -234,6 +234,41 @@ The bench ``deskew`` drives the line from ``rx_c2c`` (fed like an LA output, 0.5
 covers every one-step change, a full-range move at one step every 2.4 ns, the skewed bus and the
 rate change.
 
+Clock supply
+------------
+
+Every code of ``rx_dline`` passes its whole chain, so the clock path holds 4.6 to 6.3 ns of CMOS
+against about 0.3 ns in the data path, and whatever moves a CMOS delay after training moves the
+sampling instant. ``make lane-supply`` shows it: the lane with die B's supplies stepped by 50 mV
+halfway through its comparison (up at the slow corners, down at tt and ff, 5 ns edges) loses bits
+after the step at tt_025C_1v80 (doc/design_notes.rst, Clock supply). The clock path is therefore
+being moved onto a regulated supply, ``vreg``, with a tap-selected line, so that a code passes only
+the taps it asks for. We chose a regulator rather than a delay-locked line because the regulator
+takes fast supply noise and, with a reference that falls with temperature, holds the delay of
+CMOS on the ss process over temperature, while a lock loop would need the rate, a phase detector
+and a control that every clock deck must start settled. The lock stays possible later, on the
+regulator's reference.
+
+``rx_creg`` is built. A follower of the kit's native NMOS (``nfet_03v3_nvt`` at 0.9 µm, the
+longest length its model bins) takes its drain from the clock supply and its gate from a
+reference that the supply does not reach: one unit of ``bias_gen``'s current from a local wide
+mirror into two stacks in parallel, a pnp under a wide lvt diode, which falls about 2 mV/K and
+sets the gate when hot, and two narrow lvt diodes near their zero-temperature point, which clamp
+it at about 1.53 V when cold. Below about 1.55 V a CMOS chain gets faster as it heats, and vreg's
+fall of about 0.14 V from −40 to 125 °C holds it. 34 pF of gate filter divides down what the
+follower's gate-drain overlap couples from a supply step, and a boost charges that filter at
+start-up until the stacks carry part of their current. vreg has 85 pF of MOS decoupling
+(10 000 µm²) and a one-unit bleed.
+
+The bench ``creg`` loads it with a proxy of the new line, 32 elements of two ``rx_dinv`` with
+8 fF on each inverter output, clocked at 1 GHz, and prints vreg, the DC rejection for vdd ±25 mV,
+the chain's delay change for a 50 mV step with 5 ns edges per mV and per ns of its delay, the
+drift of that delay from −40 to 125 °C, the settling time after ``bias_gen`` starts and the
+regulator's own current.
+
+The line, ``rx_core``'s move onto vreg with a level shifter into ``rx_ckbuf``, and the rows on the
+clock-to-data delay per mV and over temperature are not built yet (``review_clock_supply``).
+
 Controller
 ----------
 

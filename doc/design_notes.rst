@@ -1601,3 +1601,69 @@ Sampling errors on the converged clock
    period after ``clk`` at code 74, which is what the duty corrector is for
    (``review_duty_correction``); the model trains the pair about that spread. The clean-clone
    CI figures are in the README and the datasheet.
+
+Clock supply
+------------
+
+The clock path on the raw supply, stepped in the lane
+   ``make lane-supply`` runs the lane bench with die B's supplies stepped by 50 mV halfway
+   through its comparison (down at tt_025C_1v80 and ff_n40C_1v89, up at the slow corners, 5 ns
+   edges), with die A on supplies of its own, and the clock deck stepped the same way after its
+   timed span. On the fixed chain of ``rx_dline`` at tt_025C_1v80 (code 77, the work tree of
+   76018c4 with the step always on) the slicer clock moved by about 240 ps against the eye,
+   slicer A then sampled +0.491 UI and slicer B −0.496 UI from the eye centre, and 59 of the 256
+   compared bits were wrong; the eye centre itself moved 3.1 ps. Per mV that is 4.8 ps at codes
+   77 and 127, beyond what the figure can tell apart from a whole UI.
+
+A low-dropout regulator with a bandgap in its loop
+   The first ``rx_creg`` was a PMOS regulator (lvt pass device, 800 µm) whose error amplifier
+   balanced a pnp bandgap core fed from vreg, near 1.57 V. The core passes only about 5 % of a
+   vreg change to the amplifier, so a single stage gave 26 to 28 dB of rejection at tt and
+   ss_n40C_1v71 but 12 dB at ss_125C_1v71. The loop took about 1 µs to settle, oscillated at
+   ff_n40C_1v89 and tt at −40 °C into a resistive load, and its bench took 38 CPU minutes a
+   corner. It was dropped for a follower, which is stable by construction.
+
+A follower whose gate followed the step
+   A native NMOS follower (nfet_03v3_nvt, l = 0.9 µm, 6000 µm wide) on a pnp and
+   low-threshold-diode reference gave 17 to 22 dB of DC rejection, but the proxy chain still
+   moved 0.48 to 1.00 ps/mV per ns of its delay for a 50 mV step with 5 ns edges. The
+   follower's gate-drain overlap (about 2 pF) against 0.85 pF of gate filter put about 0.4 of
+   the step on the gate (17.4 mV at ss_n40C_1v71). The gate now has 34 pF of filter, the
+   follower half the width, and a start-up boost charges the filter until the reference stacks
+   carry part of their current (1.8 mV on the gate, 0.15 to 0.25 ps/mV per ns).
+
+Reference currents and headroom
+   A copy of ``pbias`` needs about 0.3 V across it at ss_n40C_1v71, and three units of current
+   pushed the gate to 0.09 V under vdd, so the mirror left saturation and the gate followed vdd.
+   The reference is now one unit from a local wide mirror fed by ``nbias``, and a second stack of
+   two narrow lvt diodes near their zero-temperature point clamps the gate at about 1.53 V when
+   cold, 0.18 V under vdd.
+
+Temperature at a lower supply
+   On an ideal supply the proxy chain's delay falls as it heats below about 1.55 V (ss: 6.79 ns
+   at −40 °C and 5.69 ns at 125 °C at 1.35 V; 4.33 and 4.28 ns at 1.55 V). ``bias_gen``'s
+   current rises about 60 % over the range, so diodes in moderate inversion and resistors rise
+   with it; only the pnp and a wide lvt diode in weak inversion fall. With them vreg falls about
+   0.14 V from −40 to 125 °C on ss and the chain's delay holds within 0.3 %, but at tt and ff it
+   still moves 5.1 and 9.7 %.
+
+Start-up boost
+   The boost stopped too early when cold and stayed on when hot while its sense device watched
+   the pnp node, and a sense device of another width than the stack diode fell in another model
+   bin and moved the trip point. The sense devices are now fingers of the same width as the stack
+   diodes at fixed ratios, and a low-threshold pfet reads the sense node, which falls only to
+   about 0.9 V at −40 °C. An operating point at tt and −40 °C failed in gmin and source stepping
+   until the ready node's sink was shortened from 2 to 1 µm.
+
+A tap-selected line with a runt filter
+   A first tap-selected ``rx_dline`` (32 elements of two inverters with tap buffers, a six-level
+   transmission-gate tap multiplexer in Gray order with lvt pass gates, a vernier of 4, 2 and 1
+   nfet-channel units, all on an ideal 1.40 V supply) left its selects untimed and swallowed the
+   runts in a filter of five delayed copies and a set-reset latch. At ff_n40C_1v89 it gave
+   1.61 ns at code 0, 1.34 ns of range at code 127 and steps of 8.6 to 17.2 ps, so an element was
+   about 84 ps against the 57 ps the range needs, and its steps would pass 20 ps at the slow
+   corners. Its table deck took 2847 CPU s at that corner. The multiplexer's pass gates at a
+   1.4 V supply, the filter's seven gate delays and the oversized elements made the insertion
+   delay; the regulator as built gives only 1.08 to 1.26 V under load. The next line switches a
+   tap only while both taps are low, retimed from the later one, with no filter, and sizes its
+   elements at the regulator's own level. It is not in the repository.

@@ -306,7 +306,12 @@ given.
      - serious
      - A line whose taps are selected and locked to the clock period, or a regulated clock supply,
        or both.
-     - Not built yet (``review_clock_supply``).
+     - In part. The regulated supply ``rx_creg`` is built, with the bench ``creg`` and its rows
+       ``creg_rejection``, ``creg_step``, ``creg_settle``, ``creg_drift`` and ``creg_quiescent``
+       on a proxy of the tap-selected line, and ``make lane-supply`` steps die B's supplies by
+       50 mV inside the lane's run. The tap-selected line, the clock path's move onto
+       ``rx_creg`` and the rows on the clock-to-data delay are not built yet
+       (``review_clock_supply``).
    * - T3
      - Slicer B samples on the spacing from the ``clk`` rise to the ``clkb`` rise, not on a clock's
        own high time, and the ``clock_duty`` row runs at code 64 instead of the trained codes.

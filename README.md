@@ -179,7 +179,8 @@ drawn front end), then prints `signoff/pending`.
 `make model`, `make logic`, `make deskew`, `make offset` and `make rin` run one bench at one corner
 (`CORNER=...`); `make lane` writes the lane's eye plot and prints its figures before it ends with
 the run's verdict. `make lane-tight` runs the lane at ss_n40C_1v71 with its clock-only deck at
-reltol 1e-5 and a 2 ps step cap, to show that deck's own numerical error, `make flow` runs the controller's flow alone, and `make datasheet` writes
+reltol 1e-5 and a 2 ps step cap, to show that deck's own numerical error, `make lane-supply`
+runs the lane with die B's supplies stepped by 50 mV halfway through its comparison, `make flow` runs the controller's flow alone, and `make datasheet` writes
 `doc/datasheet.md` from the last whole run.
 
 ## Sign-off
@@ -196,7 +197,7 @@ of the specification that is not built yet.
 |---|---|
 | `circuits/` | One SPICE subcircuit a file. Leaf blocks are listed in `signoff/lane.toml`, and parents (`tx_ser8`, `tx_lane`, `rx_afe`, `rx_la`, `rx_dline`, `rx_deser`, `rx_core`, `rx_lane`) hold only instances. |
 | `channel/` | The bench's package model (`chan_section`, written by `fit_section.py`, `chan_10mm`, `pad_esd`), its report and its measurement helpers. It is no part of the IP. |
-| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`, the model's block fits in `fit_*.py`, the deck pieces they and `slicer_aperture.py` share in `decks.py`, the clock-only deck that times the slicer clocks in `lane_clock.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp` and small block decks, the controller's flow (`flow.py`), the plots and the datasheet generator. |
+| `benches/` | One bench a block or figure: the lane and model (`lane.py`, `link_model.py`, the model's block fits in `fit_*.py`, the deck pieces they and `slicer_aperture.py` share in `decks.py`, the clock-only deck that times the slicer clocks in `lane_clock.py`), `rin.sp`, `tx_drv.sp`, `rxpath.py`, `deskew.py`, `offset.sp`, `deser.py`, `clock_idle.py`, `clock_duty.sp`, `bias_startup.sp`, the clock supply's `creg.sp` and small block decks, the controller's flow (`flow.py`), the plots and the datasheet generator. |
 | `layout/` | Magic Tcl for the drawn `rx_afe` (`rx_afe.tcl`), the finger merge of its extraction and the layout plot. `make layout` builds the GDS and the merged netlists into `build/layout/`. |
 | `model/` | The link model, fitted from block runs at each corner (channel responses, lane, bathtub). |
 | `measure/` | Measurement code used by the benches (raw files, PRBS7, bit comparison, eye, energy, delay, slicer bits). |
