@@ -6,7 +6,7 @@ CORNER ?= tt_025C_1v80
 RUN := build/signoff/lane.sim
 RUN_NAME ?= the last signoff run of signoff/lane.toml
 
-.PHONY: all venv layout test signoff check lane lane-tight lane-supply model logic flow deskew offset rin plots datasheet clean
+.PHONY: all venv layout test signoff check lane lane-tight lane-supply creg-tight model logic flow deskew offset rin plots datasheet clean
 
 all: check
 
@@ -56,6 +56,15 @@ lane-tight: venv layout
 		-e 's|^minutes = 60$$|minutes = 120|' signoff/lane.toml > build/lane_tight.toml
 	grep -q -- '--clock-step-cap 2e-12' build/lane_tight.toml
 	signoff sim build/lane_tight.toml lane --corner ss_n40C_1v71
+
+# the creg bench at reltol 1e-5 and a 2 ps step cap, to show its deck's own error
+creg-tight: venv
+	mkdir -p build
+	sed -e 's|^.options reltol=1e-4$$|.options reltol=1e-5|' -e 's| 0 5p$$| 0 2p|' benches/creg.sp > build/creg_tight.sp
+	test $$(grep -c ' 0 2p$$' build/creg_tight.sp) -eq 3 && grep -q 'reltol=1e-5' build/creg_tight.sp
+	sed -e 's|^deck = "benches/creg.sp"$$|deck = "build/creg_tight.sp"|' signoff/lane.toml > build/creg_tight.toml
+	grep -q 'build/creg_tight.sp' build/creg_tight.toml
+	signoff sim build/creg_tight.toml creg --corner ss_n40C_1v71
 
 # the lane with die B's supplies stepped by 50 mV halfway through its comparison
 lane-supply: venv layout

@@ -1655,6 +1655,13 @@ Start-up boost
    about 0.9 V at −40 °C. An operating point at tt and −40 °C failed in gmin and source stepping
    until the ready node's sink was shortened from 2 to 1 µm.
 
+The creg bench against a converged deck
+   ``make creg-tight`` runs the ``creg`` deck at reltol 1e-5 with a 2 ps step cap. At
+   ss_n40C_1v71 on a4cb958 it gave a proxy-chain delay of 10.385 ns against 10.386 ns at the
+   bench's reltol 1e-4 and 5 ps, −2.6367 against −2.6362 ps/mV for the 50 mV step and −0.2998
+   against −0.2991 % of drift, so the bench's own error is under 1 ps (0.002 UI) on each edge it
+   times (``signoff sim``, schematic).
+
 A tap-selected line with a runt filter
    A first tap-selected ``rx_dline`` (32 elements of two inverters with tap buffers, a six-level
    transmission-gate tap multiplexer in Gray order with lvt pass gates, a vernier of 4, 2 and 1
