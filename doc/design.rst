@@ -266,6 +266,52 @@ the chain's delay change for a 50 mV step with 5 ns edges per mV and per ns of i
 drift of that delay from −40 to 125 °C, the settling time after ``bias_gen`` starts and the
 regulator's own current.
 
+In the clean-clone CI run of 74d17bb (schematic, rows ``creg_rejection`` at least 14 dB,
+``creg_step`` at most 0.3 ps/mV per ns, ``creg_settle`` at most 300 ns at the slow corners,
+``creg_drift`` within ±3 % on ss and ``creg_quiescent`` at most 200 µA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ss_n40C_1v71
+     - ff_n40C_1v89
+   * - vreg with the proxy chain running
+     - 1.192 V
+     - 1.084 V
+     - 1.227 V
+     - 1.257 V
+   * - DC rejection
+     - 22.2 dB
+     - 21.6 dB
+     - 20.8 dB
+     - 22.1 dB
+   * - Proxy chain delay, and its change per mV and per ns for a 50 mV step
+     - 7.29 ns, 0.195
+     - 10.35 ns, 0.150
+     - 10.39 ns, 0.254
+     - 5.29 ns, 0.194
+   * - Chain drift from −40 to 125 °C
+     - 5.1 %
+     - −0.30 % (ss)
+     - −0.30 % (ss)
+     - 9.7 %
+   * - Settling after ``bias_gen`` starts
+     - 149 ns
+     - 152 ns
+     - 202 ns
+     - 194 ns
+   * - Own current, and the chain's
+     - 82 µA, 2.11 mA
+     - 85 µA, 1.92 mA
+     - 51 µA, 2.04 mA
+     - 83 µA, 2.18 mA
+
+The low vreg under load (1.08 to 1.26 V) slows whatever runs on it, and the line must be sized
+for it.
+
 The line, ``rx_core``'s move onto vreg with a level shifter into ``rx_ckbuf``, and the rows on the
 clock-to-data delay per mV and over temperature are not built yet (``review_clock_supply``).
 

@@ -1612,8 +1612,12 @@ The clock path on the raw supply, stepped in the lane
    timed span. On the fixed chain of ``rx_dline`` at tt_025C_1v80 (code 77, the work tree of
    76018c4 with the step always on) the slicer clock moved by about 240 ps against the eye,
    slicer A then sampled +0.491 UI and slicer B −0.496 UI from the eye centre, and 59 of the 256
-   compared bits were wrong; the eye centre itself moved 3.1 ps. Per mV that is 4.8 ps at codes
-   77 and 127, beyond what the figure can tell apart from a whole UI.
+   compared bits were wrong; the eye centre itself moved 3.1 ps. ``make lane-supply`` at
+   ss_n40C_1v71 on a4cb958 (code 74, a +50 mV step) gave 59 errors in 256 bits too, the eye
+   centre moving −3.3 ps. The bench takes the clock's phase within a UI before and after the
+   step, so a move of more than half a UI aliases: it printed +1.6 and +0.8 ps/mV at codes 74
+   and 127 where the fixed chain's 3.7 ps/mV or more moves the clock several hundred ps the other
+   way. The figure needs the clock's edges tracked through the step before it can judge a row.
 
 A low-dropout regulator with a bandgap in its loop
    The first ``rx_creg`` was a PMOS regulator (lvt pass device, 800 µm) whose error amplifier
@@ -1663,14 +1667,35 @@ The creg bench against a converged deck
    times (``signoff sim``, schematic).
 
 A tap-selected line with a runt filter
-   A first tap-selected ``rx_dline`` (32 elements of two inverters with tap buffers, a six-level
-   transmission-gate tap multiplexer in Gray order with lvt pass gates, a vernier of 4, 2 and 1
-   nfet-channel units, all on an ideal 1.40 V supply) left its selects untimed and swallowed the
-   runts in a filter of five delayed copies and a set-reset latch. At ff_n40C_1v89 it gave
-   1.61 ns at code 0, 1.34 ns of range at code 127 and steps of 8.6 to 17.2 ps, so an element was
-   about 84 ps against the 57 ps the range needs, and its steps would pass 20 ps at the slow
-   corners. Its table deck took 2847 CPU s at that corner. The multiplexer's pass gates at a
-   1.4 V supply, the filter's seven gate delays and the oversized elements made the insertion
-   delay; the regulator as built gives only 1.08 to 1.26 V under load. The next line switches a
-   tap only while both taps are low, retimed from the later one, with no filter, and sizes its
-   elements at the regulator's own level. It is not in the repository.
+   A first tap-selected ``rx_dline`` was built and simulated outside the repository, on an ideal
+   1.40 V supply: 32 elements of two inverters with tap buffers, a 32:1 tree of lvt pass gates
+   with a restoring inverter each, its leaves in Gray order and a sixth, always-on level so that
+   every edge meets three rising and three falling inputs, then a vernier of 4, 2 and 1
+   nfet-channel units, 652 kit devices in all against 544 in the fixed chain. Its own table and
+   events decks gave:
+
+   ======================================  ==============  ==============
+   figure                                   ff_n40C_1v89    ss_n40C_1v71
+   ======================================  ==============  ==============
+   element D, fine step                     84.8, 10.1 ps   129.6, 15.3 ps
+   largest and smallest step, every code    17.2, 8.6 ps    34.2, 6.1 ps
+   range at code 127, code 255              1.34, 2.70 ns   2.05, 4.12 ns
+   pulses dropped at 1 GHz coarse steps     1               7 of 45
+   table deck, CPU                          2847 s          4059 s
+   ======================================  ==============  ==============
+
+   The step tracked the element well (D/s 8.4 against 8.5), but two bare inverters on 1.4 V
+   already take 62 to 85 ps at ff_n40C_1v89, so the element was larger than the 57 ps the range
+   needs and the steps pass 20 ps at the slow corners. Standard-threshold pass gates barely
+   conduct there (Vtn + \|Vtp\| is about 1.8 V at ss_n40C_1v71), and even with lvt gates the tree
+   took 0.83 ns (tt) and 1.03 ns (ss_n40C_1v71) from tap to root, against both taps being low for
+   only about 370 ps, so no strobe taken after the tree can switch a tap inside that window. The
+   selects were left untimed, and a filter of delayed copies into a NAND latch swallowed pulses
+   under about 1.25 D; it still dropped pulses at single-select changes, left 500 MHz pulses of
+   762 to 822 ps, and at 1.35 V and ss_n40C_1v71 the output stopped. The decks cost about 3 CPU s
+   a simulated ns, so a table of every code took 47 to 68 CPU minutes a corner, well over the
+   fixed chain's. The next line needs a multiplexer of two or three gates from tap to output
+   (one-hot selects into an AND-OR tree), so that a tap can switch while both taps are low,
+   retimed from the later one, elements sized at the regulator's own level (1.08 to 1.26 V under
+   load), and a table deck that times coarse and fine codes without 256 codes of whole edges. It
+   is not in the repository.

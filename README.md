@@ -61,6 +61,7 @@ stands in [signoff/pending](signoff/pending).
 | Data-path energy (`energy`) | ≤ 36 pJ/bit | 8.75 pJ/bit | | | | extracted layout |
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.89 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
+| Clock supply `rx_creg` on a proxy of the tap line: DC rejection, delay change per mV and per ns for a 50 mV step (`creg_rejection`, `creg_step`, project rows; the clock path does not run on it yet) | ≥ 14 dB, ≤ 0.3 ps/mV/ns | 22.2 dB, 0.195 | 21.6 dB, 0.150 | 20.8 dB, 0.254 | 22.1 dB, 0.194 | schematic, CI run of 74d17bb |
 | Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 16 cases, 0 unknown | | | | RTL on the model |
 | Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 0 violations, setup +0.060 ns, hold +0.045 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 
@@ -121,7 +122,9 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 ## Cost
 
 The clean-clone CI run of commit 14e5950, with the flow in it, took 4149 s of wall time on 8 cores
-and 395 CPU minutes by `.ci/run`'s own count, with nothing else on the host. That is over both
+and 395 CPU minutes by `.ci/run`'s own count, with nothing else on the host. The run of 74d17bb, which adds the
+`creg` bench (about 80 CPU s a corner) and changes no lane circuit, took 5327 s and 464 CPU
+minutes with two design simulations beside it on the host. That is over both
 the 30 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
 (`ci_cpu_budget` in `signoff/pending`). Against the 3499 s and 349 minutes of 8de65a0's run, the
 clock timed on the clock-only deck costs about 175 to 230 CPU s a corner in the lane bench and the

@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of commit 14e5950, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of 74d17bb, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -116,7 +116,7 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
-span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 3826 CPU s and 1758 s of wall time on at most 4 threads in that run.
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 4024 CPU s and 1861 s of wall time on at most 4 threads in that run.
 
 | Block | Cells | Area |
 |---|---|---|
@@ -134,9 +134,9 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | prbs_bits | ≥ 254 | bits | extracted layout | lane | 256 | 256 | 256 | 256 |  |
 | eye_width | ≥ 0.55 | UI | extracted layout | lane |  | 0.9617 | 0.9618 |  |  |
 | eye_height | ≥ 120 | mV | extracted layout | lane |  | 1076 | 619.8 |  |  |
-| energy | ≤ 36 | pJ/bit | extracted layout | lane | 8.75 |  |  |  |  |
+| energy | ≤ 36 | pJ/bit | extracted layout | lane | 8.753 |  |  |  |  |
 | clock_energy | reported | pJ/bit | extracted layout | lane | 13.89 |  |  |  |  |
-| agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.5 | 1.45 | 2.59 |  |
+| agreement | ≤ 20 | % | extracted layout | lane | 0.75 | 0.5 | 1.45 | 2.65 |  |
 | eye_width_stretch | ≥ 0.65 (stretch) | UI | extracted layout | lane |  | 0.9617 | 0.9618 |  |  |
 | rin_low | ≥ 35 | ohm | extracted layout | rin | 44.56 | 54.04 | 49.56 | 37.84 |  |
 | rin_high | ≤ 65 | ohm | extracted layout | rin | 46.45 | 57.79 | 52.36 | 39.07 |  |
@@ -159,11 +159,11 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | sampling_error_a | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0098 | 0.0155 | -0.0201 | 0.0145 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
 | sampling_error_b | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0117 | 0.028 | 0.0401 | -0.003 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
 | phase_agreement | ≤ 0.05 | UI | extracted layout | lane | 0.0223 | 0.0145 | 0.0286 | 0.0159 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
-| clk_rise_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.046 | 0.1 |  |
+| clk_rise_scatter | reported | ps | extracted layout | lane | 0.046 | 0.068 | 0.047 | 0.1 |  |
 | clk_fall_scatter | reported | ps | extracted layout | lane | 0.086 | 0.181 | 0.05 | 0.158 |  |
 | clkb_rise_scatter | reported | ps | extracted layout | lane | 0.087 | 0.183 | 0.049 | 0.158 |  |
-| clkb_fall_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.046 | 0.101 |  |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1354 | 1242 | 1344 | 1548 |  |
+| clkb_fall_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.047 | 0.101 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1562 | 1455 | 1549 | 1765 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
@@ -187,6 +187,11 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | la_cal_tail | ≤ 1 | uA | extracted layout | la_stage | 0.0009829 | 0.02284 | 6.532e-05 | 0.0002295 |  |
 | bias_startup | ≤ 20 | us | schematic | bias_startup | 10.16 | 10.2 | 10.18 | 10.12 |  |
 | bias_current | ≥ 12 | uA | schematic | bias_startup | 26.57 | 26.92 | 17.28 | 27.47 |  |
+| creg_rejection | ≥ 14 | dB | schematic | creg | 22.24 | 21.57 | 20.84 | 22.1 |  |
+| creg_step | ≤ 0.3 | ps/mV/ns | schematic | creg | 0.1945 | 0.1498 | 0.2538 | 0.1936 |  |
+| creg_settle | ≤ 300 | ns | schematic | creg |  | 152.2 | 201.5 |  |  |
+| creg_drift | ≥ -3 and ≤ 3 | % | schematic | creg |  | -0.2991 | -0.2991 |  |  |
+| creg_quiescent | ≤ 200 | uA | schematic | creg | 81.66 | 84.75 | 51.2 | 83.13 |  |
 | clock_duty (pending) | ≤ 25 | ps | extracted layout | clock_duty |  | 8.43 to 68.08 | 0.5825 to 62.01 |  |  |
 | wake_settle | ≤ 512 | ns | model, fitted on the extracted layout | model |  | 5.7 | 4.9 |  |  |
 | model_pulse | ≤ 10 | % | model, fitted on the extracted layout | model | 1.73 | 1.41 | 1.95 | 1.76 |  |
@@ -209,3 +214,4 @@ These items stand in `signoff/pending` with their full reasons. A row among them
 | `ci_cpu_budget` | over budget |
 | `review_clock_supply` | not built yet |
 | `review_duty_correction` | not built yet |
+| `clockidle_step_cap` | not built yet |
