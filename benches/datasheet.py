@@ -520,7 +520,9 @@ def modes_section(figures, lane_source, idle_source):
     full = f"{figures['data_pj']:.3g} pJ/bit data, {figures['clock_pj']:.3g} pJ/bit clock"
     return [
         "## Modes", "",
-        "The controller trains the slicer trims once and a delay code for each rate. Idle parks the "
+        "The controller trains the slicer trims once and a delay code for each rate. After training "
+        "and after a change of rate it enters ACTIVE only once every lane's delay code has walked to "
+        "its trained value, so every word in ACTIVE is sampled at the trained code. Idle parks the "
         "driver (tx_en) and the tails of rx_sdc2 and rx_la (rx_en) while the forwarded clock keeps "
         "running, and every code is frozen. Wake raises both enables and resumes on the frozen codes. "
         "The wake time runs from the wake request to the first word after which every word of a "
@@ -697,7 +699,7 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
               "Each row names the bench that measured it in that run. A mismatch row gives the range over "
               "its 16 samples. An empty cell is a corner at which the row is not judged or a figure that "
               "was not measured. A short transistor run proves no low error rate, so each error figure "
-              "gives the count of bits or lanes behind it, and the model's margin is an estimate.", ""]
+              "gives the count of bits or lanes behind it, and the model's margin is an estimate.",, ""]
     result_rows = []
     for row in rows:
         measured = values.get(row["name"], {})

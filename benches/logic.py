@@ -59,6 +59,30 @@ def read_results(path, module):
     return results
 
 
+def read_active(path):
+    """Errored rx_word of every ACTIVE window in the bench's result, and a line on each window."""
+    if not path.is_file():
+        raise FileNotFoundError(f"no ACTIVE word result at {path}")
+    try:
+        windows = json.loads(path.read_text())["windows"]
+        total = 0
+        lines = []
+        for window in windows:
+            errors = {int(lane): int(count) for lane, count in window["errors"].items()}
+            if not errors or min(errors.values()) < 0 or int(window["words"]) < 0:
+                raise ValueError(f"window {window} holds no lanes or a negative count")
+            worst = max(errors, key=lambda lane: (errors[lane], -lane))
+            total += sum(errors.values())
+            lines.append(f"ACTIVE from {window['from']} at {'1' if window['half_rate'] else '2'} Gb/s: "
+                         f"{window['words']} words, {sum(errors.values())} errored rx_word, "
+                         f"worst lane {worst} with {errors[worst]}")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"{path} is not an ACTIVE word result: {error}") from error
+    if not windows:
+        raise ValueError(f"{path} holds no ACTIVE window")
+    return total, lines
+
+
 def run_module(runner, build_dir, work, module, environment):
     """Run one test module, returning whether the simulator itself finished cleanly."""
     results = work / f"{module}.xml"
@@ -82,6 +106,8 @@ def main():
     build_dir = work / "sim_build"
     reset_result = work / "reset.json"
     reset_result.unlink(missing_ok=True)
+    active_result = work / "active.json"
+    active_result.unlink(missing_ok=True)
 
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build_dir, always=True,
@@ -92,7 +118,8 @@ def main():
     cases = 0
     for module in ("test_span", "test_reset"):
         finished, path = run_module(runner, build_dir, work, module,
-                                    {"LOGIC_RESET_RESULT": str(reset_result)})
+                                    {"LOGIC_RESET_RESULT": str(reset_result),
+                                     "LOGIC_ACTIVE_RESULT": str(active_result)})
         clean = clean and finished
         expected = case_names(module)
         try:
@@ -114,10 +141,19 @@ def main():
         print(f"no reset result: {error}")
         return 1
 
+    try:
+        active_errors, active_lines = read_active(active_result)
+    except (OSError, ValueError) as error:
+        print(error)
+        return 1
+    for line in active_lines:
+        print(line)
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")
+    print(f"active_errors = {active_errors}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0 if clean else 1
 

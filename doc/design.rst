@@ -345,6 +345,12 @@ on both sides and its longest run of all, and at the end takes the centre of the
 second if the first is missing or less than half as long. The centre of a run of n codes starting at
 s is s + (n - 1) / 2, rounded down. A lane with no error-free code sets ``train_fail``.
 
+After the last code every lane's applied code walks from the top of the sweep to its trained code and
+crosses codes outside its eye on the way, so the sequencer waits until every lane's code has arrived
+before it enters ACTIVE. At three word clocks a code this takes up to about 380 word clocks at
+2 Gb/s (from code 127) and 770 at 1 Gb/s (from code 255). Every word in ACTIVE is therefore sampled
+at the trained code.
+
 The applied code ``dly_code`` never jumps. It moves one step toward its target, ``dly_load`` is high
 in the next word, and the word after that is quiet, so a step takes three word clocks and the code is
 steady for a word on either side of the strobe. Each lane keeps a code and a valid bit for each rate,
@@ -352,7 +358,8 @@ and the trims are shared. A change to 1 Gb/s sets ``half_rate`` at once and the 
 A change to 2 Gb/s first walks every code to its full-rate value, so full rate never applies a code
 above 127. Either way the receive logic of every lane is held in reset for 8 words while the clocks
 change, released through a 4-stage synchroniser on its own ``rx_clk``. Lanes with no valid code
-for the new rate are then swept at that rate alone, and the others keep their codes.
+for the new rate are then swept at that rate alone, and the others keep their codes. If no lane needs
+a sweep, the link returns to ACTIVE once every code has reached its value for the new rate.
 
 A written 2 Gb/s code above 127 is refused and leaves the code as it was, with ``full_rejected``
 set in the lane's full-code register until the next accepted write or a retrain.
@@ -377,7 +384,7 @@ out to 16 lanes or gathers from them has a register at each end. Each lane regis
 sequencer's sweep code and strobes on entry and its target before the compare, counts its error-free
 run code by code rather than subtracting codes, and registers its checks a word before they are
 counted. The sequencer registers its 16-lane reductions, so it ignores the at-target reduction for
-3 words after a new code, and drives the lanes' ``hold``, which clears each lane's receive side
+3 words after a new target, and drives the lanes' ``hold``, which clears each lane's receive side
 asynchronously, from a flop. The gearbox registers each word on ``clk`` and a ``clk2x`` flop takes
 it a whole ``clk2x`` period later, never at the edge that coincides with ``clk``, so the constraints
 move that hold check back a period, and its setup is 4 ns less the ``clk`` tree's latency over the

@@ -669,6 +669,29 @@ Controller missed timing at ss_100C_1v60
    as the logic bench also allows. The trims were unchanged at ss_n40C_1v71 and moved by at most
    one step at tt_025C_1v80.
 
+ACTIVE began while the codes still walked
+   ``span_seq`` went from DELAY_TRAIN to ACTIVE in the word after the sweep's last result, and on a
+   change to 1 Gb/s with codes already trained it went from RATE to ACTIVE after its hold and
+   settling waits, both times without waiting for the lanes' ``at_target``. Each lane's code then
+   walked in ACTIVE from the sweep's last code (or its full-rate code) to its trained one, a step
+   every three words, and ``rx_word`` carried errored words while the code crossed codes outside
+   the eye. The logic bench missed it because it waited for every code to settle
+   (``wait_settled``) before it counted errors. It now counts errored ``rx_word`` from the first
+   word of every ACTIVE entered from DELAY_TRAIN, RATE or WAKE (row ``logic_active_errors``). On
+   the old ``span_seq`` with the nominal model it counted 621 errored words. The worst lane had 23
+   after the first training at 2 Gb/s, 22 after the training at 1 Gb/s, 10 and 11 after the two
+   changes to 1 Gb/s and 22 after the training that follows the reset, and there were none after a
+   wake or a change to 2 Gb/s. DELAY_TRAIN now ends in ``StepArrive``, which waits for every lane's
+   ``at_target`` as ``StepMove`` does, and RATE takes the same step when no lane needs a sweep. The
+   same bench then counted none.
+
+   Two faults of the bench itself came out first. The user words came from a PRBS7 source of the
+   bench's own, with a seam in the stream where ACTIVE began, and the word loop lost a word at every
+   boundary between two cocotb cases, because cocotb stops the loop with a case that ends on the
+   same clock edge. The lost word put 4 errored words on every lane in two windows. The user words
+   now continue the controller's own PRBS7, and every wait of the bench resumes only after the loop
+   has taken that edge.
+
 Link model
 ----------
 

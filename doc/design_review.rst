@@ -538,3 +538,9 @@ doubt and one test of OpenROAD's antenna checker on two placed blocks.
      - moderate
      - Lock a fixed 1 ns at both rates, codes 128 to 255 on the same control.
      - Not built yet (``review_clock_supply``).
+   * - F12
+     - ACTIVE began while lane codes still walked to their trained values after training or a
+       change to 1 Gb/s, so its first words were errored.
+     - serious
+     - ``span_seq`` enters ACTIVE once every lane's code has arrived.
+     - Row ``logic_active_errors``.

@@ -1,9 +1,10 @@
 // Link sequencer shared by all lanes. After reset it calibrates the slicer
-// offsets, sweeps the delay code of the current rate, and then holds ACTIVE,
-// from where it leaves for idle, a rate change or a retrain. Every lane steps
-// through calibration and the sweep in lockstep, and a count handshake that
-// does not come back within its time-out sends the link to FAIL. The 16-lane
-// done and at-target reductions are registered, and StepMove ignores the
+// offsets, sweeps the delay code of the current rate, waits for every lane's
+// code to walk to its trained value, and then holds ACTIVE, from where it
+// leaves for idle, a rate change or a retrain. Every lane steps through
+// calibration and the sweep in lockstep, and a count handshake that does not
+// come back within its time-out sends the link to FAIL. The 16-lane done and
+// at-target reductions are registered, and StepMove and StepArrive ignore the
 // at-target reduction until a new target has had time to reach it.
 module span_seq #(
   parameter int LANES      = 16,
@@ -66,15 +67,16 @@ module span_seq #(
     StRate       = 3'd7
   } state_e;
 
-  typedef enum logic [2:0] {
-    StepHold    = 3'd0,
-    StepSettle  = 3'd1,
-    StepStart   = 3'd2,
-    StepMove    = 3'd3,
-    StepPause   = 3'd4,
-    StepRequest = 3'd5,
-    StepAck     = 3'd6,
-    StepResult  = 3'd7
+  typedef enum logic [3:0] {
+    StepHold    = 4'd0,
+    StepSettle  = 4'd1,
+    StepStart   = 4'd2,
+    StepMove    = 4'd3,
+    StepPause   = 4'd4,
+    StepRequest = 4'd5,
+    StepAck     = 4'd6,
+    StepResult  = 4'd7,
+    StepArrive  = 4'd8
   } step_e;
 
   localparam int TimerBits   = 10;
@@ -88,8 +90,8 @@ module span_seq #(
   localparam int CountLimit  = 64;
   localparam int WakeLimit   = 512;
 
-  // A new sweep code or rate move passes two lane registers before at_target
-  // follows it, and all_at_target_q adds a third word. The reduction register
+  // A new sweep code, rate move or sweep finish passes two lane registers
+  // before at_target follows it, and all_at_target_q adds a third word. The reduction register
   // also takes one word of the two-word pause between a load and the request,
   // so the sweep keeps the same distance from dly_load to the count.
   localparam int TargetWords    = 3;
@@ -281,9 +283,18 @@ module span_seq #(
               timer_d = '0;
             end
           end
+          // Every lane's code now walks from the last sweep code to its trained
+          // one, and crosses codes outside its eye on the way, so ACTIVE waits.
           StepHold: begin
             sweep_finish = 1'b1;
-            state_d      = StActive;
+            step_d       = StepArrive;
+            timer_d      = '0;
+            selected_d   = '1;
+          end
+          StepArrive: begin
+            if (passed(timer_q, TargetWords) && all_at_target_q) begin
+              state_d = StActive;
+            end
           end
           default: step_d = StepSettle;
         endcase
@@ -326,11 +337,18 @@ module span_seq #(
               timer_d = '0;
             end
           end
+          // On the way to half rate the codes walk only after the change.
+          StepArrive: begin
+            if (passed(timer_q, TargetWords) && all_at_target_q) begin
+              state_d = StActive;
+            end
+          end
           default: begin
             if (reached(timer_q, SettleWords)) begin
               timer_d = '0;
               if (selected_q == '0) begin
-                state_d = StActive;
+                step_d     = StepArrive;
+                selected_d = '1;
               end else begin
                 state_d = StDelayTrain;
                 step_d  = StepStart;

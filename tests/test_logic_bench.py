@@ -1,6 +1,7 @@
 """Decision code of the logic bench: PRBS7 source and check, delay-search reference, results."""
 
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -156,3 +157,134 @@ def test_rtl_without_the_package_or_the_top_fails(tmp_path):
         load_bench().sources(rtl_tree(tmp_path / "no_top", ["span_pkg.sv", "span_seq.sv"]))
     bench = load_bench().sources(rtl_tree(tmp_path / "whole", ["span_pkg.sv", "span_ctrl.sv"]))
     assert [path.name for path in bench] == ["span_pkg.sv", "span_ctrl.sv", "span_tb.sv"]
+
+
+def test_next_word_continues_the_prbs7_stream():
+    words = words_of(prbs7(7 + 16 * 12)[7:])
+    assert [harness.next_prbs7_word(word) for word in words[:-1]] == words[1:]
+    assert harness.next_prbs7_word(words[3]) != words[5]
+
+
+def delivered_stream(lanes, count, errored_at=()):
+    """Each lane's delivered PRBS7 words, (word, errored) pairs, with some words flipped."""
+    clean = words_of(prbs7(7 + 16 * count)[7:])
+    return {lane: [(word ^ (1 if index in errored_at else 0), index in errored_at)
+                   for index, word in enumerate(clean)] for lane in lanes}
+
+
+def observe_window(check, stream, states, rx_of, lanes):
+    """Feed a check one word a state; rx_of(index) gives the rx_word field of every lane."""
+    for index, state in enumerate(states):
+        rx_word = rx_of(index)
+        recent = {lane: stream[lane][max(0, index - 3):index + 1] for lane in lanes}
+        check.observe(state, False, rx_word, [recent.get(lane, []) for lane in range(16)])
+
+
+def packed(values):
+    return sum(value << (16 * lane) for lane, value in values.items())
+
+
+def test_active_words_count_errored_words_of_each_lane():
+    stream = delivered_stream([0, 1], 12, errored_at={6, 7, 9})
+    check = harness.ActiveWordCheck([0, 1])
+    states = ["DELAY_TRAIN"] + ["ACTIVE"] * 11
+
+    def rx_of(index):
+        # lane 0 carries its delivered words and lane 1 the unflipped ones, after two gated words
+        if index < 3:
+            return 0
+        word, _ = stream[0][index - 1]
+        clean = words_of(prbs7(7 + 16 * 12)[7:])[index - 1]
+        return packed({0: word, 1: clean})
+
+    observe_window(check, stream, states, rx_of, [0, 1])
+    window = check.windows[0]
+    assert window["from"] == "DELAY_TRAIN" and window["words"] == 11
+    # lane 0 shows the flagged words 6, 7 and 9, and lane 1 words it was never delivered there
+    assert window["errors"] == {0: 3, 1: 3}
+
+
+def test_active_words_skip_leading_zeros_only():
+    stream = delivered_stream([0], 10)
+    check = harness.ActiveWordCheck([0])
+    states = ["RATE"] + ["ACTIVE"] * 9
+
+    def rx_of(index):
+        if index < 3 or index == 7:
+            return 0
+        return stream[0][index - 1][0]
+
+    observe_window(check, stream, states, rx_of, [0])
+    assert check.windows[0]["errors"][0] == 1
+
+
+def test_unknown_or_foreign_rx_word_is_an_error():
+    stream = delivered_stream([0, 1], 8)
+    check = harness.ActiveWordCheck([0, 1])
+    states = ["WAKE"] + ["ACTIVE"] * 7
+
+    def rx_of(index):
+        if index == 4:
+            return None
+        if index == 5:
+            return packed({0: 0x1234, 1: stream[1][index - 1][0]})
+        return packed({0: stream[0][max(index - 1, 0)][0], 1: stream[1][max(index - 1, 0)][0]})
+
+    observe_window(check, stream, states, rx_of, [0, 1])
+    assert check.windows[0]["errors"] == {0: 2, 1: 1}
+
+
+def test_active_window_closes_and_opens_only_on_entry():
+    stream = delivered_stream([0], 20, errored_at=set(range(20)))
+    check = harness.ActiveWordCheck([0], limit=4)
+    states = ["DELAY_TRAIN"] + ["ACTIVE"] * 8 + ["IDLE", "ACTIVE", "OFFSET_CAL", "ACTIVE"] + ["RATE", "ACTIVE"]
+    observe_window(check, stream, states, lambda index: stream[0][max(index - 1, 0)][0], [0])
+    assert [(window["from"], window["words"], window["errors"][0]) for window in check.windows] == \
+        [("DELAY_TRAIN", 4, 4), ("RATE", 1, 1)]
+    check.close()
+    check.observe("ACTIVE", False, 0, [[]] * 16)
+    assert check.windows[-1]["words"] == 1
+
+
+def test_active_words_refuse_an_unknown_state():
+    with pytest.raises(ValueError):
+        harness.ActiveWordCheck([0]).observe("SLEEP", False, 0, [[]] * 16)
+
+
+def active_result(tmp_path, windows):
+    path = tmp_path / "active.json"
+    path.write_text(json.dumps({"windows": windows}))
+    return path
+
+
+def test_active_result_names_the_worst_lane_either_way(tmp_path):
+    bench = load_bench()
+    for errors, worst in (({"0": 2, "1": 5}, 1), ({"0": 5, "1": 2}, 0)):
+        total, lines = bench.read_active(active_result(
+            tmp_path, [{"from": "RATE", "half_rate": True, "words": 40, "errors": errors}]))
+        assert total == 7
+        assert lines == [f"ACTIVE from RATE at 1 Gb/s: 40 words, 7 errored rx_word, worst lane {worst} with 5"]
+
+
+def test_missing_or_garbled_active_result_fails(tmp_path):
+    bench = load_bench()
+    with pytest.raises(FileNotFoundError):
+        bench.read_active(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"windows": [{"from": "RATE"')
+    with pytest.raises(ValueError):
+        bench.read_active(garbled)
+    for windows in ([], [{"from": "RATE", "half_rate": False, "words": 3, "errors": {}}],
+                    [{"from": "RATE", "half_rate": False, "words": 3, "errors": {"0": -1}}],
+                    [{"from": "RATE", "half_rate": False, "errors": {"0": 1}}]):
+        with pytest.raises(ValueError):
+            bench.read_active(active_result(tmp_path, windows))
+
+
+def test_a_delivered_zero_word_is_not_taken_for_the_gate():
+    stream = delivered_stream([0], 8)
+    stream[0][1] = (0, True)
+    check = harness.ActiveWordCheck([0])
+    states = ["DELAY_TRAIN"] + ["ACTIVE"] * 7
+    observe_window(check, stream, states, lambda index: stream[0][index][0], [0])
+    assert check.windows[0]["errors"][0] == 1

@@ -5,7 +5,7 @@ from collections import deque
 from dataclasses import dataclass, field, replace
 
 import cocotb
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import Event, RisingEdge
 
 from model.link import LaneCodes, LinkLane, finish_words
 
@@ -100,6 +100,66 @@ def word_errors(checkers, word):
     return bool(checkers[0].error(word & 0xFF) | checkers[1].error(word >> 8))
 
 
+def next_prbs7_word(word):
+    """The 16 bits that follow a 16-bit PRBS7 word, bit 0 first."""
+    return Prbs7Source(history=word >> (WORD_BITS - 7)).word()
+
+
+class ActiveWordCheck:
+    """Errored rx_word from the first word of ACTIVE after training, a rate change or a wake.
+
+    A window opens on each entry into ACTIVE from DELAY_TRAIN, RATE or WAKE, and closes when the
+    link leaves ACTIVE, a register is written or `limit` words have passed. Each lane's rx_word is
+    looked up among the last words delivered to that lane, whose error flags come from the
+    harness's check of the delivered stream, so rx_word is judged with the history of every bit
+    before it. rx_word stays zero for its first words in ACTIVE while `active` crosses into
+    rx_clk, and those zeros are skipped. Any other word that the lane never delivered, or an
+    unknown rx_word, counts as errored.
+    """
+
+    ENTRIES = ("DELAY_TRAIN", "RATE", "WAKE")
+
+    def __init__(self, lanes, limit=1024):
+        self.lanes = list(lanes)
+        self.limit = limit
+        self.windows = []
+        self.window = None
+        self.previous_state = None
+
+    def close(self):
+        self.window = None
+
+    def observe(self, state, half_rate, rx_word, delivered):
+        """One word clock: the state, the rate, rx_word of every lane (None if unknown) and, for
+        each lane, its last delivered words as (word, errored) pairs."""
+        if state not in STATES.values():
+            raise ValueError(f"unknown state {state!r}")
+        previous, self.previous_state = self.previous_state, state
+        if state != "ACTIVE":
+            self.window = None
+            return
+        if previous in self.ENTRIES:
+            self.window = {"from": previous, "half_rate": bool(half_rate), "words": 0,
+                           "errors": dict.fromkeys(self.lanes, 0), "started": set()}
+            self.windows.append(self.window)
+        window = self.window
+        if window is None:
+            return
+        if window["words"] >= self.limit:
+            self.window = None
+            return
+        window["words"] += 1
+        for lane in self.lanes:
+            value = None if rx_word is None else field_of(rx_word, lane, WORD_BITS)
+            matches = [errored for word, errored in delivered[lane] if word == value]
+            if lane not in window["started"]:
+                if value == 0 and not matches:
+                    continue
+                window["started"].add(lane)
+            if value is None or not matches or any(matches):
+                window["errors"][lane] += 1
+
+
 def sweep_centre(bad):
     """Delay code that the search must pick from its per-code error flags, None if all are bad.
 
@@ -142,7 +202,7 @@ class SpanHarness:
     word for the lane's own rx_clk to deliver. A lane in `stuck` gets a constant word instead.
     """
 
-    def __init__(self, dut, lanes, stuck=None, phases_ps=None, line_codes=None):
+    def __init__(self, dut, lanes, stuck=None, phases_ps=None, line_codes=None, checked_lanes=()):
         self.dut = dut
         self.lanes = lanes
         # LinkLane objects take their slicer inputs in one pass over all lanes
@@ -153,7 +213,7 @@ class SpanHarness:
         self.line_codes = list(line_codes or [(37 * lane + 77) % 128 for lane in range(LANES)])
         self.records = [LaneRecord() for _ in range(LANES)]
         self.checkers = [(ByteChecker(), ByteChecker()) for _ in range(LANES)]
-        self.source = Prbs7Source()
+        self.active_check = ActiveWordCheck(checked_lanes)
         self.word = 0
         self.half_rate = False
         self.states = []
@@ -170,6 +230,7 @@ class SpanHarness:
         self.line_rates = [False] * LANES
         self.random = random.Random(1)
         self.task = None
+        self.stepped = Event()
 
     # clocks and reset
 
@@ -206,29 +267,34 @@ class SpanHarness:
         self.dut.rst_n.value = 1
 
     async def words(self, count):
+        """Wait `count` word clocks, each until the word loop has stepped on it.
+
+        A test that ends on a bare clock edge can end before the loop has seen that edge, and
+        cocotb then stops the loop with the test, so the lanes would miss a word.
+        """
+        self.attach()
         for _ in range(count):
-            await RisingEdge(self.dut.clk)
+            await self.stepped.wait()
 
     # register port
 
     async def write(self, address, data):
         dut = self.dut
+        self.active_check.close()
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_write.value = 1
-        await RisingEdge(dut.clk)
+        await self.words(1)
         dut.reg_write.value = 0
-        await RisingEdge(dut.clk)
-        await RisingEdge(dut.clk)
+        await self.words(2)
 
     async def read(self, address):
         dut = self.dut
         dut.reg_addr.value = address
         dut.reg_read.value = 1
-        await RisingEdge(dut.clk)
+        await self.words(1)
         dut.reg_read.value = 0
-        for _ in range(3):
-            await RisingEdge(dut.clk)
+        await self.words(3)
         return int(dut.reg_rdata.value)
 
     # state
@@ -245,7 +311,7 @@ class SpanHarness:
             if state == "FAIL" and moved:
                 raise AssertionError(f"the link went to FAIL on the way to {name}")
             moved = moved or state != "FAIL"
-            await RisingEdge(self.dut.clk)
+            await self.words(1)
         raise AssertionError(f"state {name} not reached within {limit} words, in {self.state()}")
 
     async def wait_settled(self, limit=1000, quiet_words=8):
@@ -255,7 +321,7 @@ class SpanHarness:
         user words to pass through the lanes.
         """
         for _ in range(limit):
-            await RisingEdge(self.dut.clk)
+            await self.words(1)
             if self.state() != "ACTIVE":
                 continue
             codes = int(self.dut.dly_code.value)
@@ -299,7 +365,11 @@ class SpanHarness:
         dut = self.dut
         while True:
             await RisingEdge(dut.clk)
-            self.step()
+            try:
+                self.step()
+            finally:
+                stepped, self.stepped = self.stepped, Event()
+                stepped.set()
 
     def lane_codes_of(self, values):
         """LaneCodes for a tuple of field values, one object for each distinct tuple."""
@@ -359,6 +429,8 @@ class SpanHarness:
         self.previous_loads = loads
 
         state_name = STATES[state]
+        self.active_check.observe(state_name, half_rate, resolved_value(dut.rx_word.value),
+                                  [record.recent for record in self.records])
         if loads:
             for lane in range(LANES):
                 if (loads >> lane) & 1:
@@ -420,10 +492,14 @@ class SpanHarness:
         for lane, word in enumerate(words):
             received |= word << (16 * lane)
             record = self.records[lane]
-            record.errors.append(word_errors(self.checkers[lane], word))
-            record.recent.append(word)
+            errored = word_errors(self.checkers[lane], word)
+            record.errors.append(errored)
+            record.recent.append((word, errored))
         dut.rx_next.value = received
 
-        # user words are PRBS7 too, so errors stay visible in ACTIVE
-        dut.tx_data.value = self.source.word() * EVERY_LANE
+        # User words continue the controller's own PRBS7 word for word, so the stream has no seam
+        # where ACTIVE begins and an errored word in ACTIVE is the lane's own. prbs_word reads its
+        # value from before this edge, and the gearbox takes the word after it at the next one.
+        training_word = resolved_value(top.prbs_word.value) or 0
+        dut.tx_data.value = next_prbs7_word(training_word) * EVERY_LANE
         self.word += 1

@@ -1,9 +1,13 @@
 """Self-checking cases of span_ctrl, closed around 16 LinkLane objects."""
 
+import json
+import os
+from pathlib import Path
+
 import cocotb
 from cocotb.triggers import RisingEdge
 
-from harness import (CONTROL, LANE_CODE, LANE_FULL, LANE_GAIN, LANE_HALF, LANE_STATUS, LANE_TRIM,
+from harness import (ActiveWordCheck, CONTROL, LANE_CODE, LANE_FULL, LANE_GAIN, LANE_HALF, LANE_STATUS, LANE_TRIM,
                      LANE_WAKE, LANES, STATE, SWEEP_FULL, SWEEP_HALF, TRAIN_FAIL, CAL_FAIL,
                      VALID_FULL, VALID_HALF, SpanHarness, field_of, lane_register, sweep_centre,
                      trim_value)
@@ -70,7 +74,7 @@ class Session:
             short.skew_ps = 0.0
             self.unplaced[SHORT_LANE] = "no skew leaves it without a run bounded by errors"
         lanes = [setup.lane(self.parameters) for setup in self.setups]
-        self.harness = SpanHarness(dut, lanes, stuck=STUCK)
+        self.harness = SpanHarness(dut, lanes, stuck=STUCK, checked_lanes=WORKING_LANES)
         self.trained = {}
         self.sweep_flags = {}
         self.settle_words = None
@@ -179,7 +183,7 @@ async def rx_word_mismatches(words):
         await harness.words(1)
         received = int(harness.dut.rx_word.value)
         for lane in range(LANES):
-            if field_of(received, lane, 16) not in harness.records[lane].recent:
+            if field_of(received, lane, 16) not in [word for word, _ in harness.records[lane].recent]:
                 lanes.add(lane)
     return sorted(lanes)
 
@@ -575,3 +579,20 @@ async def code_steps(dut):
         if record.code_changes < SWEEP_FULL:
             problems.append(f"lane {lane}: only {record.code_changes} code changes seen")
     assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def active_words(dut):
+    """Every case above entered ACTIVE after training, a rate change and a wake, at both rates.
+
+    The errored rx_word counted from the first word of each such ACTIVE go to the bench's row.
+    The training after the reset above gets as many words as a check after training.
+    """
+    await session.harness.words(CHECK_WORDS)
+    windows = [{"from": window["from"], "half_rate": window["half_rate"], "words": window["words"],
+                "errors": {str(lane): count for lane, count in window["errors"].items()}}
+               for window in session.harness.active_check.windows]
+    Path(os.environ["LOGIC_ACTIVE_RESULT"]).write_text(json.dumps({"windows": windows}, indent=1) + "\n")
+    seen = {(window["from"], window["half_rate"]) for window in windows}
+    wanted = {(entry, half_rate) for entry in ActiveWordCheck.ENTRIES for half_rate in (False, True)}
+    assert seen >= wanted, f"no ACTIVE entered from {sorted(wanted - seen)}"
