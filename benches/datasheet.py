@@ -699,7 +699,12 @@ def datasheet(values_path, run, afe_report=None, root=ROOT):
               "Each row names the bench that measured it in that run. A mismatch row gives the range over "
               "its 16 samples. An empty cell is a corner at which the row is not judged or a figure that "
               "was not measured. A short transistor run proves no low error rate, so each error figure "
-              "gives the count of bits or lanes behind it, and the model's margin is an estimate.",, ""]
+              "gives the count of bits or lanes behind it, and the model's margin is an estimate.", "",
+              "The lane bench runs the data trace between two neighbours that carry their own PRBS7 at "
+              "2 Gb/s, and the forwarded clock on the same trace model with both neighbours quiet, "
+              "terminated at each end. The package must give the clock trace a ground or idle trace on "
+              "each side. With switching lanes beside it, the slicer clock's edges move, and at the slow "
+              "corners rx_deser misses bits of slicer B. That case fails, and no bench here runs it.", ""]
     result_rows = []
     for row in rows:
         measured = values.get(row["name"], {})

@@ -16,7 +16,7 @@ every edge of ``ck2`` on a rising edge of ``ck1``. The bits change on a rising e
 captured on its falling edge, and ``d0`` leaves first, 1.5 ns after the capture. ``tx_drv`` steers
 two mirrored 0.5 mA sources between the pad and a dummy, so the line sees ±0.5 mA with 70 to 80 ps
 edges and the sources never switch off. With ``en`` low every switch is off and the pad carries
-less than 10 nA on average.
+only their leakage, which rises steeply at 125 °C.
 
 The trace ends on die B in ``rx_rgc``. Its input device is an lvt NMOS in common gate with a 2.8 mA
 sink, a booster amplifier (a PMOS pair with poly loads and a 1.7 mA tail) on its gate, and an lvt
@@ -79,6 +79,13 @@ shows as a larger swing at die A's pad. The neighbours couple with Lm = 0.10 of 
 inductance at 1 GHz (k = 0.161 on the line inductance, since the skin pairs do not couple) and
 Cm = 0.08 of the capacitance. ``channel/report.py`` prints these figures for any section netlist,
 and ``tests/test_channel.py`` holds them.
+
+In the lane bench the data trace runs between two neighbours that carry their own PRBS7 at 2 Gb/s
+(±0.5 mA), and the forwarded clock runs on the same trace model with both neighbours quiet,
+terminated in 50 Ω at each end. A package must give the clock trace that too, a ground or idle
+trace on each side. With switching lanes beside it, the slicer clock's edges move, and at the slow
+corners ``rx_deser`` misses bits of slicer B even though both slicers decide every bit right. That
+case fails, and no bench here runs it.
 
 Bias
 ----

@@ -544,3 +544,9 @@ doubt and one test of OpenROAD's antenna checker on two placed blocks.
      - serious
      - ``span_seq`` enters ACTIVE once every lane's code has arrived.
      - Row ``logic_active_errors``.
+   * - F13
+     - The documents did not say that the forwarded clock's trace needs quiet neighbours, and gave a
+       parked driver's pad current as under 10 nA, which leakage exceeds at 125 °C.
+     - moderate
+     - Both corrected in the documents.
+     - No bench.

@@ -72,6 +72,10 @@ of its input resistance within 2.4 to 12.1 Ω of 50 Ω from DC to 1 GHz at the f
 `afe_rin`, at most 15 Ω, extracted layout).
 
 The transistor lane compares 256 bits at each corner, so its zero count proves no low error rate.
+Its data trace runs between two neighbours that carry their own PRBS7, while the forwarded clock's
+trace has both neighbours quiet, terminated at each end. The lane needs that quiet clock trace. With
+switching lanes beside it, the slicer clock's edges move and, at the slow corners, `rx_deser`
+misses bits of slicer B, a case that fails and that no bench here runs (doc/design.rst, Channel).
 The margin is a model estimate from a statistical bathtub that assumes 5 ps rms random jitter,
 1 mV rms noise at the slicer, half a trim step of residual offset and both neighbours with their
 own PRBS7. It is taken at lane 0's trained instants, each slicer where the model, whose clock path
