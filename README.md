@@ -31,8 +31,9 @@ The lane trains itself and carries PRBS7 at 2 Gb/s with no error at every corner
 below comes from the clean-clone CI run of commit 14e5950 (`bash .ci/run`, its values and bench
 logs). Since the run of 8de65a0 the slicer clocks are timed on a clock-only deck at a 5 ps step
 cap, the model's clock path is fitted to that deck and every corner was trained again; the
-circuits are those of the runs of ccdf193 and ce0d840, and the controller and its flow those of
-8de65a0.
+circuits are those of the runs of ccdf193 and ce0d840. The logic bench and the controller's flow
+come from the clean-clone CI run of ddc0371, whose sequencer enters ACTIVE only once every lane's
+delay code has reached its trained value.
 The receive front end `rx_afe` is drawn, and every bench that holds it
 simulates its extracted layout; the other blocks are simulated from their schematics. Training,
 wake and margin come from the link model fitted at that corner to those block runs. The full
@@ -62,8 +63,8 @@ stands in [signoff/pending](signoff/pending).
 | Forwarded-clock path energy (`clock_energy`) | reported | 13.89 pJ/bit | | | | extracted layout |
 | Duty error of the slicer clocks, 16 samples (`clock_duty`, project row) | ≤ 25 ps | | 68.1 ps | 62.0 ps | | extracted layout |
 | Clock supply `rx_creg` on a proxy of the tap line: DC rejection, delay change per mV and per ns for a 50 mV step (`creg_rejection`, `creg_step`, project rows; the clock path does not run on it yet) | ≥ 14 dB, ≤ 0.3 ps/mV/ns | 22.2 dB, 0.195 | 21.6 dB, 0.150 | 20.8 dB, 0.254 | 22.1 dB, 0.194 | schematic, CI run of 74d17bb |
-| Logic bench (`logic_failures`, `logic_cases`, `logic_reset`) | 0, ≥ 8, 0 | 0 of 16 cases, 0 unknown | | | | RTL on the model |
-| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 0 violations, setup +0.060 ns, hold +0.045 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
+| Logic bench (`logic_failures`, `logic_cases`, `logic_reset`), and errored `rx_word` from the first word of each ACTIVE after training, a rate change or a wake (`logic_active_errors`, project row) | 0, ≥ 8, 0, 0 | 0 of 17 cases, 0 unknown, 0 words | | | | RTL on the model |
+| Controller in the stock OpenROAD flow (`flow_routing`, `flow_setup`, `flow_hold`, `flow_derate`) | 0, ≥ 0 ns, ≥ 0 ns, ≥ 5 % | 0 violations, setup +0.037 ns, hold +0.043 ns, derate 5 % | | | | flow, ss_100C_1v60 and ff_n40C_1v95 |
 
 `rx_afe` ([layout](doc/rx_afe_layout.png)) is 139.2 by 98.4 µm (13 687 µm²) with 1080 fF of
 extracted wiring. In the same run `signoff run signoff/rx_afe.toml` gave SIGNOFF PASS: no DRC error
@@ -107,11 +108,11 @@ The controller meets setup and hold at ss_100C_1v60 and ff_n40C_1v95 with a 5 % 
 stock OpenROAD flow, worse of the lane block's run and the top's, and its detailed routing ends
 with no design-rule error and no net over the antenna rule. Each output pin of the lane's
 abstract carries the diffusion of its driver, wires are buffered at 400 µm, and a diode stands
-beside every top-level input on a net longer than 70 µm or driven by a lane. In that run the
-first detailed route still left 17 pins whose piece the router joined to the sink below its
-diode, and the one repair pass after it took them (doc/design_notes.rst, Antenna nets closed
-with diodes at the sinks). The lane block is 1965 cells on 33 882 µm², an antenna diode on each
-data input included, and the top 21 229 cells (tap cells and 5 329 antenna diodes included, fill
+beside every top-level input on a net longer than 70 µm or driven by a lane. In the run of
+14e5950 the first detailed route still left 17 pins whose piece the router joined to the sink
+below its diode, and the one repair pass after it took them (doc/design_notes.rst, Antenna nets
+closed with diodes at the sinks). In that of ddc0371 it left 5 nets, which the same pass took.
+The lane block is 1965 cells on 33 882 µm², an antenna diode on each data input included, and the top 21 331 cells (tap cells and antenna diodes included, fill
 cells not) and 16 lanes on a die of 1.37 mm² ([layout](doc/controller_layout.png)). The duty cycle of the slicer clocks under mismatch still misses its 25 ps budget
 by up to 2.7 times after three attempts, because the delay line's own random rise and fall
 imbalance needs the duty correction that the specification leaves to a later release.
@@ -120,7 +121,7 @@ Plots: eyes at [tt](doc/eye_tt_025C_1v80.png), [ss_125C_1v71](doc/eye_ss_125C_1v
 [ss_n40C_1v71](doc/eye_ss_n40C_1v71.png) from the lane runs, each slicer's sampling instant
 marked, the model's [bathtub](doc/bathtub_tt_025C_1v80.png) with the trained instants and lane 0's [training trace](doc/training_trace.png) at
 tt_025C_1v80 from the model run of the same CI, the routed [controller](doc/controller_layout.png)
-from the flow run of the same CI (the flow's own picture, scaled by `benches/plot_flow.py`), and
+from the flow run of the CI run of ddc0371 (the flow's own picture, scaled by `benches/plot_flow.py`), and
 the channel's [loss and crosstalk](doc/channel_loss.png).
 
 ## Cost
@@ -128,7 +129,9 @@ the channel's [loss and crosstalk](doc/channel_loss.png).
 The clean-clone CI run of commit 14e5950, with the flow in it, took 4149 s of wall time on 8 cores
 and 395 CPU minutes by `.ci/run`'s own count, with nothing else on the host. The run of 74d17bb, which adds the
 `creg` bench (about 80 CPU s a corner) and changes no lane circuit, took 5327 s and 464 CPU
-minutes with two design simulations beside it on the host. That is over both
+minutes with two design simulations beside it on the host, and that of ddc0371, which adds the
+logic bench's count of errored words in ACTIVE (about 10 CPU s), took 2104 s and 201 CPU minutes
+with nothing else on the host. That is over both
 the 30 minutes and the 180 or so CPU minutes that a 2-core machine finishes within 120 minutes
 (`ci_cpu_budget` in `signoff/pending`). Against the 3499 s and 349 minutes of 8de65a0's run, the
 clock timed on the clock-only deck costs about 175 to 230 CPU s a corner in the lane bench and the

@@ -9,7 +9,7 @@ lerwick-span is one data bit of a die-to-die link on SKY130 at 1.8 V. A switched
  1 GHz, quadrature --> tx_drv -> pad -> chan_10mm -> pad -> rx_afe -> rx_sdc2 -> rx_acc -> 2x rx_la_stage -> rx_c2c -> rx_dline -> rx_ckbuf
 ```
 
-Every figure comes from the clean-clone CI run of 74d17bb, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
+Every figure comes from the clean-clone CI run of ddc0371, and this file was written from its values by `benches/datasheet.py`. The receive front end (rx_rgc, its replica and rx_sdc1) is simulated from its extracted layout wherever a bench holds it, and every other block from its schematic. A model figure comes from the link model fitted to block runs at that corner.
 
 ## Ports
 
@@ -96,7 +96,7 @@ The state field reads RESET (0), OFFSET_CAL (1), DELAY_TRAIN (2), ACTIVE (3), ID
 
 ## Modes
 
-The controller trains the slicer trims once and a delay code for each rate. Idle parks the driver (tx_en) and the tails of rx_sdc2 and rx_la (rx_en) while the forwarded clock keeps running, and every code is frozen. Wake raises both enables and resumes on the frozen codes. The wake time runs from the wake request to the first word after which every word of a 64-word window is error-free.
+The controller trains the slicer trims once and a delay code for each rate. After training and after a change of rate it enters ACTIVE only once every lane's delay code has walked to its trained value, so every word in ACTIVE is sampled at the trained code. Idle parks the driver (tx_en) and the tails of rx_sdc2 and rx_la (rx_en) while the forwarded clock keeps running, and every code is frozen. Wake raises both enables and resumes on the frozen codes. The wake time runs from the wake request to the first word after which every word of a 64-word window is error-free.
 
 | Mode | Bit rate | Trained codes | Wake time | Energy | Source |
 |---|---|---|---|---|---|
@@ -116,16 +116,18 @@ rx_afe (rx_rgc, rx_rgc_rep and rx_sdc1) is the one block that is drawn. Its area
 |---|---|---|
 | rx_afe | 13687 µm² | 1080 fF |
 
-span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 4024 CPU s and 1861 s of wall time on at most 4 threads in that run.
+span_ctrl goes through the kit's stock OpenROAD flow on sky130hd in the same run (bench `flow`). One lane, span_lane_unit, is hardened once and placed 16 times in the top. Cell counts include tap cells and antenna diodes but no fill cells, and each area is that of the die. The flow, block and top together, took 1868 CPU s and 819 s of wall time on at most 4 threads in that run.
 
 | Block | Cells | Area |
 |---|---|---|
 | span_lane_unit, one lane | 1965 | 33882 µm² |
-| span_ctrl, 16 lanes | 21229 and 16 lanes | 1372800 µm² |
+| span_ctrl, 16 lanes | 21331 and 16 lanes | 1372800 µm² |
 
 ## Results by corner
 
 Each row names the bench that measured it in that run. A mismatch row gives the range over its 16 samples. An empty cell is a corner at which the row is not judged or a figure that was not measured. A short transistor run proves no low error rate, so each error figure gives the count of bits or lanes behind it, and the model's margin is an estimate.
+
+The lane bench runs the data trace between two neighbours that carry their own PRBS7 at 2 Gb/s, and the forwarded clock on the same trace model with both neighbours quiet, terminated at each end. The package must give the clock trace a ground or idle trace on each side. With switching lanes beside it, the slicer clock's edges move, and at the slow corners rx_deser misses bits of slicer B. That case fails, and no bench here runs it.
 
 | Row | Limit | Unit | Source | Bench | tt_025C_1v80 | ss_125C_1v71 | ss_n40C_1v71 | ff_n40C_1v89 | Basis |
 |---|---|---|---|---|---|---|---|---|---|
@@ -148,13 +150,14 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | wake_full | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
 | wake_half | ≤ 64 | word clocks | model, fitted on the extracted layout | model | 3 | 3 | 3 | 3 |  |
 | margin | ≥ 0.25 (stretch) | UI | model, fitted on the extracted layout | model | 0.2971 | 0.2771 | 0.3081 | 0.2946 | estimate with 5 ps rms jitter and 1 mV rms noise, at lane 0's trained instants with 3.42 sigma of the clk-to-clkb spacing's mismatch spread (worst of 16 lanes in 99 % of links), half the deskew bench's largest step and 0.05 UI of phase error; at the training conditions only, with no drift of supply or temperature after training (README, Results) |
-| logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 16 cases |
-| logic_cases | ≥ 8 | cases | RTL on the model | logic | 16 |  |  |  |  |
+| logic_failures | ≤ 0 | cases | RTL on the model | logic | 0 |  |  |  | of 17 cases |
+| logic_cases | ≥ 8 | cases | RTL on the model | logic | 17 |  |  |  |  |
 | logic_reset | ≤ 0 | outputs | RTL on the model | logic | 0 |  |  |  |  |
 | flow_routing | ≤ 0 | violations | flow | flow | 0 |  |  |  |  |
-| flow_setup | ≥ 0 | ns | flow | flow | 0.06 |  |  |  |  |
-| flow_hold | ≥ 0 | ns | flow | flow | 0.045 |  |  |  |  |
+| flow_setup | ≥ 0 | ns | flow | flow | 0.037 |  |  |  |  |
+| flow_hold | ≥ 0 | ns | flow | flow | 0.043 |  |  |  |  |
 | flow_derate | ≥ 5 | % | flow | flow | 5 |  |  |  |  |
+| logic_active_errors | ≤ 0 | words | RTL on the model | logic | 0 |  |  |  |  |
 | lane_settled | ≤ 30 (stretch) | ns | extracted layout | lane | 11.85 | 12.48 | 12.43 | 9.27 |  |
 | sampling_error_a | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0098 | 0.0155 | -0.0201 | 0.0145 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
 | sampling_error_b | ≥ -0.05 and ≤ 0.05 | UI | extracted layout | lane | 0.0117 | 0.028 | 0.0401 | -0.003 | slicer clocks timed on the lane's clock-only deck at a 5 ps step cap, eye centre from the lane deck (design notes) |
@@ -163,7 +166,7 @@ Each row names the bench that measured it in that run. A mismatch row gives the 
 | clk_fall_scatter | reported | ps | extracted layout | lane | 0.086 | 0.181 | 0.05 | 0.158 |  |
 | clkb_rise_scatter | reported | ps | extracted layout | lane | 0.087 | 0.183 | 0.049 | 0.158 |  |
 | clkb_fall_scatter | reported | ps | extracted layout | lane | 0.045 | 0.067 | 0.047 | 0.101 |  |
-| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 1562 | 1455 | 1549 | 1765 |  |
+| lane_cpu | ≤ 1200 (stretch) | s | extracted layout | lane | 766 | 707 | 757 | 865 |  |
 | deser_errors | ≤ 0 | bits | schematic | deser | 0 | 0 | 0 | 0 | 96 bits a corner |
 | deser_bits | ≥ 80 | bits | schematic | deser | 96 | 96 | 96 | 96 |  |
 | idle_clock | ≥ 20 | edges | extracted layout | clockidle |  |  | 20 |  |  |
