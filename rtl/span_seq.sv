@@ -91,9 +91,10 @@ module span_seq #(
   localparam int WakeLimit   = 512;
 
   // A new sweep code, rate move or sweep finish passes two lane registers
-  // before at_target follows it, and all_at_target_q adds a third word. The reduction register
-  // also takes one word of the two-word pause between a load and the request,
-  // so the sweep keeps the same distance from dly_load to the count.
+  // before at_target follows it, and all_at_target_q adds a third word. The
+  // reduction register also takes one word of the two-word pause between a
+  // load and the request, so the sweep keeps the same distance from dly_load
+  // to the count.
   localparam int TargetWords    = 3;
   localparam int LoadPauseWords = PauseWords - 1;
 

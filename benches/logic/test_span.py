@@ -7,10 +7,10 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge
 
-from harness import (ActiveWordCheck, CONTROL, LANE_CODE, LANE_FULL, LANE_GAIN, LANE_HALF, LANE_STATUS, LANE_TRIM,
+from harness import (CONTROL, LANE_CODE, LANE_FULL, LANE_GAIN, LANE_HALF, LANE_STATUS, LANE_TRIM,
                      LANE_WAKE, LANES, STATE, SWEEP_FULL, SWEEP_HALF, TRAIN_FAIL, CAL_FAIL,
-                     VALID_FULL, VALID_HALF, SpanHarness, field_of, lane_register, sweep_centre,
-                     trim_value)
+                     VALID_FULL, VALID_HALF, ActiveWordCheck, SpanHarness, field_of, lane_register,
+                     sweep_centre, trim_value)
 from model.link import UI_FULL_S, line_delay_s
 from reference import (LaneSetup, direct_sweep, error_free_runs, eye_centres, link_parameters,
                        trim_references)
